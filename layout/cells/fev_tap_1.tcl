@@ -1,0 +1,29 @@
+#------------------------------------------------------------------------------
+# fev_tap_1.tcl  Well and substrate tie
+#------------------------------------------------------------------------------
+
+fev::start_cell fev_tap_1 2
+fev::flatten_devices
+
+set width     $fev::width
+set tap_left  $fev::keepout_ptap
+set tap_right [expr {$width - $fev::keepout_ptap}]
+
+# P-tap to VGND
+fev::tap ptap $tap_left $fev::ptap_bottom $tap_right $fev::ptap_top 0
+
+# N-tap to VPWR
+set tap_left  $fev::keepout_ntap
+set tap_right [expr {$width - $fev::keepout_ntap}]
+fev::tap ntap $tap_left $fev::ntap_bottom $tap_right $fev::ntap_top $fev::row_height
+
+fev::rails
+
+# Implants: each tap gets the opposite implant across the full width.
+set pimplant [expr {$fev::ptap_top + $fev::rule_implant_enclosure}]
+set nimplant [expr {$fev::ntap_bottom - $fev::rule_implant_enclosure}]
+fev::template_layers [list \
+    nsdm [list [list 0 $pimplant $width $fev::implant_edge] \
+               [list 0 $nimplant $width $fev::row_height]] \
+    psdm [list [list 0 0 $width $pimplant] \
+               [list 0 $fev::implant_edge $width $nimplant]]]

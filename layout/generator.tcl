@@ -1,0 +1,355 @@
+#------------------------------------------------------------------------------
+# generator.tcl  Magic procedures that draw Fevrin cells
+#------------------------------------------------------------------------------
+
+namespace eval fev {
+    variable cell         ""
+    variable width        0.0
+    variable scale        0.0
+    variable device_count 0
+    variable ports        {}
+}
+
+#------------------------------------------------------------------------------
+# Checks that need no layout
+#------------------------------------------------------------------------------
+
+proc fev::check_size {type w l} {
+    variable devices
+    variable min_width
+    variable min_length
+    if {![dict exists $devices $type]} {
+        error "fev: device type '$type' is not one of: [dict keys $devices]"
+    }
+    foreach {name value limit} [list W $w $min_width L $l $min_length] {
+        if {![string is double -strict $value]} {
+            error "fev: $type $name '$value' is not a number"
+        }
+        # Compare on the 5 nm grid so that 0.42 is not refused as 0.41999.
+        if {round($value * 200) < round($limit * 200)} {
+            error "fev: $type $name = $value um is below the $limit um minimum"
+        }
+    }
+}
+
+proc fev::check_tech {} {
+    if {![info exists ::env(PDK)]} {
+        error "fev: PDK is not set"
+    }
+    if {[catch {tech name} name] || $name ne $::env(PDK)} {
+        error "fev: Magic runs tech '$name', not $::env(PDK); check PDK_ROOT and PDK"
+    }
+}
+
+proc fev::on_grid {value} {
+    expr {abs($value * 200 - round($value * 200)) < 1e-6}
+}
+
+#------------------------------------------------------------------------------
+# Units
+#------------------------------------------------------------------------------
+
+proc fev::internal {um} {
+    variable scale
+    expr {int(round($um / $scale))}
+}
+
+proc fev::box_um {x1 y1 x2 y2} {
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+}
+
+proc fev::box_list {args} {
+    set values {}
+    foreach value $args {
+        lappend values [internal $value]
+    }
+    return $values
+}
+
+#------------------------------------------------------------------------------
+# Cell start
+#------------------------------------------------------------------------------
+
+proc fev::start_cell {name sites} {
+    variable cell
+    variable width
+    variable scale
+    variable site_width
+    variable device_count
+    variable ports
+    check_tech
+    if {![string is integer -strict $sites] || $sites < 1} {
+        error "fev: $name needs a whole number of sites, not '$sites'"
+    }
+    drc off
+    snap internal
+    set scale [cif scale out]
+    set cell $name
+    set width [expr {$sites * $site_width}]
+    set device_count 0
+    set ports {}
+    cellname create ${name}_devices
+    load ${name}_devices
+    box values 0 0 0 0
+}
+
+#------------------------------------------------------------------------------
+# Devices
+#------------------------------------------------------------------------------
+
+# Place a gencell device with its diffusion centred at (xc, yc). Gate
+# contacts and vias are left out and drawn by the cell, which wires on li1.
+proc fev::device {type xc yc w l {fingers 1}} {
+    variable devices
+    variable device_count
+    check_size $type $w $l
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "fev: finger count '$fingers' is not a whole number"
+    }
+    set model [dict get $devices $type]
+    set gname [magic::gencell_makecell sky130::$model \
+        w $w l $l nf $fingers m 1 guard 0 topc 0 botc 0 \
+        full_metal 0 viasrc 0 viadrn 0 viagate 0]
+    box values 0 0 0 0
+    getcell $gname child 0 0 parent [internal $xc] [internal $yc]
+    incr device_count
+    return $gname
+}
+
+# Diffusion pitch of a multi-finger gencell device: gate plus one contact.
+proc fev::finger_pitch {l} {
+    expr {$l + 0.29}
+}
+
+proc fev::diff_length {l fingers} {
+    expr {$fingers * [finger_pitch $l] + 0.29}
+}
+
+# nfets stand on the bottom of the n band and pfets hang from the top of the
+# p band, so the gap between them stays free for gate contacts.
+proc fev::nfet {xc w l {fingers 1}} {
+    variable ndiff_bottom
+    variable ndiff_top
+    if {round(($ndiff_bottom + $w) * 200) > round($ndiff_top * 200)} {
+        error "fev: nfet W = $w um does not fit the n band"
+    }
+    device nfet $xc [expr {$ndiff_bottom + $w / 2.0}] $w $l $fingers
+}
+
+proc fev::pfet {xc w l {fingers 1}} {
+    variable pdiff_bottom
+    variable pdiff_top
+    if {round(($pdiff_top - $w) * 200) < round($pdiff_bottom * 200)} {
+        error "fev: pfet W = $w um does not fit the p band"
+    }
+    device pfet $xc [expr {$pdiff_top - $w / 2.0}] $w $l $fingers
+}
+
+# x of each source/drain contact column of a device centred at xc.
+proc fev::columns {xc l fingers} {
+    set pitch [finger_pitch $l]
+    set first [expr {$xc - $fingers * $pitch / 2.0}]
+    set result {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend result [expr {$first + $i * $pitch}]
+    }
+    return $result
+}
+
+# x of each gate centre of a device centred at xc.
+proc fev::gates {xc l fingers} {
+    set pitch [finger_pitch $l]
+    set first [expr {$xc - ($fingers - 1) * $pitch / 2.0}]
+    set result {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend result [expr {$first + $i * $pitch}]
+    }
+    return $result
+}
+
+# Flatten the placed devices into the cell itself; every later edit, and
+# every planted fault, then acts on flat paint.
+proc fev::flatten_devices {} {
+    variable cell
+    flatten $cell
+    load $cell
+    cellname delete ${cell}_devices
+    foreach name [cellname list allcells] {
+        if {[string match "sky130_fd_pr__*" $name]} {
+            cellname delete $name
+        }
+    }
+    box values 0 0 0 0
+}
+
+#------------------------------------------------------------------------------
+# Paint and contacts
+#------------------------------------------------------------------------------
+
+proc fev::paint {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    magic::paint $layer
+}
+
+proc fev::erase {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    magic::erase $layer
+}
+
+# Poly contact with poly around it and li1 over it, 0.08 um past the cut
+# in y so that li1 may leave the contact in either direction.
+proc fev::poly_contact {xc yc} {
+    set half [expr {0.17 / 2.0}]
+    paint poly [expr {$xc - $half - 0.05}] [expr {$yc - $half - 0.08}] \
+        [expr {$xc + $half + 0.05}] [expr {$yc + $half + 0.08}]
+    paint li [expr {$xc - $half}] [expr {$yc - $half - 0.08}] \
+        [expr {$xc + $half}] [expr {$yc + $half + 0.08}]
+    paint pc [expr {$xc - $half}] [expr {$yc - $half}] \
+        [expr {$xc + $half}] [expr {$yc + $half}]
+}
+
+# li1 to met1 contact; met1 reaches 0.06 um past the cut in x.
+proc fev::mcon {xc yc} {
+    set half [expr {0.17 / 2.0}]
+    paint li [expr {$xc - $half}] [expr {$yc - $half}] \
+        [expr {$xc + $half}] [expr {$yc + $half}]
+    paint metal1 [expr {$xc - $half - 0.06}] [expr {$yc - $half - 0.03}] \
+        [expr {$xc + $half + 0.06}] [expr {$yc + $half + 0.03}]
+    paint mcon [expr {$xc - $half}] [expr {$yc - $half}] \
+        [expr {$xc + $half}] [expr {$yc + $half}]
+}
+
+# Tap diffusion with one contact at its centre, tied by a solid li1 block
+# to the rail at rail_y so that no li1 notch forms beside the contact.
+proc fev::tap {type x1 y1 x2 y2 rail_y} {
+    switch -- $type {
+        ptap {set diffusion mvpsd; set contact mvpsc}
+        ntap {set diffusion mvnsd; set contact mvnsc}
+        default {error "fev: tap type '$type' is not ptap or ntap"}
+    }
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set half [expr {0.17 / 2.0}]
+    paint $diffusion $x1 $y1 $x2 $y2
+    set far [expr {$rail_y < $yc ? $yc + $half : $yc - $half}]
+    paint li [expr {$xc - $half - 0.08}] [expr {min($far, $rail_y)}] \
+        [expr {$xc + $half + 0.08}] [expr {max($far, $rail_y)}]
+    paint $contact [expr {$xc - $half}] [expr {$yc - $half}] \
+        [expr {$xc + $half}] [expr {$yc + $half}]
+}
+
+#------------------------------------------------------------------------------
+# Rails, wells and mask hints
+#------------------------------------------------------------------------------
+
+proc fev::site_centres {} {
+    variable width
+    variable site_width
+    set result {}
+    set sites [expr {int(round($width / $site_width))}]
+    for {set i 0} {$i < $sites} {incr i} {
+        lappend result [expr {($i + 0.5) * $site_width}]
+    }
+    return $result
+}
+
+proc fev::rails {} {
+    variable width
+    variable row_height
+    variable rail_met1_width
+    variable rail_li1_width
+    set met_half [expr {$rail_met1_width / 2.0}]
+    set li_half  [expr {$rail_li1_width / 2.0}]
+    foreach {name y use} [list VGND 0.0 ground VPWR $row_height power] {
+        paint li 0 [expr {$y - $li_half}] $width [expr {$y + $li_half}]
+        paint metal1 0 [expr {$y - $met_half}] $width [expr {$y + $met_half}]
+        foreach x [site_centres] {
+            paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] \
+                [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+        pin $name metal1 0 [expr {$y - $met_half}] $width [expr {$y + $met_half}] \
+            inout $use
+    }
+}
+
+# Default implant bands: NSDM below the implant edge, PSDM above it.
+proc fev::implant_bands {} {
+    variable width
+    variable row_height
+    variable implant_edge
+    list nsdm [list 0 0 $width $implant_edge] \
+         psdm [list 0 $implant_edge $width $row_height]
+}
+
+# Clip every well and marker that gencell drew to the template and set the
+# mask hints, so that every cell carries the same edges.
+proc fev::template_layers {{bands {}}} {
+    variable width
+    variable row_height
+    variable nwell_bottom
+    variable nwell_top_ext
+    variable nwell_side_ext
+    variable hvi_bottom_ext
+    variable hvntm_bottom
+    variable hvntm_top
+    if {$bands eq {}} {
+        set bands [implant_bands]
+    }
+    set left   [expr {-$nwell_side_ext}]
+    set right  [expr {$width + $nwell_side_ext}]
+    set top    [expr {$row_height + $nwell_top_ext}]
+    box values -100000 -100000 100000 100000
+    magic::erase nwell
+    paint nwell $left $nwell_bottom $right $top
+
+    property FIXED_BBOX [box_list 0 0 $width $row_height]
+    property MASKHINTS_STDCELL [box_list 0 0 $width $row_height]
+    property MASKHINTS_HVI [box_list $left [expr {-$hvi_bottom_ext}] $right $top]
+    property MASKHINTS_HVNTM [box_list 0 $hvntm_bottom $width $hvntm_top]
+    set nsdm {}
+    foreach rect [dict get $bands nsdm] {
+        lappend nsdm {*}[box_list {*}$rect]
+    }
+    set psdm {}
+    foreach rect [dict get $bands psdm] {
+        lappend psdm {*}[box_list {*}$rect]
+    }
+    property MASKHINTS_NSDM $nsdm
+    property MASKHINTS_PSDM $psdm
+}
+
+#------------------------------------------------------------------------------
+# Pins
+#------------------------------------------------------------------------------
+
+proc fev::pin {name layer x1 y1 x2 y2 direction {use signal}} {
+    variable ports
+    box_um $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+    port $name class $direction
+    port $name use $use
+    lappend ports $name
+}
+
+#------------------------------------------------------------------------------
+# Finish and write
+#------------------------------------------------------------------------------
+
+proc fev::finish {build {symmetry "X Y"}} {
+    variable cell
+    variable width
+    variable row_height
+    variable site_name
+    property LEFclass CORE
+    property LEFsite $site_name
+    property LEFsymmetry $symmetry
+    box values 0 0 0 0
+    select clear
+    foreach folder {gds lef mag} {
+        file mkdir [file join $build $folder]
+    }
+    gds write [file join $build gds $cell.gds]
+    lef write [file join $build lef $cell.lef]
+    save [file join $build mag $cell]
+}
