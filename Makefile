@@ -6,6 +6,9 @@ CELLS  := fev_inv_2 fev_tap_1
 BUILD  := build
 JOBS   ?= $(shell nproc)
 
+export PDK_ROOT ?= /opt/pdk
+export PDK      ?= sky130A
+
 MAKEFLAGS += --jobs=$(JOBS) --no-builtin-rules
 
 LAYOUT_SOURCES := layout/template.tcl layout/generator.tcl layout/build_cell.tcl
@@ -21,7 +24,11 @@ all: cells
 
 cells: $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/lef/fev_site.lef
 
-$(BUILD)/gds/%.gds: layout/cells/%.tcl $(LAYOUT_SOURCES)
+$(BUILD)/template.ok: layout/template.tcl layout/template_check.tcl layout/check_template.tcl
+	mkdir -p $(dir $@)
+	tclsh layout/check_template.tcl > $@
+
+$(BUILD)/gds/%.gds: layout/cells/%.tcl $(LAYOUT_SOURCES) $(BUILD)/template.ok
 	tclsh layout/build_cell.tcl $* $(BUILD)
 
 $(BUILD)/lef/fev_site.lef: layout/site_lef.tcl layout/template.tcl

@@ -77,10 +77,10 @@ proc fev::start_cell {name sites} {
     variable site_width
     variable device_count
     variable ports
-    check_tech
     if {![string is integer -strict $sites] || $sites < 1} {
         error "fev: $name needs a whole number of sites, not '$sites'"
     }
+    check_tech
     drc off
     snap internal
     set scale [cif scale out]

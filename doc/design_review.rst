@@ -1,0 +1,141 @@
+==========================
+Fevrin design review
+==========================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below gives the failing case, its severity, the fix, and the test
+or run that covers it. Rows 1 to 13 come from the first review and rows 14
+to 16 from a second reading of the plan and specification, in which nothing
+was simulated. A row whose cover belongs to a part not built yet says so and
+stays open, with its row in signoff/pending.
+
+1. Findings
+===========
+
+The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - tapcell's -distance puts the first tap one pitch in (two in MX rows),
+       so row ends and fixed groups are untapped and LU.3 fails
+     - high
+     - every row starts and ends with fev_tap_1, pitch given in microns,
+       taps placed inside fixed groups, fev_tap_1 SYMMETRY X Y
+     - open: the tap-pitch check and the routed block are not built
+       (pending check:tappitch, block:fev_shuttle)
+   * - 2
+     - side keep-outs from same-layer spacing put fev_tap_1's P-tap 0.30 um
+       from a neighbour's nfet (diff/tap.15b needs 0.37 um)
+     - high
+     - P-tap keeps 0.22 um from a side and lies 0.76 um below the lowest
+       p-diffusion
+     - rule ndiff_to_ptap_side of layout/check_template.tcl; signoff
+       abutment on fev_inv_2 and fev_tap_1 (passes)
+   * - 3
+     - HVNTM written per cell leaves gaps under 0.70 um between cells
+       (hvntm.2)
+     - high
+     - one HVNTM band from mask hints, kept 0.185 um clear of the P-tap
+     - rules ptap_to_hvntm and hvntm_spacing_across_rail of the template
+       check; signoff abutment (passes). The case with fev_fill_1 between two
+       cells is open until the fill cells exist (pending cell:fev_fill_1)
+   * - 4
+     - an MX row above an R0 row puts nwells 2 Y_NW apart; nwell.8 needs
+       2.0 um
+     - high
+     - Y_NW of at least 1.00 um (1.745 um chosen)
+     - rule nwell_spacing_across_rail of the template check; signoff
+       abutment, which stacks rows on shared rails (passes)
+   * - 5
+     - only Q of fev_arb_1 is loaded, biasing the arbiter by 10 to 40 ps
+     - high
+     - both latch nodes buffered by identical mirrored inverters, both
+       outputs captured alike
+     - open: fev_arb_1 and make skew are not built (pending cell:fev_arb_1,
+       report:skew)
+   * - 6
+     - router-drawn stage nets differ by microns, 1 to 3 ps per switch
+     - high
+     - stage nets made short and alike by placement; as-placed skew
+       reported per switch
+     - open: pending report:skew
+   * - 7
+     - the reset challenge adds every stage's skew coherently
+     - medium
+     - challenge register resets to all-crossed; the study reports the
+       worst challenge
+     - open: pending report:mismatch
+   * - 8
+     - gencell raises small devices silently, so DRC faults planted through
+       device sizes build clean cells
+     - medium
+     - cells are flattened after placement and faults cut the flat cell;
+       the generator refuses W below 0.42 um and L below 0.50 um before
+       gencell is called
+     - tests/test_generator.py (refusal before gencell); the three DRC faults
+       are open (pending fault:mv_diff_narrow, fault:poly_overhang_short,
+       fault:contact_near_gate)
+   * - 9
+     - kit mismatch fixes almost every fev_xcbit_1 bit
+     - medium
+     - noise runs report flip probability and min-entropy; the array is
+       described as an identification source
+     - open: pending report:mismatch
+   * - 10
+     - fev_dfrtp_1's reset arc has no rising edge, so its imbalance is
+       undefined
+     - medium
+     - imbalance taken only over arcs with both output edges
+     - open: pending bench:balance
+   * - 11
+     - the installed tech writes the boundary on 235/4 and uses 81/4 as the
+       STDCELL marker
+     - medium
+     - FIXED_BBOX and MASKHINTS_STDCELL set over the cell box
+     - signoff lef and drc on both cells (pass); the tech-table report is
+       open (pending check:techtable)
+   * - 12
+     - gencell's own nwell reaches below the template band and notches
+       against fev_tap_1
+     - high
+     - the generator erases every nwell and paints the one band in every cell
+     - signoff drc and abutment on fev_inv_2 and fev_tap_1 (pass)
+   * - 13
+     - one ngspice start per arc and slew costs most of the CI budget
+     - high
+     - one deck per cell and corner, with the continuous model files only
+     - open: the characteriser is not written (pending fevrin:liberty)
+   * - 14
+     - fev_pufsw_1 mirrored about its centre line and abutted along a row
+       gives stage nets of W + b - a and W + a - b, which differ by 2 |a - b|;
+       1.92 um uses the whole 0.5 ps budget
+     - high
+     - the 16 switches and the arbiter are stacked in one column, one per
+       row, on a common vertical axis; each output pin lies at the x of the
+       same side's input pin, so each stage pair is a mirrored met2 pair
+     - open: fev_pufsw_1 is not drawn (pending cell:fev_pufsw_1,
+       block:fev_shuttle)
+   * - 15
+     - the plan flags a response unresolved when the two capture flops
+       disagree, but a resolved arbiter gives Q and QN that differ and an
+       idle or metastable one gives equal outputs
+     - high
+     - a response is valid when captured Q and QN differ, unresolved when
+       equal; tested with T first, B first and no launch
+     - open: pending block:fev_shuttle
+   * - 16
+     - the mismatch model sums stage delays only and leaves out each
+       arbiter's own offset, so uniformity and Hamming distance look better
+       than the circuit
+     - medium
+     - each seed's arbiter offset found by bisection with the same mismatch
+       draw and added to the delay sum
+     - open: pending report:mismatch

@@ -1,0 +1,60 @@
+#------------------------------------------------------------------------------
+# conftest.py  Shared helpers for the Fevrin tests
+#------------------------------------------------------------------------------
+
+import os
+import pathlib
+import subprocess
+import tempfile
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LAYOUT = ROOT / "layout"
+
+
+def run_tcl(script, cwd=None, env=None):
+    """Run a Tcl script text in tclsh, from a file so that an error exits 1."""
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl") as handle:
+        handle.write(script)
+        handle.flush()
+        return subprocess.run(["tclsh", handle.name], text=True, capture_output=True,
+                              cwd=cwd or ROOT, env=env, timeout=60)
+
+
+def magicrc():
+    pdk_root = os.environ["PDK_ROOT"]
+    pdk = os.environ["PDK"]
+    return pathlib.Path(pdk_root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+
+
+def run_magic(script, tmp_path):
+    """Run a Tcl script in batch Magic with the kit's rc file."""
+    path = tmp_path / "script.tcl"
+    path.write_text(script + "\nquit -noprompt\n")
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(path)],
+                          text=True, capture_output=True, cwd=tmp_path, timeout=120)
+
+
+def template_values(template=LAYOUT / "template.tcl"):
+    """Every fev:: variable of a template file, as floats where they are numbers."""
+    result = run_tcl(f"""
+source {{{template}}}
+foreach name [lsort [info vars ::fev::*]] {{
+    puts "[namespace tail $name] [set $name]"
+}}
+""")
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" ")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            values[name] = value
+    return values
+
+
+@pytest.fixture(scope="session")
+def template():
+    return template_values()

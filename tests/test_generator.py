@@ -1,0 +1,99 @@
+#------------------------------------------------------------------------------
+# test_generator.py  Device limits and kit checks of the generator
+#------------------------------------------------------------------------------
+
+import os
+import subprocess
+
+import pytest
+
+from conftest import LAYOUT, ROOT, run_magic, run_tcl
+
+SOURCES = f"""
+source {{{LAYOUT / "template.tcl"}}}
+source {{{LAYOUT / "generator.tcl"}}}
+"""
+
+
+def check_size(kind, width, length):
+    return run_tcl(SOURCES + f"fev::check_size {kind} {width} {length}\n")
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_minimum_sizes_accepted(kind):
+    result = check_size(kind, 0.42, 0.50)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+@pytest.mark.parametrize("width,length,name", [(0.41, 0.50, "W"), (0.42, 0.49, "L")])
+def test_size_below_minimum_refused(kind, width, length, name):
+    result = check_size(kind, width, length)
+    assert result.returncode != 0
+    assert f"{kind} {name} = " in result.stderr and "below" in result.stderr
+
+
+@pytest.mark.parametrize("kind,width,length,text", [
+    ("nfet", "wide", 0.5, "not a number"),
+    ("nfet", 0.42, "", "not a number"),
+    ("nfet_01v8", 0.42, 0.5, "not one of"),
+])
+def test_garbled_device_refused(kind, width, length, text):
+    result = check_size(kind, f"{{{width}}}", f"{{{length}}}")
+    assert result.returncode != 0
+    assert text in result.stderr
+
+
+def test_fractional_site_count_refused():
+    result = run_tcl(SOURCES + "fev::start_cell fev_bad_1 2.5\n")
+    assert result.returncode != 0
+    assert "whole number of sites" in result.stderr
+
+
+def test_small_device_never_reaches_gencell(tmp_path):
+    """mos_check would raise a small device silently, so the refusal must come first."""
+    result = run_magic(SOURCES + """
+set ::env(PDK) [tech name]
+fev::start_cell fev_probe_1 4
+proc gencells {} {llength [lsearch -all [cellname list allcells] sky130_fd_pr__*]}
+foreach {type width length} {nfet 0.41 0.5 pfet 0.42 0.49 nfet 0.42 0.5 pfet 0.42 0.5} {
+    set refused [catch {fev::device $type 1.0 2.0 $width $length} message]
+    puts "RESULT $type $width $length refused=$refused gencells=[gencells]"
+}
+""", tmp_path)
+    lines = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("RESULT")]
+    assert lines == [
+        ["nfet", "0.41", "0.5", "refused=1", "gencells=0"],
+        ["pfet", "0.42", "0.49", "refused=1", "gencells=0"],
+        ["nfet", "0.42", "0.5", "refused=0", "gencells=1"],
+        ["pfet", "0.42", "0.5", "refused=0", "gencells=2"],
+    ], result.stdout + result.stderr
+
+
+def build(tmp_path, **overrides):
+    env = dict(os.environ, **overrides)
+    return subprocess.run(["tclsh", str(LAYOUT / "build_cell.tcl"), "fev_inv_2", str(tmp_path)],
+                          text=True, capture_output=True, cwd=ROOT, env=env, timeout=120)
+
+
+def test_unknown_kit_name_fails_clearly(tmp_path):
+    result = build(tmp_path, PDK="nokit")
+    assert result.returncode == 1
+    assert "nokit" in result.stderr and "check PDK_ROOT and PDK" in result.stderr
+
+
+def test_missing_tech_file_fails_clearly(tmp_path):
+    kit = tmp_path / "kit"
+    techdir = kit / os.environ["PDK"] / "libs.tech" / "magic"
+    techdir.mkdir(parents=True)
+    (techdir / f"{os.environ['PDK']}.magicrc").write_text("")
+    result = build(tmp_path / "out", PDK_ROOT=str(kit))
+    assert result.returncode == 1
+    assert f"{os.environ['PDK']}.tech" in result.stderr
+
+
+def test_missing_cell_source_fails(tmp_path):
+    result = subprocess.run(["tclsh", str(LAYOUT / "build_cell.tcl"), "fev_none_1", str(tmp_path)],
+                            text=True, capture_output=True, cwd=ROOT, timeout=60)
+    assert result.returncode == 1
+    assert "no layout source" in result.stderr
