@@ -174,12 +174,89 @@ proc fev::flatten_devices {} {
     flatten $cell
     load $cell
     cellname delete ${cell}_devices
+    if {[lsearch -exact [cellname list allcells] ${cell}_half] >= 0} {
+        cellname delete ${cell}_half
+    }
     foreach name [cellname list allcells] {
         if {[string match "sky130_fd_pr__*" $name]} {
             cellname delete $name
         }
     }
     box values 0 0 0 0
+}
+
+#------------------------------------------------------------------------------
+# Mirrored halves
+#------------------------------------------------------------------------------
+
+# Everything drawn after this, devices and wires, goes into a half cell in
+# the coordinates of the whole cell.
+proc fev::start_half {} {
+    variable cell
+    if {$cell eq ""} {
+        error "fev: start_half needs a cell, call fev::start_cell first"
+    }
+    cellname create ${cell}_half
+    load ${cell}_half
+    box values 0 0 0 0
+}
+
+# Place the half as drawn and flipped about the vertical centre line, then
+# flatten both into the cell, so the two halves cannot drift apart.
+proc fev::mirror_halves {} {
+    variable cell
+    variable width
+    if {$cell eq "" || [lsearch -exact [cellname list allcells] ${cell}_half] < 0} {
+        error "fev: mirror_halves needs a half, call fev::start_half first"
+    }
+    load ${cell}_devices
+    box values 0 0 0 0
+    getcell ${cell}_half child 0 0 parent 0 0
+    getcell ${cell}_half h child 0 0 parent [internal $width] 0
+    flatten_devices
+}
+
+proc fev::mirror_x {x} {
+    variable width
+    expr {$width - $x}
+}
+
+# Least width and spacing of each wiring layer.
+proc fev::wire_rule {layer} {
+    switch -- $layer {
+        li - locali {return {0.17 0.17}}
+        metal1 - m1 {return {0.14 0.14}}
+        metal2 - m2 {return {0.14 0.14}}
+        default {error "fev: '$layer' is not a wiring layer (li, metal1, metal2)"}
+    }
+}
+
+# Two horizontal wires that cross the centre line as mirror images of each
+# other. The first runs from x_near to x_far at y_first, the second is its
+# mirror at y_second. Their tracks are the only difference between them.
+proc fev::crossing_pair {layer x_near x_far y_first y_second wire_width} {
+    variable width
+    lassign [wire_rule $layer] least_width least_space
+    foreach value [list $x_near $x_far $y_first $y_second $wire_width] {
+        if {![string is double -strict $value]} {
+            error "fev: crossing_pair value '$value' is not a number"
+        }
+    }
+    set centre [expr {$width / 2.0}]
+    if {!($x_near < $centre && $x_far > $centre)} {
+        error "fev: crossing wire from $x_near to $x_far does not cross the centre line at $centre"
+    }
+    if {round($wire_width * 200) < round($least_width * 200)} {
+        error "fev: $layer crossing wire $wire_width um is narrower than $least_width um"
+    }
+    set pitch [expr {abs($y_first - $y_second)}]
+    if {round($pitch * 200) < round(($wire_width + $least_space) * 200)} {
+        error "fev: $layer crossing wires $pitch um apart, below [expr {$wire_width + $least_space}] um"
+    }
+    set half [expr {$wire_width / 2.0}]
+    paint $layer $x_near [expr {$y_first - $half}] $x_far [expr {$y_first + $half}]
+    paint $layer [mirror_x $x_far] [expr {$y_second - $half}] \
+        [mirror_x $x_near] [expr {$y_second + $half}]
 }
 
 #------------------------------------------------------------------------------
