@@ -5,6 +5,7 @@
 import os
 import subprocess
 
+import klayout.db as db
 import pytest
 
 from conftest import LAYOUT, ROOT, run_magic, run_tcl
@@ -97,3 +98,72 @@ def test_missing_cell_source_fails(tmp_path):
                             text=True, capture_output=True, cwd=ROOT, timeout=60)
     assert result.returncode == 1
     assert "no layout source" in result.stderr
+
+
+#------------------------------------------------------------------------------
+# Mirrored halves and crossing wires
+#------------------------------------------------------------------------------
+
+# Cell 5 sites wide, centre line at 1.2 um. Each case: arguments and whether
+# they are accepted.
+CROSSING_CASES = [
+    ("li 0.5 1.9 2.0 2.34 0.17", True),        # pitch at width + spacing
+    ("li 0.5 1.9 2.0 2.335 0.17", False),      # 5 nm closer
+    ("metal1 0.5 1.9 2.0 2.28 0.14", True),
+    ("metal1 0.5 1.9 2.0 2.275 0.14", False),
+    ("li 0.5 1.9 2.0 2.4 0.165", False),       # narrower than li1 allows
+    ("li 0.5 1.2 2.0 2.4 0.17", False),        # ends on the centre line
+    ("li 1.2 1.9 2.0 2.4 0.17", False),        # starts on the centre line
+    ("li 0.5 1.9 2.0 2.4 wide", False),
+    ("poly 0.5 1.9 2.0 2.4 0.17", False),
+]
+
+
+@pytest.fixture(scope="module")
+def crossing_results(tmp_path_factory):
+    cases = "\n".join(
+        f'puts "CASE [expr {{![catch {{fev::crossing_pair {args}}} message]}}] $message"'
+        for args, _ in CROSSING_CASES)
+    result = run_magic(SOURCES + f"""
+set ::env(PDK) [tech name]
+puts "NOHALF [catch {{fev::start_cell fev_probe_1 5; fev::mirror_halves}} message] $message"
+{cases}
+""", tmp_path_factory.mktemp("crossing"))
+    lines = [line.split(" ", 2) for line in result.stdout.splitlines()
+             if line.startswith(("CASE", "NOHALF"))]
+    assert len(lines) == len(CROSSING_CASES) + 1, result.stdout + result.stderr
+    return lines
+
+
+@pytest.mark.parametrize("index", range(len(CROSSING_CASES)),
+                         ids=[args for args, _ in CROSSING_CASES])
+def test_crossing_pair_limits(crossing_results, index):
+    accepted = crossing_results[index + 1][1] == "1"
+    assert accepted == CROSSING_CASES[index][1], crossing_results[index + 1]
+
+
+def test_mirror_needs_a_half(crossing_results):
+    assert crossing_results[0][1] == "1"
+    assert "start_half" in crossing_results[0][2]
+
+
+def test_mirrored_half_is_exact(tmp_path):
+    """A device and a wire drawn in the half reappear flipped about W/2."""
+    gds = tmp_path / "mirror.gds"
+    run_magic(SOURCES + f"""
+set ::env(PDK) [tech name]
+fev::start_cell fev_probe_1 5
+fev::start_half
+fev::nfet 0.6 0.65 0.5
+fev::paint li 0.3 1.6 0.9 1.77
+fev::mirror_halves
+gds write {gds}
+""", tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    for layer in [(65, 20), (67, 20)]:
+        region = db.Region(top.begin_shapes_rec(layout.find_layer(*layer))).merged()
+        flipped = region.transformed(db.Trans(db.Trans.M90, 2400, 0))
+        assert not region.is_empty()
+        assert (region ^ flipped).is_empty(), layer
