@@ -349,13 +349,15 @@ proc fev::rails {} {
     }
 }
 
-# Default implant bands: NSDM below the implant edge, PSDM above it.
+# Default implant bands: the PSDM strip on the VGND edge, NSDM up to the
+# implant edge, PSDM above it.
 proc fev::implant_bands {} {
     variable width
     variable row_height
     variable implant_edge
-    list nsdm [list 0 0 $width $implant_edge] \
-         psdm [list 0 $implant_edge $width $row_height]
+    variable psdm_strip_top
+    list nsdm [list [list 0 $psdm_strip_top $width $implant_edge]] \
+         psdm [list [list 0 0 $width $psdm_strip_top] [list 0 $implant_edge $width $row_height]]
 }
 
 # Clip every well and marker that gencell drew to the template and set the
@@ -379,20 +381,35 @@ proc fev::template_layers {{bands {}}} {
     magic::erase nwell
     paint nwell $left $nwell_bottom $right $top
 
+    set hints [dict create \
+        STDCELL [list [list 0 0 $width $row_height]] \
+        HVI     [list [list $left [expr {-$hvi_bottom_ext}] $right $top]] \
+        HVNTM   [list [list 0 $hvntm_bottom $width $hvntm_top]] \
+        NSDM    [dict get $bands nsdm] \
+        PSDM    [dict get $bands psdm]]
+    mask_hints $hints
     property FIXED_BBOX [box_list 0 0 $width $row_height]
-    property MASKHINTS_STDCELL [box_list 0 0 $width $row_height]
-    property MASKHINTS_HVI [box_list $left [expr {-$hvi_bottom_ext}] $right $top]
-    property MASKHINTS_HVNTM [box_list 0 $hvntm_bottom $width $hvntm_top]
-    set nsdm {}
-    foreach rect [dict get $bands nsdm] {
-        lappend nsdm {*}[box_list {*}$rect]
+}
+
+# Magic 8.3.629 can keep only the first box of a mask-hint property set
+# after another property, so at most one layer may have several boxes, and
+# it is set before any other property of the cell.
+proc fev::mask_hints {hints} {
+    set several [dict filter $hints script {layer boxes} {expr {[llength $boxes] > 1}}]
+    if {[dict size $several] > 1} {
+        error "fev: mask hints of [join [dict keys $several] " and "] both have several boxes"
     }
-    set psdm {}
-    foreach rect [dict get $bands psdm] {
-        lappend psdm {*}[box_list {*}$rect]
+    foreach layer [concat [dict keys $several] [dict keys $hints]] {
+        if {[info exists done($layer)]} {
+            continue
+        }
+        set done($layer) 1
+        set values {}
+        foreach rect [dict get $hints $layer] {
+            lappend values {*}[box_list {*}$rect]
+        }
+        property MASKHINTS_$layer $values
     }
-    property MASKHINTS_NSDM $nsdm
-    property MASKHINTS_PSDM $psdm
 }
 
 #------------------------------------------------------------------------------

@@ -44,12 +44,18 @@ namespace eval fev {
     variable implant_edge     1.745
     variable pdiff_bottom     2.075
     variable pdiff_top        3.795
-    variable ntap_bottom      3.685
-    variable ntap_top         3.935
+    variable ntap_bottom      3.315
+    variable ntap_top         3.565
 
-    # Nwell reaches past the top edge and both sides by the MV N-tap and
-    # p-diffusion enclosure, so a lone cell is clean and neighbours merge.
-    variable nwell_top_ext    0.195
+    # Every cell carries the P-tap's PSDM strip along the VGND edge and PSDM
+    # up to the VPWR edge, so implants never meet corner to corner across a
+    # rail. The NSDM of fev_tap_1 stops 0.38 um below VPWR.
+    variable psdm_strip_top   0.51
+    variable nsdm_island_top  3.69
+
+    # Nwell reaches past the top edge and both sides by the MV p-diffusion
+    # enclosure, so a lone cell is clean and neighbours merge.
+    variable nwell_top_ext    0.055
     variable nwell_side_ext   0.18
 
     # Magic grows the HVI of the small P-tap to 0.84 um, 0.16 um past the

@@ -21,6 +21,13 @@ proc fev::template_rules {} {
         {psdm_over_pdiff             implant_edge      pdiff_bottom  rule_implant_enclosure} \
         {pdiff_li1_to_vpwr_rail      pdiff_top+rule_li1_overhang  row_height-rail_li1_width/2  rule_li1_spacing} \
         {nwell_over_ntap_top         ntap_top          row_height+nwell_top_ext  rule_nwell_over_ntap} \
+        {nwell_over_pdiff_top        pdiff_top         row_height+nwell_top_ext  rule_nwell_over_pdiff} \
+        {psdm_strip_over_ptap        ptap_top          psdm_strip_top  rule_implant_enclosure} \
+        {psdm_strip_width            0                 psdm_strip_top  rule_implant_width} \
+        {nsdm_strip_to_ndiff         psdm_strip_top    ndiff_bottom    rule_implant_enclosure} \
+        {nsdm_band_width             psdm_strip_top    implant_edge    rule_implant_width} \
+        {nsdm_island_over_ntap_top   ntap_top          nsdm_island_top rule_implant_enclosure} \
+        {psdm_top_strip_width        nsdm_island_top   row_height      rule_implant_width} \
         {ntap_in_nwell               nwell_bottom      ntap_bottom   rule_nwell_over_ntap} \
         {tap_to_tap_across_top_rail  ntap_top          row_height    rule_mv_tap_spacing/2} \
         {nwell_over_pdiff_side       -nwell_side_ext   keepout_diff  rule_nwell_over_pdiff} \

@@ -167,3 +167,17 @@ gds write {gds}
         flipped = region.transformed(db.Trans(db.Trans.M90, 2400, 0))
         assert not region.is_empty()
         assert (region ^ flipped).is_empty(), layer
+
+
+def test_two_multi_box_hints_refused(tmp_path):
+    """Magic would drop boxes of the second, so the generator must refuse it."""
+    result = run_magic(SOURCES + """
+set ::env(PDK) [tech name]
+fev::start_cell fev_probe_1 2
+set one {{0 0 0.96 0.51} {0 1.745 0.96 4.07}}
+puts "TWO [catch {fev::mask_hints [dict create NSDM $one PSDM $one]} message] $message"
+puts "ONE [catch {fev::mask_hints [dict create NSDM {{0 0.51 0.96 1.745}} PSDM $one]} message]"
+""", tmp_path)
+    lines = {line.split()[0]: line for line in result.stdout.splitlines() if line.startswith(("TWO", "ONE"))}
+    assert lines["TWO"].startswith("TWO 1") and "NSDM and PSDM" in lines["TWO"], result.stdout
+    assert lines["ONE"] == "ONE 0"

@@ -19,11 +19,8 @@ fev::tap ntap $tap_left $fev::ntap_bottom $tap_right $fev::ntap_top $fev::row_he
 
 fev::rails
 
-# Implants: each tap gets the opposite implant across the full width.
-set pimplant [expr {$fev::ptap_top + $fev::rule_implant_enclosure}]
-set nimplant [expr {$fev::ntap_bottom - $fev::rule_implant_enclosure}]
+# Implants: one NSDM box from the PSDM strip past the N-tap
 fev::template_layers [list \
-    nsdm [list [list 0 $pimplant $width $fev::implant_edge] \
-               [list 0 $nimplant $width $fev::row_height]] \
-    psdm [list [list 0 0 $width $pimplant] \
-               [list 0 $fev::implant_edge $width $nimplant]]]
+    nsdm [list [list 0 $fev::psdm_strip_top $width $fev::nsdm_island_top]] \
+    psdm [list [list 0 0 $width $fev::psdm_strip_top] \
+               [list 0 $fev::nsdm_island_top $width $fev::row_height]]]
