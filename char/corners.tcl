@@ -1,0 +1,98 @@
+#------------------------------------------------------------------------------
+# corners.tcl  Corners from the limits file and their model lines
+#------------------------------------------------------------------------------
+
+namespace eval fev::char {}
+
+# The [[corner]] tables of a TOML limits file, as a dict by name.
+proc fev::char::read_corners {path} {
+    if {![file isfile $path]} {
+        error "char: no limits file $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set corners {}
+    set in_corner 0
+    foreach line $lines {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            set in_corner [expr {$line eq "\[\[corner\]\]"}]
+            if {$in_corner} {
+                lappend corners {}
+            }
+            continue
+        }
+        if {!$in_corner} {
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "char: unreadable line in $path: $line"
+        }
+        lset corners end [dict replace [lindex $corners end] $key [string trim $value \"]]
+    }
+
+    set result {}
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "char: a corner in $path has no $key"
+            }
+        }
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $corner $key]]} {
+                error "char: corner [dict get $corner name] has $key '[dict get $corner $key]'"
+            }
+        }
+        dict set result [dict get $corner name] $corner
+    }
+    if {![dict size $result]} {
+        error "char: no corner in $path"
+    }
+    return $result
+}
+
+# The parameter and continuous-model lines of one section of the kit's
+# combined library. The legacy discrete models that the section also
+# includes serve no g5v0d10v5 device and take most of the load time.
+proc fev::char::model_lines {library process} {
+    if {![file isfile $library]} {
+        error "char: no model library $library"
+    }
+    set handle [open $library]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set folder [file dirname $library]
+    set inside 0
+    set result {}
+    foreach line $lines {
+        if {[regexp -nocase "^\\.lib\\s+$process\\s*$" $line]} {
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\.endl} $line]} {
+            break
+        }
+        if {[regexp -nocase {^\.param} $line]} {
+            lappend result $line
+        } elseif {[regexp -nocase {^\.include\s+"?(continuous/(parameters_[a-z_]+|models_global|models_fet)\.spice)"?} \
+                $line -> file]} {
+            lappend result ".include [file join $folder $file]"
+        }
+    }
+    if {!$inside} {
+        error "char: no section '$process' in $library"
+    }
+    if {[llength [lsearch -all -regexp $result {models_fet}]] != 1} {
+        error "char: section '$process' of $library has no continuous fet models"
+    }
+    return $result
+}
