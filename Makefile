@@ -2,8 +2,10 @@
 # Makefile  Fevrin library build and test
 #------------------------------------------------------------------------------
 
-CELLS  := fev_inv_2 fev_tap_1
-BUILD  := build
+CELLS      := fev_inv_2 fev_tap_1 fev_nand2_1 fev_xcbit_1 fev_arb_1
+CHAR_CELLS := $(filter-out fev_tap_1 fev_xcbit_1 fev_arb_1,$(CELLS))
+CORNERS    := tt_025C_3v30 ss_100C_3v00
+BUILD      := build
 JOBS   ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
@@ -13,10 +15,10 @@ MAKEFLAGS += --jobs=$(JOBS) --no-builtin-rules
 
 LAYOUT_SOURCES := layout/template.tcl layout/generator.tcl layout/build_cell.tcl
 
-.PHONY: all cells views test clean
+.PHONY: all cells extract lib verilog views test clean
 .DELETE_ON_ERROR:
 
-all: cells
+all: cells lib verilog
 
 #------------------------------------------------------------------------------
 # Cells
@@ -35,15 +37,55 @@ $(BUILD)/lef/fev_site.lef: layout/site_lef.tcl layout/template.tcl
 	mkdir -p $(dir $@)
 	tclsh layout/site_lef.tcl $@
 
+#------------------------------------------------------------------------------
+# Extraction and characterisation
+#------------------------------------------------------------------------------
+
+CHAR_SOURCES := char/characterise.tcl char/logic.tcl char/corners.tcl char/cells.tcl \
+                signoff/fevrin.limits.toml
+
+extract: $(BUILD)/extracted/cells.stamp
+
+# One extraction run for all cells: signoff extract shares its work folder.
+$(BUILD)/extracted/cells.stamp: $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=cells/%.spice)
+	signoff extract signoff/fevrin.toml $(CELLS)
+	touch $@
+
+$(BUILD)/char/%.result: $(BUILD)/extracted/cells.stamp $(CHAR_SOURCES)
+	tclsh char/characterise.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) \
+	    $(BUILD)/extracted/$(notdir $*).spice $(dir $@)
+
+define corner_rules
+$(BUILD)/lib/fevrin__$(1).lib: $(CHAR_CELLS:%=$(BUILD)/char/$(1)/%.result) char/liberty.tcl
+	tclsh char/liberty.tcl $(1) $$@ $(BUILD)/lef $(CHAR_CELLS:%=$(BUILD)/char/$(1)/%.result)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+lib: $(CORNERS:%=$(BUILD)/lib/fevrin__%.lib)
+
+$(CHAR_CELLS:%=$(BUILD)/verilog/%.v): $(BUILD)/verilog/%.v: cells/%.v \
+        $(BUILD)/lib/fevrin__tt_025C_3v30.lib char/specify.tcl
+	tclsh char/specify.tcl $(BUILD)/lib/fevrin__tt_025C_3v30.lib $< $@
+
+# Cells with no Liberty timing keep their hand-written model as it is.
+$(filter-out $(CHAR_CELLS:%=$(BUILD)/verilog/%.v),$(CELLS:%=$(BUILD)/verilog/%.v)): \
+        $(BUILD)/verilog/%.v: cells/%.v
+	mkdir -p $(dir $@)
+	cp $< $@
+
+verilog: $(CELLS:%=$(BUILD)/verilog/%.v)
+
 # Refresh the committed views from a build.
-views: cells
+views: all
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/fev_site.lef lef/
+	cp $(CORNERS:%=$(BUILD)/lib/fevrin__%.lib) lib/
+	cp $(CELLS:%=$(BUILD)/verilog/%.v) cells/
 
 #------------------------------------------------------------------------------
 # Tests
 #------------------------------------------------------------------------------
 
-test: cells
+test: all
 	status=0; \
 	python3 -m pytest -q tests || status=1; \
 	signoff run signoff/fevrin.toml || status=1; \

@@ -17,5 +17,9 @@ module fev_inv_2 (
 
     not (Y, A);
 
+    // Timing from the tt Liberty, written by char/specify.tcl
+    specify
+        (A => Y) = (0.0898, 0.0879);
+    endspecify
 endmodule
 `endcelldefine

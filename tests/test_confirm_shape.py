@@ -69,3 +69,46 @@ def test_garbled_file_fails(tmp_path):
 def test_layout_without_devices_fails(tmp_path):
     path = write_gds(tmp_path / "empty.gds", [(68, 20, 0, 0, 500, 500)])
     assert confirm("poly_overhang", path).returncode == 2
+
+
+def cell_with_wires(wires, labels=()):
+    """A 7.2 um cell with met1 wires across its centre and li1 labels."""
+    shapes = [(235, 4, 0, 0, 7200, 4070), (68, 20, 0, -240, 7200, 240)]
+    shapes += [(68, 20, 1000, y, 6000, y + 230) for y in wires]
+    return shapes, labels
+
+
+def write_cell(path, wires, labels=()):
+    shapes, labels = cell_with_wires(wires, labels)
+    write_gds(path, shapes)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    for text, x in labels:
+        cell.shapes(layout.layer(67, 5)).insert(db.Text(text, db.Trans(x, 2000)))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("wires,code", [([2660], 0), ([2660, 3030], 1), ([], 1)])
+def test_centre_wire_count(tmp_path, wires, code):
+    assert confirm("centre_wire_cut", write_cell(tmp_path / "cell.gds", wires)).returncode == code
+
+
+def test_rail_is_not_a_wire(tmp_path):
+    """The VGND rail crosses the centre too, but must not count."""
+    path = write_cell(tmp_path / "cell.gds", [2660])
+    assert confirm("centre_wire_cut", path).returncode == 0
+
+
+@pytest.mark.parametrize("labels,code", [([("C", 3600), ("IT", 240)], 1), ([("IT", 3600), ("C", 240)], 0)])
+def test_centre_label(tmp_path, labels, code):
+    path = write_cell(tmp_path / "cell.gds", [], labels)
+    result = subprocess.run([sys.executable, str(SCRIPT), "centre_label", str(path), "IT"],
+                            text=True, capture_output=True)
+    assert result.returncode == code, result.stderr
+
+
+def test_cell_without_boundary_fails(tmp_path):
+    path = write_gds(tmp_path / "cell.gds", [(68, 20, 1000, 2000, 6000, 2230)])
+    assert confirm("centre_wire_cut", path).returncode == 2

@@ -1,0 +1,189 @@
+#------------------------------------------------------------------------------
+# fev_pufsw_1.tcl  Arbiter-PUF switch, two crossed inverting muxes
+#------------------------------------------------------------------------------
+
+fev::start_cell fev_pufsw_1 21
+
+set wn  0.42
+set wp  1.47
+set wpi 1.2
+set l   0.5
+
+set width  $fev::width
+set centre [expr {$width / 2.0}]
+set ntop   [expr {$fev::ndiff_bottom + $wn}]
+set pbot   [expr {$fev::pdiff_top - $wp}]
+set pboti  [expr {$fev::pdiff_top - $wpi}]
+
+# Two rows of gate contacts share the gap: n gates on the lower row at the
+# licon to n-diffusion minimum, p gates on the upper row at the licon to
+# p-diffusion minimum. The two poly ends of a split gate then just clear
+# the poly spacing, which is what fixes Wn + Wp.
+set low  [expr {$ntop + 0.275}]
+set high [expr {$pbot - 0.32}]
+
+# Track rows of met1, used for pins and the crossing wires
+proc fev_pufsw_1_track {j} {
+    expr {$fev::met1_offset + $j * $fev::met1_pitch}
+}
+
+proc fev_pufsw_1_li {x1 y1 x2 y2} {
+    fev::paint li $x1 $y1 $x2 $y2
+}
+
+proc fev_pufsw_1_mirror_box {box} {
+    lassign $box x1 y1 x2 y2
+    list [fev::mirror_x $x2] $y1 [fev::mirror_x $x1] $y2
+}
+
+# Vertical li1 strip, 0.17 um wide, centred on x
+proc fev_pufsw_1_strip {x y1 y2} {
+    fev::paint li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+# Horizontal li1 run, 0.17 um tall, centred on y
+proc fev_pufsw_1_run {x1 x2 y} {
+    fev::paint li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+
+#------------------------------------------------------------------------------
+# Left half, output OT
+#------------------------------------------------------------------------------
+
+fev::start_half
+
+# Stack device: OT | IT | n1 | en | rail | en | n2 | IB | OT
+set xc 1.905
+fev::nfet $xc $wn $l 4
+fev::pfet $xc $wp $l 4
+lassign [fev::columns $xc $l 4] out_left node_straight rail node_crossed out_right
+lassign [fev::gates $xc $l 4] gate_straight enable_straight enable_crossed gate_crossed
+
+# C inverter, its source column on the centre line
+set xi [expr {$centre - [fev::finger_pitch $l] / 2.0}]
+fev::nfet $xi $wn $l 1
+fev::pfet $xi $wpi $l 1
+lassign [fev::columns $xi $l 1] cb_drain centre_rail
+set gate_inverter $xi
+
+# Rails
+foreach x [list $rail $centre_rail] {
+    fev_pufsw_1_strip $x 0 $fev::ndiff_bottom
+    fev_pufsw_1_strip $x $fev::pdiff_top $fev::row_height
+}
+
+# Data gates run through the gap with an upper contact
+foreach x [list $gate_straight $gate_crossed] {
+    fev::paint poly [expr {$x - $l / 2.0}] $ntop [expr {$x + $l / 2.0}] $pbot
+    fev::poly_contact $x $high
+}
+
+# Enable gates are split: the n gate takes the lower contact, the p gate
+# the upper one.
+foreach x [list $enable_straight $enable_crossed] {
+    fev::paint poly [expr {$x - $l / 2.0}] $ntop [expr {$x + $l / 2.0}] $low
+    fev::paint poly [expr {$x - $l / 2.0}] $high [expr {$x + $l / 2.0}] $pbot
+    fev::poly_contact $x $low
+    fev::poly_contact $x $high
+}
+
+# Inverter gate, joined by poly to the centre contact
+set c_contact 1.75
+fev::paint poly [expr {$gate_inverter - $l / 2.0}] $ntop \
+    [expr {$gate_inverter + $l / 2.0}] $pboti
+fev::paint poly $gate_inverter [expr {$c_contact - 0.165}] \
+    $centre [expr {$c_contact + 0.165}]
+fev::poly_contact $centre $c_contact
+
+# IT and IB strips over the p gates, for the pins and the crossing wires
+set strip_top 3.6
+fev_pufsw_1_strip $gate_straight $high $strip_top
+fev_pufsw_1_strip $gate_crossed  $high $strip_top
+
+# OT columns joined through the gap, and on met1 at track 2
+set ot_track [fev_pufsw_1_track 2]
+foreach x [list $out_left $out_right] {
+    fev_pufsw_1_strip $x [expr {$fev::ndiff_bottom - 0.02}] [expr {$fev::pdiff_top + 0.02}]
+    fev::mcon $x $ot_track
+}
+fev::paint metal1 [expr {$out_left - 0.145}] [expr {$ot_track - 0.115}] \
+    [expr {$out_right + 0.145}] [expr {$ot_track + 0.115}]
+
+# OT flag over the n gate of IT, holding the OT access points
+fev_pufsw_1_li [expr {$out_left - 0.085}] [expr {$ot_track - 0.085}] \
+    [expr {$gate_straight + 0.085}] [expr {$ot_track + 0.085}]
+fev_pufsw_1_strip $gate_straight [expr {[fev_pufsw_1_track 1] - 0.085}] \
+    [expr {$ot_track + 0.085}]
+
+# C: upper contact of the straight enable to the lower contact of the
+# crossed enable, on li1 round the rail column, then on met1 to the pin
+fev_pufsw_1_run $enable_straight $rail $high
+fev_pufsw_1_strip $rail [expr {$low - 0.085}] [expr {$high + 0.085}]
+fev_pufsw_1_run [expr {$rail - 0.085}] [expr {$node_crossed + 0.085}] $low
+fev::mcon $node_crossed $low
+fev::mcon $centre $low
+fev::paint metal1 [expr {$node_crossed - 0.145}] [expr {$low - 0.115}] \
+    [expr {$centre + 0.145}] [expr {$low + 0.115}]
+
+# CB: inverter drain through the gap, then met1 to both enable contacts
+fev_pufsw_1_strip $cb_drain [expr {$fev::ndiff_bottom - 0.02}] [expr {$fev::pdiff_top + 0.02}]
+fev::mcon $enable_straight $low
+fev::mcon $enable_crossed $high
+fev::mcon $cb_drain $high
+fev::paint metal1 [expr {$enable_straight - 0.145}] [expr {$low - 0.115}] \
+    [expr {$enable_straight + 0.145}] [expr {$high + 0.115}]
+fev::paint metal1 [expr {$enable_straight - 0.145}] [expr {$high - 0.115}] \
+    [expr {$cb_drain + 0.145}] [expr {$high + 0.115}]
+
+fev::mirror_halves
+
+#------------------------------------------------------------------------------
+# Centre
+#------------------------------------------------------------------------------
+
+# C pin on the centre site, over both halves' gate contact
+set c_pin [list [expr {$centre - 0.085}] [expr {$low - 0.085}] \
+    [expr {$centre + 0.085}] [expr {$pboti - 0.02 - 0.17}]]
+fev::paint li {*}$c_pin
+
+# Crossing wires: IB to the left half's crossed gate, IT to the right
+# half's, on tracks 7 and 8
+set ib_track [fev_pufsw_1_track 7]
+set it_track [fev_pufsw_1_track 8]
+fev::crossing_pair metal1 $gate_crossed [fev::mirror_x $gate_straight] \
+    $ib_track $it_track 0.14
+fev::mcon $gate_crossed $ib_track
+fev::mcon [fev::mirror_x $gate_straight] $ib_track
+fev::mcon $gate_straight $it_track
+fev::mcon [fev::mirror_x $gate_crossed] $it_track
+
+# VPWR shields on tracks 6 and 9 give both crossing wires the same
+# neighbours. Without them the IT wire sees the rail and the IB wire sees
+# CB, which left the two nets 22 aF apart, near 0.5 ps of switch skew.
+set shield_left  [expr {$gate_straight - 0.145}]
+set shield_right [fev::mirror_x $shield_left]
+foreach j {6 9} {
+    set y [fev_pufsw_1_track $j]
+    fev::paint metal1 $shield_left [expr {$y - 0.07}] $shield_right [expr {$y + 0.07}]
+    foreach x [list $rail [fev::mirror_x $rail]] {
+        fev::mcon $x $y
+    }
+}
+
+#------------------------------------------------------------------------------
+# Pins
+#------------------------------------------------------------------------------
+
+set it_pin [list [expr {$gate_straight - 0.085}] [expr {$high - 0.165}] \
+    [expr {$gate_straight + 0.085}] $strip_top]
+set ot_pin [list [expr {$gate_straight - 0.085}] [expr {[fev_pufsw_1_track 1] - 0.085}] \
+    [expr {$gate_straight + 0.085}] [expr {$ot_track + 0.085}]]
+
+fev::pin IT li {*}$it_pin input
+fev::pin IB li {*}[fev_pufsw_1_mirror_box $it_pin] input
+fev::pin C  li {*}$c_pin input
+fev::pin OT li {*}$ot_pin output
+fev::pin OB li {*}[fev_pufsw_1_mirror_box $ot_pin] output
+
+fev::rails
+fev::template_layers
