@@ -28,5 +28,10 @@ module fev_arb_1 (
     not (Q, n1);
     not (QN, n2);
 
+    // Timing from the tt Liberty, written by char/specify.tcl
+    specify
+        (T => Q) = (0.2683, 0.2798);
+        (B => QN) = (0.2685, 0.2799);
+    endspecify
 endmodule
 `endcelldefine

@@ -44,3 +44,29 @@ fev::char::cell fev_nand2_1 {
     outputs         {Y "!(A&EN)"}
     max_capacitance 0.1
 }
+
+fev::char::cell fev_pufsw_1 {
+    inputs          {IT IB C}
+    outputs         {OT "!((IT&!C)|(IB&C))" OB "!((IB&!C)|(IT&C))"}
+    max_capacitance 0.05
+}
+
+# A latch: Q and QN follow the first of T and B to rise, so each arc is
+# taken with the other input low, where it is deterministic.
+fev::char::cell fev_arb_1 {
+    inputs          {T B}
+    outputs         {Q "" QN ""}
+    arcs            {{T Q {B 0} rise} {B QN {T 0} rise}}
+    leakage_states  {{T 0 B 0} {T 0 B 1} {T 1 B 0}}
+    max_capacitance 0.08
+}
+
+# A metastable bit: only the equalised state is deterministic, so the cell
+# has pins, capacitance and leakage but no arcs; a bench stands in.
+fev::char::cell fev_xcbit_1 {
+    inputs          {EQ}
+    outputs         {Q "" QN ""}
+    arcs            {}
+    leakage_states  {{EQ 1}}
+    max_capacitance 0.08
+}

@@ -8,7 +8,8 @@ source [file join $here corners.tcl]
 source [file join $here cells.tcl]
 
 namespace eval fev::char {
-    variable time_step      5e-12
+    variable least_step     5e-12
+    variable most_step      20e-12
     variable start          0.1e-9
     variable settle_base    1.5e-9
     variable settle_per_pf  40e-9
@@ -36,6 +37,14 @@ proc fev::char::netlist_ports {path cell} {
 # Simulation list
 #------------------------------------------------------------------------------
 
+# Time step of a run: a twentieth of the input slew (ns), within 5 to
+# 20 ps. Against a 1 ps step this moved no delay by more than 0.6 ps.
+proc fev::char::step {slew} {
+    variable least_step
+    variable most_step
+    expr {min($most_step, max($least_step, $slew * 1e-9 / 20.0))}
+}
+
 # Time for an edge to finish: slew in s, load in pF.
 proc fev::char::settle {slew load slowdown} {
     variable settle_base
@@ -49,11 +58,10 @@ proc fev::char::timing_runs {cell slowdown} {
     variable slews
     variable start
     set setup [cell_setup $cell]
-    set inputs [dict get $setup inputs]
     set runs {}
-    dict for {output function} [dict get $setup outputs] {
-        foreach arc [arcs $inputs $output $function] {
-            foreach state [dict get $arc states] {
+    foreach arc [cell_arcs $setup] {
+        set output [dict get $arc pin]
+        foreach state [dict get $arc states] {
                 foreach slew $slews {
                     foreach load [loads $cell] {
                         set slew_s [expr {$slew * 1e-9}]
@@ -66,7 +74,6 @@ proc fev::char::timing_runs {cell slowdown} {
                     }
                 }
             }
-        }
     }
     return $runs
 }
@@ -84,12 +91,10 @@ proc fev::char::capacitance_runs {cell slowdown} {
                 dict set side $other 0
             }
         }
-        dict for {output function} [dict get $setup outputs] {
-            foreach arc [arcs $inputs $output $function] {
-                if {[dict get $arc related] eq $input} {
-                    set side [dict get [lindex [dict get $arc states] 0] side]
-                    break
-                }
+        foreach arc [cell_arcs $setup] {
+            if {[dict get $arc related] eq $input} {
+                set side [dict get [lindex [dict get $arc states] 0] side]
+                break
             }
         }
         set t2 [expr {$start + [settle 0.1e-9 0 $slowdown]}]
@@ -104,7 +109,6 @@ proc fev::char::capacitance_runs {cell slowdown} {
 #------------------------------------------------------------------------------
 
 proc fev::char::deck {cell corner netlist models} {
-    variable time_step
     variable start
     set setup [cell_setup $cell]
     set inputs [dict get $setup inputs]
@@ -127,36 +131,29 @@ proc fev::char::deck {cell corner netlist models} {
     lappend lines {*}$models
     lappend lines ".include $netlist"
     lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".param vdd=$vdd tramp=0.1n t2=1n"
-    foreach input $inputs {
-        lappend lines ".param [string tolower $input]_from=0 [string tolower $input]_to=0"
-    }
-    foreach output $outputs {
-        lappend lines ".param [string tolower $output]_load=1e-18"
-    }
-    lappend lines "vvpwr vpwr 0 {vdd}" "vvgnd vgnd 0 0"
+    lappend lines "vvpwr vpwr 0 $vdd" "vvgnd vgnd 0 0"
     foreach input $inputs {
         set name [string tolower $input]
-        lappend lines "v$name $name 0 pwl(0 {${name}_from} $start {${name}_from}\
-            {$start+tramp} {${name}_to} {t2} {${name}_to} {t2+tramp} {${name}_from})"
+        lappend lines "v$name $name 0 pwl(0 0 1n 0)"
     }
     lappend lines "xdut [string tolower $ports] $cell"
     foreach output $outputs {
         set name [string tolower $output]
-        lappend lines "cload_$name $name 0 {${name}_load}"
+        lappend lines "cload_$name $name 0 1e-18"
     }
 
+    # Sources and loads change by alter between runs, which needs no reset
+    # and so no second parse of the netlist.
     lappend lines ".control" "set num_threads=1"
 
-    # Leakage at every input state
+    # Leakage at each listed input state
     set index 0
-    foreach state [assignments $inputs] {
+    foreach state [leakage_states $setup] {
         foreach input $inputs {
             set level [expr {[dict get $state $input] * $vdd}]
-            set name [string tolower $input]
-            lappend lines "alterparam ${name}_from=$level" "alterparam ${name}_to=$level"
+            lappend lines "alter @v[string tolower $input]\[pwl\] = \[ 0 $level 1e-9 $level \]"
         }
-        lappend lines "reset" "op" "let leak = -vvpwr#branch * $vdd" \
+        lappend lines "op" "let leak = -vvpwr#branch * $vdd" \
             "echo \"RESULT leakage $index \$&leak\"" "destroy all"
         incr index
     }
@@ -166,24 +163,26 @@ proc fev::char::deck {cell corner netlist models} {
     set index 0
     foreach run $runs {
         set related [string tolower [dict get $run related]]
+        set t2 [dict get $run t2]
+        set stop [dict get $run stop]
+        set ramp [expr {[dict get $run slew] * 1e-9 / 0.6}]
         foreach input $inputs {
             set name [string tolower $input]
             if {$name eq $related} {
-                lappend lines "alterparam ${name}_from=0" "alterparam ${name}_to=$vdd"
+                set points [list 0 0 $start 0 [expr {$start + $ramp}] $vdd $t2 $vdd \
+                    [expr {$t2 + $ramp}] 0]
             } else {
                 set level [expr {[dict get [dict get $run side] $input] * $vdd}]
-                lappend lines "alterparam ${name}_from=$level" "alterparam ${name}_to=$level"
+                set points [list 0 $level 1e-9 $level]
             }
+            lappend lines "alter @v$name\[pwl\] = \[ $points \]"
         }
         foreach output $outputs {
             set load [expr {[dict get $run kind] eq "timing" && [dict get $run pin] eq $output ?
                 [dict get $run load] * 1e-12 : 1e-18}]
-            lappend lines "alterparam [string tolower $output]_load=$load"
+            lappend lines "alter cload_[string tolower $output] $load"
         }
-        set t2 [dict get $run t2]
-        set stop [dict get $run stop]
-        lappend lines "alterparam tramp=[expr {[dict get $run slew] * 1e-9 / 0.6}]" \
-            "alterparam t2=$t2" "reset" "tran $time_step $stop"
+        lappend lines "tran [step [dict get $run slew]] $stop"
         if {[dict get $run kind] eq "timing"} {
             set out [string tolower [dict get $run pin]]
             set first [dict get $run edge]
@@ -218,7 +217,7 @@ proc fev::char::deck {cell corner netlist models} {
 
 # Indices and widths of the RESULT lines that a deck must print.
 proc fev::char::expected {cell runs} {
-    set states [llength [assignments [dict get [cell_setup $cell] inputs]]]
+    set states [llength [leakage_states [cell_setup $cell]]]
     set result [dict create \
         leakage     [dict create indices [lsearch -all [lrepeat $states x] x] width 1] \
         timing      [dict create indices {} width 8] \
@@ -326,7 +325,7 @@ proc fev::char::figures {cell corner runs results} {
     set loads [loads $cell]
 
     set leakage {}
-    set states [assignments $inputs]
+    set states [leakage_states $setup]
     foreach state $states index [lsort -integer [dict keys [dict get $results leakage]]] {
         lappend leakage $state [expr {[lindex [dict get $results leakage $index] 0]}]
     }

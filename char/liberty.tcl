@@ -13,13 +13,18 @@ namespace eval fev::char {}
 # Inputs
 #------------------------------------------------------------------------------
 
-proc fev::char::read_result {path} {
+proc fev::char::read_text {path what} {
     if {![file isfile $path]} {
-        error "liberty: no characterisation result $path"
+        error "liberty: no $what $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+proc fev::char::read_result {path} {
+    set text [read_text $path "characterisation result"]
     if {[catch {dict size $text}] || ![dict exists $text cell] || ![dict exists $text timing]} {
         error "liberty: $path is not a characterisation result"
     }
@@ -28,12 +33,7 @@ proc fev::char::read_result {path} {
 
 # Cell area from the SIZE line of its LEF.
 proc fev::char::lef_area {path} {
-    if {![file isfile $path]} {
-        error "liberty: no LEF $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path LEF]
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         error "liberty: $path has no SIZE"
     }
@@ -181,15 +181,20 @@ proc fev::char::cell_group {result area} {
             "    \}"
     }
 
+    set arcs [cell_arcs $setup]
     dict for {output function} [dict get $setup outputs] {
         lappend lines "    pin ($output) \{" \
             "      direction : output ;" \
             "      related_power_pin : VPWR ;" \
-            "      related_ground_pin : VGND ;" \
-            "      function : \"$function\" ;" \
-            "      max_capacitance : [number [lindex $loads end]] ;"
-        set arcs [arcs [dict get $setup inputs] $output $function]
+            "      related_ground_pin : VGND ;"
+        if {$function ne ""} {
+            lappend lines "      function : \"$function\" ;"
+        }
+        lappend lines "      max_capacitance : [number [lindex $loads end]] ;"
         foreach arc $arcs {
+            if {[dict get $arc pin] ne $output} {
+                continue
+            }
             set related [dict get $arc related]
             set found {}
             foreach timing [dict get $result timing] {

@@ -81,3 +81,41 @@ proc fev::char::arcs {inputs output function} {
     }
     return $result
 }
+
+# Arcs of a cell: listed in its setup as {related pin side edge}, where the
+# output has no combinational function, or else derived from the functions.
+proc fev::char::cell_arcs {setup} {
+    set inputs [dict get $setup inputs]
+    if {[dict exists $setup arcs]} {
+        set result {}
+        foreach entry [dict get $setup arcs] {
+            if {[llength $entry] != 4} {
+                error "char: arc '$entry' is not {related pin side edge}"
+            }
+            lassign $entry related pin side edge
+            if {$related ni $inputs || ![dict exists [dict get $setup outputs] $pin]} {
+                error "char: arc '$entry' names an unknown pin"
+            }
+            if {$edge ni {rise fall}} {
+                error "char: arc '$entry' has edge '$edge', not rise or fall"
+            }
+            set sense [expr {$edge eq "rise" ? "positive_unate" : "negative_unate"}]
+            lappend result [list related $related pin $pin sense $sense \
+                states [list [list side $side edge $edge]]]
+        }
+        return $result
+    }
+    set result {}
+    dict for {output function} [dict get $setup outputs] {
+        lappend result {*}[arcs $inputs $output $function]
+    }
+    return $result
+}
+
+# Input states at which leakage is given: listed in the setup, or all.
+proc fev::char::leakage_states {setup} {
+    if {[dict exists $setup leakage_states]} {
+        return [dict get $setup leakage_states]
+    }
+    assignments [dict get $setup inputs]
+}

@@ -181,7 +181,7 @@ proc fev::char::specify_lines {library cell} {
         }
     }
     if {$found eq {}} {
-        return {}
+        return -code error -errorcode {FEV NOCELL} "specify: no cell $cell in the Liberty"
     }
     set lines {}
     foreach pin [groups [lindex $found 3] pin] {
@@ -233,9 +233,11 @@ proc fev::char::write_specify {liberty_path source output} {
     set handle [open $source]
     set verilog [read $handle]
     close $handle
-    set lines [specify_lines $library $cell]
-    if {$lines eq {} && [regexp {\moutput\M} $verilog]} {
-        error "specify: $cell has outputs but no timing in $liberty_path"
+    if {[catch {specify_lines $library $cell} lines options]} {
+        if {[dict get $options -errorcode] ne {FEV NOCELL} || [regexp {\moutput\M} $verilog]} {
+            error "specify: $cell has outputs but no cell in $liberty_path"
+        }
+        set lines {}
     }
     file mkdir [file dirname $output]
     set handle [open $output w]

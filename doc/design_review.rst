@@ -6,7 +6,7 @@ The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below gives the failing case, its severity, the fix, and the test
 or run that covers it. Rows 1 to 13 come from the first review and rows 14
 to 16 from a second reading of the plan and specification, in which nothing
-was simulated. A row whose cover belongs to a part not built yet says so and
+was simulated. Rows 17 and 18 were found while building the library. A row whose cover belongs to a part not built yet says so and
 stays open, with its row in signoff/pending.
 
 1. Findings
@@ -59,14 +59,17 @@ The findings are listed below.
      - high
      - both latch nodes buffered by identical mirrored inverters, both
        outputs captured alike
-     - open: fev_arb_1 and make skew are not built (pending cell:fev_arb_1,
-       report:skew)
+     - fev_arb_1 is drawn so (signoff lvs and logic pass); the bias row needs
+       the arbiter bench and the block's capture loads (pending
+       fevrin:spec:bias_fev_arb_1, report:skew)
    * - 6
      - router-drawn stage nets differ by microns, 1 to 3 ps per switch
      - high
      - stage nets made short and alike by placement; as-placed skew
        reported per switch
-     - open: pending report:skew
+     - fev_pufsw_1 puts each output over its own side's input for a
+       stacked column, and shields its crossing wires with VPWR lines; the
+       as-placed skew is open (pending report:skew, fevrin:spec:skew_fev_pufsw_1)
    * - 7
      - the reset challenge adds every stage's skew coherently
      - medium
@@ -80,9 +83,9 @@ The findings are listed below.
      - cells are flattened after placement and faults cut the flat cell;
        the generator refuses W below 0.42 um and L below 0.50 um before
        gencell is called
-     - tests/test_generator.py (refusal before gencell); the three DRC faults
-       are open (pending fault:mv_diff_narrow, fault:poly_overhang_short,
-       fault:contact_near_gate)
+     - tests/test_generator.py (refusal before gencell); signoff's faults
+       check catches the three planted shapes by diff/tap.14, poly.8 and
+       licon.11, and each fault's build confirms its shape in the GDS
    * - 9
      - kit mismatch fixes almost every fev_xcbit_1 bit
      - medium
@@ -112,7 +115,10 @@ The findings are listed below.
      - one ngspice start per arc and slew costs most of the CI budget
      - high
      - one deck per cell and corner, with the continuous model files only
-     - open: the characteriser is not written (pending fevrin:liberty)
+     - char/characterise.tcl writes one deck per cell and corner and changes
+       sources by alter, so the netlist is parsed once;
+       tests/test_char.py compares one delay of the trimmed include with the
+       whole library
    * - 14
      - fev_pufsw_1 mirrored about its centre line and abutted along a row
        gives stage nets of W + b - a and W + a - b, which differ by 2 |a - b|;
@@ -121,8 +127,8 @@ The findings are listed below.
      - the 16 switches and the arbiter are stacked in one column, one per
        row, on a common vertical axis; each output pin lies at the x of the
        same side's input pin, so each stage pair is a mirrored met2 pair
-     - open: fev_pufsw_1 is not drawn (pending cell:fev_pufsw_1,
-       block:fev_shuttle)
+     - fev_pufsw_1 has OT at the x of IT and OB at the x of IB; the column
+       placement is open (pending case:pufsw_column, block:fev_shuttle)
    * - 15
      - the plan flags a response unresolved when the two capture flops
        disagree, but a resolved arbiter gives Q and QN that differ and an
@@ -139,3 +145,19 @@ The findings are listed below.
      - each seed's arbiter offset found by bisection with the same mismatch
        draw and added to the delay sum
      - open: pending report:mismatch
+   * - 17
+     - two fev_tap_1 in adjacent rows, one tap width apart, met corner to
+       corner with opposite implants (nsdm.1, psdm.1 in signoff's abutment)
+     - high
+     - every cell has a PSDM strip on the VGND edge and PSDM up to VPWR;
+       the tap's NSDM stops 0.38 um below VPWR
+     - signoff abutment (passes); rules psdm_strip_width and
+       psdm_top_strip_width of the template check
+   * - 18
+     - Magic 8.3.629 keeps only the first box of a mask-hint property set
+       after another property, which silently dropped implant bands
+     - high
+     - the generator allows one multi-box hint per cell and sets it before
+       any other property
+     - tests/test_generator.py refuses two multi-box hints; signoff drc and
+       abutment on every cell (pass)

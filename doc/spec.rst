@@ -24,18 +24,20 @@ met3, met4, met5 tracks                pitch 0.74, 0.96 and 3.33 um
 met1 rails                             0.48 um, centred on the row edges
 li1 rails                              0.17 um, centred on the row edges, mcon at every site centre
 Signal pins                            li1, each over an access point (site centre, met1 track 1 to 9)
-Nwell                                  y from 1.745 um to 4.265 um, 0.18 um past each side
-HVI (mask hint)                        y from -0.16 um to 4.265 um, 0.18 um past each side
-NSDM, PSDM (mask hints)                below and above y = 1.745 um, full width
+Nwell                                  y from 1.745 um to 4.125 um, 0.18 um past each side
+HVI (mask hint)                        y from -0.16 um to 4.125 um, 0.18 um past each side
+PSDM (mask hint)                       y from 0 to 0.51 um and from 1.745 um to the top, full width
+NSDM (mask hint)                       y from 0.51 um to 1.745 um (to 3.69 um in fev_tap_1), full width
 HVNTM (mask hint)                      y from 0.57 um to 1.59 um, full width
 n-device diffusion band                y from 0.755 um to 1.405 um
 p-device diffusion band                y from 2.075 um to 3.795 um
-P-tap, N-tap of fev_tap_1              y from 0.135 to 0.385 um, and from 3.685 to 3.935 um
+P-tap, N-tap of fev_tap_1              y from 0.135 to 0.385 um, and from 3.315 to 3.565 um
 Boundary                               FIXED_BBOX (235/4) and STDCELL marker (81/4) on the cell box
 =====================================  ==========================================
 
-Every non-merging layer keeps the distance below from a cell side, so that any
-two cells abut in any flip.
+Every cell carries the same implant edges on both rails, so that implants
+of adjacent rows never meet corner to corner. Every non-merging layer keeps
+the distance below from a cell side, so that any two cells abut in any flip.
 
 =================  ===========
 Layer              Keep-out
@@ -83,29 +85,79 @@ Switch skew, fev_pufsw_1         0.5 ps     largest of IT path minus IB path ove
 Arbiter bias, fev_arb_1          1.0 ps     arrival difference at which Q changes, nominal
                                             layout
 fev_tap_1 rail current           0.001 nA   from VPWR to VGND at the corner supply
+fev_xcbit_1 equalised level      0.9 min    lower of Q and QN over VPWR while EQ is high
+fev_xcbit_1 split                0.9 min    output difference over VPWR after a release
+                                            nudged by 1 uA, each way
+fev_xcbit_1 resolve time         3 ns max   EQ falling to the resolving output at 1.5 V,
+                                            with the 1 uA nudge
 ===============================  =========  ===============================================
 
 5. Cells
 ========
 
-The cells built so far are listed below, with their ports.
+The cells built so far are listed below. Every cell has VGND and VPWR
+besides the ports shown.
 
-=========  ========  =====  ===========================================
-Cell       Sites     Ports  Function
-=========  ========  =====  ===========================================
-fev_inv_2  5         A Y    Y = !A, two fingers (Wn 0.65 um, Wp 1.6 um each)
-fev_tap_1  2         none   N-tap to VPWR, P-tap to VGND
-=========  ========  =====  ===========================================
+============  =====  =============  ===================================================
+Cell          Sites  Ports          Function
+============  =====  =============  ===================================================
+fev_inv_2     5      A Y            Y = !A, two fingers (Wn 0.65 um, Wp 1.6 um each)
+fev_nand2_1   8      A EN Y         Y = !(A & EN), ring-oscillator stage; the A nfets
+                                    sit next to Y in the stack
+fev_pufsw_1   21     IT IB C OT OB  OT = !(C ? IB : IT), OB = !(C ? IT : IB); both
+                                    paths invert
+fev_arb_1     22     T B Q QN       cross-coupled NAND latch, each node buffered;
+                                    Q = QN = 0 at idle, Q = 1 when T rises first,
+                                    QN = 1 when B rises first
+fev_xcbit_1   15     EQ Q QN        EQ = 1 holds both nodes low (Q = QN = 1); on
+                                    release the pair resolves to Q = !QN
+fev_tap_1     2      none           N-tap to VPWR, P-tap to VGND
+============  =====  =============  ===================================================
 
-6. Rules for parts not built yet
+fev_pufsw_1, fev_arb_1 and fev_xcbit_1 are drawn as one half and its mirror
+image about the vertical centre line. The two wires that cross the centre
+are mirror images on neighbouring met1 tracks. In fev_pufsw_1 they lie on
+tracks 7 and 8 between VPWR shield lines on tracks 6 and 9, so that both see
+the same neighbours. The outputs of fev_pufsw_1 lie at the x of their own
+side's input (OT over IT, OB over IB), so that stacked switches connect by
+straight mirrored met2.
+
+6. Characterisation
+===================
+
+Liberty is characterised on the netlist that signoff extract writes, with
+the kit's continuous device models of each corner. Delays are measured at
+50 % of VPWR and slews from 20 % to 80 %, driven by a straight ramp. Each
+table has 7 input slews (0.02, 0.05, 0.1, 0.2, 0.4, 0.8 and 1.5 ns) and 7
+loads, the largest being the cell's max_capacitance, and holds the slowest
+side state that the arc allows. The Verilog specify delays are the tt
+tables at an input slew of 0.1 ns and a load of 0.01 pF.
+
+The output limits are listed below.
+
+============  ================
+Cell          max_capacitance
+============  ================
+fev_inv_2     0.15 pF
+fev_nand2_1   0.10 pF
+fev_pufsw_1   0.05 pF
+fev_arb_1     0.08 pF
+fev_xcbit_1   0.08 pF
+============  ================
+
+fev_arb_1 is a latch with no combinational function, so its Liberty gives
+the arcs T to Q with B low and B to QN with T low. fev_xcbit_1 has pins,
+capacitance and leakage at EQ = 1 but no arcs, because its release is
+decided by mismatch and noise.
+
+7. Rules for parts not built yet
 ================================
 
 The rules below bind parts that are still to be drawn or written.
 
-- fev_pufsw_1 is mirrored about its vertical centre line, and each output pin
-  lies at the same x as the input pin of its own side. The 16 switches and
-  fev_arb_1 are stacked in one column of the block, one per row, so that each
-  stage-to-stage pair is a mirrored met2 pair about the common axis.
+- The 16 switches and fev_arb_1 are stacked in one column of the block, one
+  per row, so that each stage-to-stage pair is a mirrored met2 pair about the
+  common axis.
 - An arbiter response is valid when the captured Q and QN of fev_arb_1
   differ, and unresolved when they are equal (at idle T = B = 0 both read 0).
 - The mismatch study adds each instance's arbiter offset, found by bisection

@@ -221,6 +221,11 @@ proc fev::mirror_x {x} {
     expr {$width - $x}
 }
 
+proc fev::mirror_box {box} {
+    lassign $box x1 y1 x2 y2
+    list [mirror_x $x2] $y1 [mirror_x $x1] $y2
+}
+
 # Least width and spacing of each wiring layer.
 proc fev::wire_rule {layer} {
     switch -- $layer {

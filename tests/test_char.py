@@ -264,4 +264,34 @@ def test_cell_missing_from_liberty_refused(tmp_path):
     source.write_text("module fev_other (input A, output Y);\n    not (Y, A);\nendmodule\n")
     result = subprocess.run(["tclsh", str(CHAR / "specify.tcl"), str(liberty), str(source),
                              str(tmp_path / "out.v")], text=True, capture_output=True)
-    assert result.returncode == 1 and "no timing" in result.stderr
+    assert result.returncode == 1 and "no cell" in result.stderr
+
+
+#------------------------------------------------------------------------------
+# Listed arcs of latch cells
+#------------------------------------------------------------------------------
+
+def listed_arcs(arcs):
+    return tcl(f"""
+set setup [dict create inputs {{T B}} outputs {{Q "" QN ""}} arcs {{{arcs}}}]
+foreach arc [fev::char::cell_arcs $setup] {{
+    puts "[dict get $arc related] [dict get $arc pin] [dict get $arc sense]"
+}}
+""", "logic.tcl")
+
+
+def test_listed_arcs_read():
+    result = listed_arcs("{T Q {B 0} rise} {B Q {T 1} fall}")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["T Q positive_unate", "B Q negative_unate"]
+
+
+@pytest.mark.parametrize("arcs,message", [
+    ("{T Q {B 0}}", "is not {related pin side edge}"),
+    ("{T Z {B 0} rise}", "unknown pin"),
+    ("{X Q {B 0} rise}", "unknown pin"),
+    ("{T Q {B 0} up}", "not rise or fall"),
+])
+def test_garbled_listed_arc_refused(arcs, message):
+    result = listed_arcs(arcs)
+    assert result.returncode != 0 and message in result.stderr

@@ -2,12 +2,6 @@
 # fev_arb_1.tcl  Cross-coupled NAND arbiter, mirrored halves
 #------------------------------------------------------------------------------
 
-# Mirror image of a box about the centre line
-proc fev_arb_1_mirror_box {box} {
-    lassign $box x1 y1 x2 y2
-    list [fev::mirror_x $x2] $y1 [fev::mirror_x $x1] $y2
-}
-
 fev::start_cell fev_arb_1 22
 
 set l     0.5
@@ -122,9 +116,9 @@ fev::mcon [fev::mirror_x $c3] $track_b
 #------------------------------------------------------------------------------
 
 fev::pin T  li {*}$t_box input
-fev::pin B  li {*}[fev_arb_1_mirror_box $t_box] input
+fev::pin B  li {*}[fev::mirror_box $t_box] input
 fev::pin Q  li {*}$q_box output
-fev::pin QN li {*}[fev_arb_1_mirror_box $q_box] output
+fev::pin QN li {*}[fev::mirror_box $q_box] output
 
 fev::rails
 fev::template_layers

@@ -4,36 +4,26 @@
 
 fev::start_cell fev_pufsw_1 21
 
-set wn  0.42
-set wp  1.47
-set wpi 1.2
+set wn  0.44
+set wni 0.42
+set wp  1.46
 set l   0.5
 
 set width  $fev::width
 set centre [expr {$width / 2.0}]
 set ntop   [expr {$fev::ndiff_bottom + $wn}]
 set pbot   [expr {$fev::pdiff_top - $wp}]
-set pboti  [expr {$fev::pdiff_top - $wpi}]
 
-# Two rows of gate contacts share the gap: n gates on the lower row at the
-# licon to n-diffusion minimum, p gates on the upper row at the licon to
-# p-diffusion minimum. The two poly ends of a split gate then just clear
-# the poly spacing, which is what fixes Wn + Wp.
+# Two rows of gate contacts share the gap: n gates on the lower row, its
+# licon 0.19 um above the n-diffusion, p gates on the upper row, its licon
+# 0.235 um below the p-diffusion. The two poly ends of a split enable gate
+# then clear the poly spacing by 5 nm, which is what bounds Wn + Wp.
 set low  [expr {$ntop + 0.275}]
 set high [expr {$pbot - 0.32}]
 
-# Track rows of met1, used for pins and the crossing wires
+# y of met1 track j
 proc fev_pufsw_1_track {j} {
     expr {$fev::met1_offset + $j * $fev::met1_pitch}
-}
-
-proc fev_pufsw_1_li {x1 y1 x2 y2} {
-    fev::paint li $x1 $y1 $x2 $y2
-}
-
-proc fev_pufsw_1_mirror_box {box} {
-    lassign $box x1 y1 x2 y2
-    list [fev::mirror_x $x2] $y1 [fev::mirror_x $x1] $y2
 }
 
 # Vertical li1 strip, 0.17 um wide, centred on x
@@ -61,8 +51,8 @@ lassign [fev::gates $xc $l 4] gate_straight enable_straight enable_crossed gate_
 
 # C inverter, its source column on the centre line
 set xi [expr {$centre - [fev::finger_pitch $l] / 2.0}]
-fev::nfet $xi $wn $l 1
-fev::pfet $xi $wpi $l 1
+fev::nfet $xi $wni $l 1
+fev::pfet $xi $wp $l 1
 lassign [fev::columns $xi $l 1] cb_drain centre_rail
 set gate_inverter $xi
 
@@ -72,60 +62,53 @@ foreach x [list $rail $centre_rail] {
     fev_pufsw_1_strip $x $fev::pdiff_top $fev::row_height
 }
 
-# Data gates run through the gap with an upper contact
-foreach x [list $gate_straight $gate_crossed] {
-    fev::paint poly [expr {$x - $l / 2.0}] $ntop [expr {$x + $l / 2.0}] $pbot
-    fev::poly_contact $x $high
-}
-
-# Enable gates are split: the n gate takes the lower contact, the p gate
-# the upper one.
-foreach x [list $enable_straight $enable_crossed] {
-    fev::paint poly [expr {$x - $l / 2.0}] $ntop [expr {$x + $l / 2.0}] $low
-    fev::paint poly [expr {$x - $l / 2.0}] $high [expr {$x + $l / 2.0}] $pbot
-    fev::poly_contact $x $low
-    fev::poly_contact $x $high
-}
-
-# Inverter gate, joined by poly to the centre contact
-set c_contact 1.75
-fev::paint poly [expr {$gate_inverter - $l / 2.0}] $ntop \
-    [expr {$gate_inverter + $l / 2.0}] $pboti
-fev::paint poly $gate_inverter [expr {$c_contact - 0.165}] \
-    $centre [expr {$c_contact + 0.165}]
-fev::poly_contact $centre $c_contact
-
-# IT and IB strips over the p gates, for the pins and the crossing wires
+# IT, straight data gate: through the gap, upper contact, strip over the
+# p gate for the pin and the crossing wire
 set strip_top 3.6
+fev::paint poly [expr {$gate_straight - $l / 2.0}] $ntop \
+    [expr {$gate_straight + $l / 2.0}] $pbot
+fev::poly_contact $gate_straight $high
 fev_pufsw_1_strip $gate_straight $high $strip_top
-fev_pufsw_1_strip $gate_crossed  $high $strip_top
 
-# OT columns joined through the gap, and on met1 at track 2
-set ot_track [fev_pufsw_1_track 2]
-foreach x [list $out_left $out_right] {
-    fev_pufsw_1_strip $x [expr {$fev::ndiff_bottom - 0.02}] [expr {$fev::pdiff_top + 0.02}]
-    fev::mcon $x $ot_track
-}
-fev::paint metal1 [expr {$out_left - 0.145}] [expr {$ot_track - 0.115}] \
-    [expr {$out_right + 0.145}] [expr {$ot_track + 0.115}]
+# IB, crossed data gate, drawn alike
+fev::paint poly [expr {$gate_crossed - $l / 2.0}] $ntop \
+    [expr {$gate_crossed + $l / 2.0}] $pbot
+fev::poly_contact $gate_crossed $high
+fev_pufsw_1_strip $gate_crossed $high $strip_top
 
-# OT flag over the n gate of IT, holding the OT access points
-fev_pufsw_1_li [expr {$out_left - 0.085}] [expr {$ot_track - 0.085}] \
-    [expr {$gate_straight + 0.085}] [expr {$ot_track + 0.085}]
-fev_pufsw_1_strip $gate_straight [expr {[fev_pufsw_1_track 1] - 0.085}] \
-    [expr {$ot_track + 0.085}]
-
-# C: upper contact of the straight enable to the lower contact of the
-# crossed enable, on li1 round the rail column, then on met1 to the pin
+# C: p gate of the straight enable (upper contact) and n gate of the
+# crossed enable (lower contact), joined on li1 round the rail column
+fev::paint poly [expr {$enable_straight - $l / 2.0}] $high \
+    [expr {$enable_straight + $l / 2.0}] $pbot
+fev::poly_contact $enable_straight $high
+fev::paint poly [expr {$enable_crossed - $l / 2.0}] $ntop \
+    [expr {$enable_crossed + $l / 2.0}] $low
+fev::poly_contact $enable_crossed $low
 fev_pufsw_1_run $enable_straight $rail $high
 fev_pufsw_1_strip $rail [expr {$low - 0.085}] [expr {$high + 0.085}]
 fev_pufsw_1_run [expr {$rail - 0.085}] [expr {$node_crossed + 0.085}] $low
+
+# C: inverter gate, joined by poly to the centre contact, and met1 from
+# the enables to the centre
+set c_contact 1.75
+fev::paint poly [expr {$gate_inverter - $l / 2.0}] $ntop \
+    [expr {$gate_inverter + $l / 2.0}] $pbot
+fev::paint poly $gate_inverter [expr {$c_contact - 0.165}] \
+    $centre [expr {$c_contact + 0.165}]
+fev::poly_contact $centre $c_contact
 fev::mcon $node_crossed $low
 fev::mcon $centre $low
 fev::paint metal1 [expr {$node_crossed - 0.145}] [expr {$low - 0.115}] \
     [expr {$centre + 0.145}] [expr {$low + 0.115}]
 
-# CB: inverter drain through the gap, then met1 to both enable contacts
+# CB: n gate of the straight enable, p gate of the crossed enable and the
+# inverter drain, joined on met1
+fev::paint poly [expr {$enable_straight - $l / 2.0}] $ntop \
+    [expr {$enable_straight + $l / 2.0}] $low
+fev::poly_contact $enable_straight $low
+fev::paint poly [expr {$enable_crossed - $l / 2.0}] $high \
+    [expr {$enable_crossed + $l / 2.0}] $pbot
+fev::poly_contact $enable_crossed $high
 fev_pufsw_1_strip $cb_drain [expr {$fev::ndiff_bottom - 0.02}] [expr {$fev::pdiff_top + 0.02}]
 fev::mcon $enable_straight $low
 fev::mcon $enable_crossed $high
@@ -135,6 +118,21 @@ fev::paint metal1 [expr {$enable_straight - 0.145}] [expr {$low - 0.115}] \
 fev::paint metal1 [expr {$enable_straight - 0.145}] [expr {$high - 0.115}] \
     [expr {$cb_drain + 0.145}] [expr {$high + 0.115}]
 
+# OT: both output columns through the gap, joined on met1 at track 2
+set ot_track [fev_pufsw_1_track 2]
+foreach x [list $out_left $out_right] {
+    fev_pufsw_1_strip $x [expr {$fev::ndiff_bottom - 0.02}] [expr {$fev::pdiff_top + 0.02}]
+    fev::mcon $x $ot_track
+}
+fev::paint metal1 [expr {$out_left - 0.145}] [expr {$ot_track - 0.115}] \
+    [expr {$out_right + 0.145}] [expr {$ot_track + 0.115}]
+
+# OT flag over the n gate of IT, so that OT has access points at the x of IT
+fev::paint li [expr {$out_left - 0.085}] [expr {$ot_track - 0.085}] \
+    [expr {$gate_straight + 0.085}] [expr {$ot_track + 0.085}]
+fev_pufsw_1_strip $gate_straight [expr {[fev_pufsw_1_track 1] - 0.085}] \
+    [expr {$ot_track + 0.085}]
+
 fev::mirror_halves
 
 #------------------------------------------------------------------------------
@@ -143,7 +141,7 @@ fev::mirror_halves
 
 # C pin on the centre site, over both halves' gate contact
 set c_pin [list [expr {$centre - 0.085}] [expr {$low - 0.085}] \
-    [expr {$centre + 0.085}] [expr {$pboti - 0.02 - 0.17}]]
+    [expr {$centre + 0.085}] [expr {$pbot - 0.02 - 0.17}]]
 fev::paint li {*}$c_pin
 
 # Crossing wires: IB to the left half's crossed gate, IT to the right
@@ -180,10 +178,10 @@ set ot_pin [list [expr {$gate_straight - 0.085}] [expr {[fev_pufsw_1_track 1] - 
     [expr {$gate_straight + 0.085}] [expr {$ot_track + 0.085}]]
 
 fev::pin IT li {*}$it_pin input
-fev::pin IB li {*}[fev_pufsw_1_mirror_box $it_pin] input
+fev::pin IB li {*}[fev::mirror_box $it_pin] input
 fev::pin C  li {*}$c_pin input
 fev::pin OT li {*}$ot_pin output
-fev::pin OB li {*}[fev_pufsw_1_mirror_box $ot_pin] output
+fev::pin OB li {*}[fev::mirror_box $ot_pin] output
 
 fev::rails
 fev::template_layers
