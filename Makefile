@@ -51,13 +51,18 @@ $(BUILD)/extracted/cells.stamp: $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=cells/%.
 	signoff extract signoff/fevrin.toml $(CELLS)
 	touch $@
 
-$(BUILD)/char/%.result: $(BUILD)/extracted/cells.stamp $(CHAR_SOURCES)
-	tclsh char/characterise.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) \
-	    $(BUILD)/extracted/$(notdir $*).spice $(dir $@)
+# Each ngspice run works in a folder of its own, build/char/CORNER/CELL.
+define char_rule
+$(BUILD)/char/$(1)/$(2)/$(2).result: $(BUILD)/extracted/cells.stamp $(CHAR_SOURCES)
+	tclsh char/characterise.tcl $(2) $(1) $(BUILD)/extracted/$(2).spice $$(dir $$@)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CHAR_CELLS),$(eval $(call char_rule,$(corner),$(cell)))))
 
 define corner_rules
-$(BUILD)/lib/fevrin__$(1).lib: $(CHAR_CELLS:%=$(BUILD)/char/$(1)/%.result) char/liberty.tcl
-	tclsh char/liberty.tcl $(1) $$@ $(BUILD)/lef $(CHAR_CELLS:%=$(BUILD)/char/$(1)/%.result)
+$(BUILD)/lib/fevrin__$(1).lib: $(foreach cell,$(CHAR_CELLS),$(BUILD)/char/$(1)/$(cell)/$(cell).result) \
+        char/liberty.tcl
+	tclsh char/liberty.tcl $(1) $$@ $(BUILD)/lef \
+	    $(foreach cell,$(CHAR_CELLS),$(BUILD)/char/$(1)/$(cell)/$(cell).result)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 

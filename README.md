@@ -15,8 +15,10 @@ doc/spec.rst and the design review's findings in doc/design_review.rst.
 
 ## 1. Status
 
-The library is being built. Two cells exist, fev_inv_2 and fev_tap_1. What is
-not built or not met yet is listed, a row each, in signoff/pending.
+The six central cells exist: fev_inv_2, fev_nand2_1, fev_pufsw_1, fev_arb_1,
+fev_xcbit_1 and fev_tap_1, with LEF, Liberty at tt_025C_3v30 and
+ss_100C_3v00, and Verilog whose specify delays come from the tt Liberty.
+What is not built or not met yet is listed, a row each, in signoff/pending.
 
 ## 2. Use
 
@@ -24,10 +26,12 @@ The two set-up commands are listed below.
 
 | Command | What it does |
 |---------|--------------|
-| `make` | builds every cell from source into build/ (GDS, LEF, flat .mag), one Magic process per cell, in parallel |
+| `make` | builds every cell from source into build/ (GDS, LEF, flat .mag), extracts it with `signoff extract`, characterises it in ngspice and writes Liberty and Verilog, all in parallel on every core |
 | `make test` | runs pytest and then `signoff run signoff/fevrin.toml` |
 
-`make views` copies the rebuilt LEF into lef/ after a layout change. CI runs
+`make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and
+cells/ after a change; signoff's rebuilt check holds the committed views to
+a fresh build. CI runs
 `.ci/run`, which installs what it uses, runs `make test` and prints
 signoff/pending. PDK_ROOT and PDK default to /opt/pdk and sky130A.
 
@@ -63,9 +67,10 @@ The folders are listed below.
 | Folder | Contents |
 |--------|----------|
 | layout/ | template, generator procedures, template rule check, one Tcl file per cell |
-| cells/ | hand-written SPICE and Verilog per cell |
+| cells/ | hand-written SPICE and Verilog per cell; the Verilog specify blocks are generated |
+| char/ | characteriser, Liberty writer and specify writer |
 | benches/ | ngspice benches |
-| lef/ | committed LEF, generated |
+| lef/, lib/ | committed LEF and Liberty, generated |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | specification and design review |
 | tests/ | pytest, with own inputs in tests/cases/ and files from elsewhere in tests/fixtures/ |
