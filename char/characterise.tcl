@@ -21,12 +21,7 @@ namespace eval fev::char {
 
 # Port order of the cell's subcircuit in the extracted netlist.
 proc fev::char::netlist_ports {path cell} {
-    if {![file isfile $path]} {
-        error "char: no extracted netlist $path (run signoff extract)"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "extracted netlist (run signoff extract)"]
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.+)$" $text -> ports]} {
         error "char: $path has no subcircuit $cell"
     }

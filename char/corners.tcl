@@ -4,14 +4,19 @@
 
 namespace eval fev::char {}
 
-# The [[corner]] tables of a TOML limits file, as a dict by name.
-proc fev::char::read_corners {path} {
+proc fev::char::read_text {path what} {
     if {![file isfile $path]} {
-        error "char: no limits file $path"
+        error "char: no $what $path"
     }
     set handle [open $path]
-    set lines [split [read $handle] \n]
+    set text [read $handle]
     close $handle
+    return $text
+}
+
+# The [[corner]] tables of a TOML limits file, as a dict by name.
+proc fev::char::read_corners {path} {
+    set lines [split [read_text $path "limits file"] \n]
 
     set corners {}
     set in_corner 0
@@ -60,12 +65,7 @@ proc fev::char::read_corners {path} {
 # combined library. The legacy discrete models that the section also
 # includes serve no g5v0d10v5 device and take most of the load time.
 proc fev::char::model_lines {library process} {
-    if {![file isfile $library]} {
-        error "char: no model library $library"
-    }
-    set handle [open $library]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [read_text $library "model library"] \n]
 
     set folder [file dirname $library]
     set inside 0

@@ -13,16 +13,6 @@ namespace eval fev::char {}
 # Inputs
 #------------------------------------------------------------------------------
 
-proc fev::char::read_text {path what} {
-    if {![file isfile $path]} {
-        error "liberty: no $what $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc fev::char::read_result {path} {
     set text [read_text $path "characterisation result"]
     if {[catch {dict size $text}] || ![dict exists $text cell] || ![dict exists $text timing]} {

@@ -2,11 +2,11 @@
 Fevrin design review
 ==========================
 
-The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below gives the failing case, its severity, the fix, and the test
-or run that covers it. Rows 1 to 13 come from the first review and rows 14
-to 16 from a second reading of the plan and specification, in which nothing
-was simulated. Rows 17 and 18 were found while building the library. A row whose cover belongs to a part not built yet says so and
+or run that covers it. Rows 1 to 13 are the findings of the design review of
+the Fevrin architecture, held before any design work, and rows 14 to 16 come
+from a second reading of the plan and specification, in which nothing was
+simulated. Rows 17 and 18 were found while building the library. A row whose cover belongs to a part not built yet says so and
 stays open, with its row in signoff/pending.
 
 1. Findings
