@@ -136,7 +136,9 @@ The findings are listed below.
      - high
      - a response is valid when captured Q and QN differ, unresolved when
        equal; tested with T first, B first and no launch
-     - open: pending block:fev_shuttle
+     - tests/test_arbiter_flag.py simulates the extracted fev_arb_1 in the
+       three cases and confirms the sense; the block's flag is open (pending
+       case:flag_sense, block:fev_shuttle)
    * - 16
      - the mismatch model sums stage delays only and leaves out each
        arbiter's own offset, so uniformity and Hamming distance look better

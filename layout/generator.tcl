@@ -97,21 +97,26 @@ proc fev::start_cell {name sites} {
 # Devices
 #------------------------------------------------------------------------------
 
-# Place a gencell device with its diffusion centred at (xc, yc). Gate
-# contacts and vias are left out and drawn by the cell, which wires on li1.
-proc fev::device {type xc yc w l {fingers 1}} {
+# Place a gencell device with its diffusion centred at (xc, yc), in one of
+# the DEF orientations N, FN, S and FS. Gate contacts and vias are left out
+# and drawn by the cell, which wires on li1.
+proc fev::device {type xc yc w l {fingers 1} {orientation N}} {
     variable devices
     variable device_count
     check_size $type $w $l
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "fev: finger count '$fingers' is not a whole number"
     }
+    set turns {N 0 FN h S 180 FS v}
+    if {![dict exists $turns $orientation]} {
+        error "fev: orientation '$orientation' is not one of: [dict keys $turns]"
+    }
     set model [dict get $devices $type]
     set gname [magic::gencell_makecell sky130::$model \
         w $w l $l nf $fingers m 1 guard 0 topc 0 botc 0 \
         full_metal 0 viasrc 0 viadrn 0 viagate 0]
     box values 0 0 0 0
-    getcell $gname child 0 0 parent [internal $xc] [internal $yc]
+    getcell $gname [dict get $turns $orientation] child 0 0 parent [internal $xc] [internal $yc]
     incr device_count
     return $gname
 }

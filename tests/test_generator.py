@@ -181,3 +181,23 @@ puts "ONE [catch {fev::mask_hints [dict create NSDM {{0 0.51 0.96 1.745}} PSDM $
     lines = {line.split()[0]: line for line in result.stdout.splitlines() if line.startswith(("TWO", "ONE"))}
     assert lines["TWO"].startswith("TWO 1") and "NSDM and PSDM" in lines["TWO"], result.stdout
     assert lines["ONE"] == "ONE 0"
+
+
+def test_device_orientation(tmp_path):
+    """A flipped device keeps its centre; an unknown orientation is refused."""
+    gds = tmp_path / "turned.gds"
+    result = run_magic(SOURCES + f"""
+set ::env(PDK) [tech name]
+fev::start_cell fev_probe_1 4
+fev::device nfet 0.96 1.0 0.65 0.5 1 FN
+fev::device pfet 0.96 3.0 1.0 0.5 1 FS
+puts "BAD [catch {{fev::device nfet 0.96 1.0 0.65 0.5 1 R90}} message] $message"
+fev::flatten_devices
+gds write {gds}
+""", tmp_path)
+    assert "BAD 1" in result.stdout and "not one of" in result.stdout, result.stdout
+    layout = db.Layout()
+    layout.read(str(gds))
+    diff = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(65, 20))).merged()
+    boxes = sorted((box.left, box.bottom, box.right, box.top) for box in (p.bbox() for p in diff.each()))
+    assert boxes == [(420, 675, 1500, 1325), (420, 2500, 1500, 3500)]
