@@ -6,7 +6,7 @@ Each finding below gives the failing case, its severity, the fix, and the test
 or run that covers it. Rows 1 to 13 are the findings of the design review of
 the Fevrin architecture, held before any design work, and rows 14 to 16 come
 from a second reading of the plan and specification, in which nothing was
-simulated. Rows 17 and 18 were found while building the library. A row whose cover belongs to a part not built yet says so and
+simulated. Rows 17 to 19 were found while building the library. A row whose cover belongs to a part not built yet says so and
 stays open, with its row in signoff/pending.
 
 1. Findings
@@ -163,3 +163,13 @@ The findings are listed below.
        any other property
      - tests/test_generator.py refuses two multi-box hints; signoff drc and
        abutment on every cell (pass)
+   * - 19
+     - the crossing wires of fev_arb_1 and fev_xcbit_1 had different
+       neighbours (a rail on one side only), which biases the arbiter and
+       the bit in the nominal layout
+     - medium
+     - VPWR shield lines beside each crossing pair, as in fev_pufsw_1, so
+       that each wire has the other wire on one side and VPWR on the other
+     - signoff drc, lvs and faults on both cells (pass); the bias rows need
+       the arbiter bench and the mismatch study (pending
+       fevrin:spec:bias_fev_arb_1, report:mismatch)

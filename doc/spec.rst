@@ -116,9 +116,17 @@ fev_tap_1     2      none           N-tap to VPWR, P-tap to VGND
 
 fev_pufsw_1, fev_arb_1 and fev_xcbit_1 are drawn as one half and its mirror
 image about the vertical centre line. The two wires that cross the centre
-are mirror images on neighbouring met1 tracks. In fev_pufsw_1 they lie on
-tracks 7 and 8 between VPWR shield lines on tracks 6 and 9, so that both see
-the same neighbours. The outputs of fev_pufsw_1 lie at the x of their own
+are mirror images on neighbouring met1 tracks, with VPWR on the far side of
+each, so that both see the same neighbours. The tracks are listed below.
+
+============  ==============  ===========================================
+Cell          Crossing pair   VPWR beside it
+============  ==============  ===========================================
+fev_pufsw_1   tracks 7, 8     shield lines on tracks 6 and 9
+fev_arb_1     tracks 8, 9     shield line on track 7, the VPWR rail above
+fev_xcbit_1   tracks 7, 8     shield lines on tracks 6 and 9
+============  ==============  ===========================================
+ The outputs of fev_pufsw_1 lie at the x of their own
 side's input (OT over IT, OB over IB), so that stacked switches connect by
 straight mirrored met2.
 

@@ -2,6 +2,11 @@
 # fev_arb_1.tcl  Cross-coupled NAND arbiter, mirrored halves
 #------------------------------------------------------------------------------
 
+# y of met1 track j
+proc fev_arb_1_track {j} {
+    expr {$fev::met1_offset + $j * $fev::met1_pitch}
+}
+
 fev::start_cell fev_arb_1 22
 
 set l     0.5
@@ -25,8 +30,9 @@ set strap_y  0.2
 set bar_y    1.8
 set t_y      2.33
 set fb_y     2.22
-set track_a  2.035
-set track_b  2.405
+set wire     0.23
+set n1_track [fev_arb_1_track 8]
+set n2_track [fev_arb_1_track 9]
 
 #------------------------------------------------------------------------------
 # Left half
@@ -70,7 +76,8 @@ foreach x [list $g0 $g3] {
 fev::paint poly [expr {$g0 - $l / 2.0}] $strap_y [expr {$g3 + $l / 2.0}] $strap_top
 
 # T strap and contact. The strap is as tall as the contact's own poly, so
-# that no sliver is left between the contact and the gates.
+# that no sliver is left between the contact and the gates. The T box
+# reaches met1 only on track 6, which the cell keeps free of met1.
 fev::paint poly [expr {$g1 - $l / 2.0}] [expr {$t_y - 0.165}] \
     [expr {$g2 + $l / 2.0}] [expr {$t_y + 0.165}]
 fev::poly_contact $xn $t_y
@@ -78,10 +85,10 @@ set t_box [list [expr {$xn - 0.42}] [expr {$t_y - 0.165}] \
     [expr {$xn + 0.42}] [expr {$t_y + 0.17}]]
 fev::paint li {*}$t_box
 
-# n2 contact, tall enough for a via on either crossing track
+# n2 contact, its strip run up over the p gate to both crossing tracks
 fev::poly_contact $g3 $fb_y
-fev::paint li [expr {$g3 - 0.085}] [expr {$track_a - 0.085}] \
-    [expr {$g3 + 0.085}] [expr {$track_b + 0.085}]
+fev::paint li [expr {$g3 - 0.085}] $fb_y \
+    [expr {$g3 + 0.085}] [expr {$n2_track + 0.085}]
 
 # n1: NAND drains and inverter gate
 fev::paint li [expr {$xi - 0.085}] [expr {$bar_y - 0.085}] \
@@ -102,14 +109,27 @@ fev::mirror_halves
 # Cross coupling
 #------------------------------------------------------------------------------
 
-# n1 runs on track a from the c3 drain of NAND1 to the feedback gate of
-# NAND2, and the mirror wire brings n2 back on track b.
+# n1 runs on track 8 from the c3 drain of NAND1 to the feedback gate of
+# NAND2, and the mirror wire brings n2 back on track 9. Both tracks lie
+# over the p diffusion, so the two wires see the same layers below.
 set x_far [fev::mirror_x $g3]
-fev::crossing_pair metal1 $c3 $x_far $track_a $track_b 0.23
-fev::mcon $c3 $track_a
-fev::mcon $x_far $track_a
-fev::mcon [fev::mirror_x $x_far] $track_b
-fev::mcon [fev::mirror_x $c3] $track_b
+fev::crossing_pair metal1 $c3 $x_far $n1_track $n2_track $wire
+fev::mcon $c3 $n1_track
+fev::mcon $x_far $n1_track
+fev::mcon [fev::mirror_x $x_far] $n2_track
+fev::mcon [fev::mirror_x $c3] $n2_track
+
+# VPWR shields are the rail above track 9 and a line on track 7. The line
+# is 15 nm closer to its wire than the rail is to its own, because the
+# wide rail couples more at the same gap. Extracted, the two wires then
+# differ by under 1 aF to VPWR. The line is tied down at the outer VPWR
+# columns, clear of the pair and of the T and B access on track 6.
+set shield_y [fev_arb_1_track 7]
+fev::paint metal1 [expr {$c0 - 0.145}] [expr {$shield_y - 0.07}] \
+    [fev::mirror_x [expr {$c0 - 0.145}]] [expr {$shield_y + 0.07}]
+foreach x [list $c0 [fev::mirror_x $c0]] {
+    fev::mcon $x $shield_y
+}
 
 #------------------------------------------------------------------------------
 # Pins

@@ -14,10 +14,12 @@ set centre     [expr {$fev::width / 2.0}]
 set out_xc     0.715
 set pair_xc    2.515
 
-# Cross-coupling tracks, A on the lower one
-set track_a    2.775
-set track_b    3.145
-set wire_width 0.23
+# Cross-coupling tracks, A on the lower one, and shield tracks either side
+set track_a     2.775
+set track_b     3.145
+set wire_width  0.23
+set shield_low  [expr {$track_a - $fev::met1_pitch}]
+set shield_high [expr {$track_b + $fev::met1_pitch}]
 
 set ntop       [expr {$fev::ndiff_bottom + $wn}]
 set pbot_out   [expr {$fev::pdiff_top - $wp_out}]
@@ -88,6 +90,18 @@ set q_box [list [expr {$fev::site_width / 2.0 - 0.085}] \
     [expr {$fev::ndiff_bottom - $fev::rule_li1_overhang}] \
     [expr {$q_x + 0.085}] $pli_top]
 fev::paint li {*}$q_box
+
+# VPWR shields on tracks 6 and 9, tied to the output pfet source, give the
+# A and B wires the same neighbours. Without them only B saw the rail, and
+# the extracted bit needed -108 nA on A at tt to release evenly.
+# Each shield stops 0.07 um short of the centre line to keep the crossing
+# pair the only met1 across it, which the cross-cut fault probe counts on.
+set shield_far [expr {$centre - $fev::rule_met_spacing / 2.0}]
+foreach y [list $shield_low $shield_high] {
+    fev::paint metal1 [expr {$out_source - 0.145}] [expr {$y - $wire_width / 2.0}] \
+        $shield_far [expr {$y + $wire_width / 2.0}]
+    fev::mcon $out_source $y
+}
 
 fev::mirror_halves
 
