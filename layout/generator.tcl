@@ -329,6 +329,13 @@ proc fev::tap {type x1 y1 x2 y2 rail_y} {
 # Rails, wells and mask hints
 #------------------------------------------------------------------------------
 
+# y of horizontal met1 track j, counted from the VGND rail's track 0.
+proc fev::track {j} {
+    variable met1_offset
+    variable met1_pitch
+    expr {$met1_offset + $j * $met1_pitch}
+}
+
 proc fev::site_centres {} {
     variable width
     variable site_width

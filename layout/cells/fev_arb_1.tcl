@@ -2,11 +2,6 @@
 # fev_arb_1.tcl  Cross-coupled NAND arbiter, mirrored halves
 #------------------------------------------------------------------------------
 
-# y of met1 track j
-proc fev_arb_1_track {j} {
-    expr {$fev::met1_offset + $j * $fev::met1_pitch}
-}
-
 fev::start_cell fev_arb_1 22
 
 set l     0.5
@@ -31,8 +26,8 @@ set bar_y    1.8
 set t_y      2.33
 set fb_y     2.22
 set wire     0.23
-set n1_track [fev_arb_1_track 8]
-set n2_track [fev_arb_1_track 9]
+set n1_track [fev::track 8]
+set n2_track [fev::track 9]
 
 #------------------------------------------------------------------------------
 # Left half
@@ -124,7 +119,7 @@ fev::mcon [fev::mirror_x $c3] $n2_track
 # wide rail couples more at the same gap. Extracted, the two wires then
 # differ by under 1 aF to VPWR. The line is tied down at the outer VPWR
 # columns, clear of the pair and of the T and B access on track 6.
-set shield_y [fev_arb_1_track 7]
+set shield_y [fev::track 7]
 fev::paint metal1 [expr {$c0 - 0.145}] [expr {$shield_y - 0.07}] \
     [fev::mirror_x [expr {$c0 - 0.145}]] [expr {$shield_y + 0.07}]
 foreach x [list $c0 [fev::mirror_x $c0]] {

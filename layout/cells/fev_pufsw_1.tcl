@@ -21,11 +21,6 @@ set pbot   [expr {$fev::pdiff_top - $wp}]
 set low  [expr {$ntop + 0.275}]
 set high [expr {$pbot - 0.32}]
 
-# y of met1 track j
-proc fev_pufsw_1_track {j} {
-    expr {$fev::met1_offset + $j * $fev::met1_pitch}
-}
-
 # Vertical li1 strip, 0.17 um wide, centred on x
 proc fev_pufsw_1_strip {x y1 y2} {
     fev::paint li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
@@ -119,7 +114,7 @@ fev::paint metal1 [expr {$enable_straight - 0.145}] [expr {$high - 0.115}] \
     [expr {$cb_drain + 0.145}] [expr {$high + 0.115}]
 
 # OT: both output columns through the gap, joined on met1 at track 2
-set ot_track [fev_pufsw_1_track 2]
+set ot_track [fev::track 2]
 foreach x [list $out_left $out_right] {
     fev_pufsw_1_strip $x [expr {$fev::ndiff_bottom - 0.02}] [expr {$fev::pdiff_top + 0.02}]
     fev::mcon $x $ot_track
@@ -130,7 +125,7 @@ fev::paint metal1 [expr {$out_left - 0.145}] [expr {$ot_track - 0.115}] \
 # OT flag over the n gate of IT, so that OT has access points at the x of IT
 fev::paint li [expr {$out_left - 0.085}] [expr {$ot_track - 0.085}] \
     [expr {$gate_straight + 0.085}] [expr {$ot_track + 0.085}]
-fev_pufsw_1_strip $gate_straight [expr {[fev_pufsw_1_track 1] - 0.085}] \
+fev_pufsw_1_strip $gate_straight [expr {[fev::track 1] - 0.085}] \
     [expr {$ot_track + 0.085}]
 
 fev::mirror_halves
@@ -146,8 +141,8 @@ fev::paint li {*}$c_pin
 
 # Crossing wires: IB to the left half's crossed gate, IT to the right
 # half's, on tracks 7 and 8
-set ib_track [fev_pufsw_1_track 7]
-set it_track [fev_pufsw_1_track 8]
+set ib_track [fev::track 7]
+set it_track [fev::track 8]
 fev::crossing_pair metal1 $gate_crossed [fev::mirror_x $gate_straight] \
     $ib_track $it_track 0.14
 fev::mcon $gate_crossed $ib_track
@@ -161,7 +156,7 @@ fev::mcon [fev::mirror_x $gate_crossed] $it_track
 set shield_left  [expr {$gate_straight - 0.145}]
 set shield_right [fev::mirror_x $shield_left]
 foreach j {6 9} {
-    set y [fev_pufsw_1_track $j]
+    set y [fev::track $j]
     fev::paint metal1 $shield_left [expr {$y - 0.07}] $shield_right [expr {$y + 0.07}]
     foreach x [list $rail [fev::mirror_x $rail]] {
         fev::mcon $x $y
@@ -174,7 +169,7 @@ foreach j {6 9} {
 
 set it_pin [list [expr {$gate_straight - 0.085}] [expr {$high - 0.165}] \
     [expr {$gate_straight + 0.085}] $strip_top]
-set ot_pin [list [expr {$gate_straight - 0.085}] [expr {[fev_pufsw_1_track 1] - 0.085}] \
+set ot_pin [list [expr {$gate_straight - 0.085}] [expr {[fev::track 1] - 0.085}] \
     [expr {$gate_straight + 0.085}] [expr {$ot_track + 0.085}]]
 
 fev::pin IT li {*}$it_pin input
