@@ -283,6 +283,12 @@ proc fev::erase {layer x1 y1 x2 y2} {
     magic::erase $layer
 }
 
+# Gate poly of length l, centred on x, from y1 to y2.
+proc fev::gate_poly {x l y1 y2} {
+    set half [expr {$l / 2.0}]
+    paint poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
 # Poly contact with poly around it and li1 over it, 0.08 um past the cut
 # in y so that li1 may leave the contact in either direction.
 proc fev::poly_contact {xc yc} {

@@ -53,12 +53,12 @@ foreach x [list $inv_rail $c0 $c2 $c4] {
 }
 
 # Inverter gate
-fev::paint poly [expr {$xi - $l / 2.0}] $ntop [expr {$xi + $l / 2.0}] $pinv
+fev::gate_poly $xi $l $ntop $pinv
 fev::poly_contact $xi $bar_y
 
 # NAND gates straight through the gap
 foreach x [list $g0 $g1 $g2 $g3] {
-    fev::paint poly [expr {$x - $l / 2.0}] $ntop [expr {$x + $l / 2.0}] $pnand
+    fev::gate_poly $x $l $ntop $pnand
 }
 
 # The inner gates carry T, so that T switches the device next to n1. The
@@ -66,7 +66,7 @@ foreach x [list $g0 $g1 $g2 $g3] {
 # inner gate ends by the poly spacing.
 set strap_top [expr {$fev::ndiff_bottom - 0.13 - $fev::rule_poly_spacing}]
 foreach x [list $g0 $g3] {
-    fev::paint poly [expr {$x - $l / 2.0}] $strap_y [expr {$x + $l / 2.0}] $fev::ndiff_bottom
+    fev::gate_poly $x $l $strap_y $fev::ndiff_bottom
 }
 fev::paint poly [expr {$g0 - $l / 2.0}] $strap_y [expr {$g3 + $l / 2.0}] $strap_top
 

@@ -28,7 +28,7 @@ foreach x [list $left $right] {
 
 # Gates joined by a poly bar in the gap
 foreach x [list $gate_left $gate_right] {
-    fev::paint poly [expr {$x - $l / 2.0}] $ntop [expr {$x + $l / 2.0}] $pbot
+    fev::gate_poly $x $l $ntop $pbot
 }
 set gap_mid [expr {($ntop + $pbot) / 2.0}]
 fev::paint poly [expr {$gate_left - $l / 2.0}] [expr {$gap_mid - 0.2}] \

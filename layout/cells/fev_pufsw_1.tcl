@@ -60,24 +60,20 @@ foreach x [list $rail $centre_rail] {
 # IT, straight data gate: through the gap, upper contact, strip over the
 # p gate for the pin and the crossing wire
 set strip_top 3.6
-fev::paint poly [expr {$gate_straight - $l / 2.0}] $ntop \
-    [expr {$gate_straight + $l / 2.0}] $pbot
+fev::gate_poly $gate_straight $l $ntop $pbot
 fev::poly_contact $gate_straight $high
 fev_pufsw_1_strip $gate_straight $high $strip_top
 
 # IB, crossed data gate, drawn alike
-fev::paint poly [expr {$gate_crossed - $l / 2.0}] $ntop \
-    [expr {$gate_crossed + $l / 2.0}] $pbot
+fev::gate_poly $gate_crossed $l $ntop $pbot
 fev::poly_contact $gate_crossed $high
 fev_pufsw_1_strip $gate_crossed $high $strip_top
 
 # C: p gate of the straight enable (upper contact) and n gate of the
 # crossed enable (lower contact), joined on li1 round the rail column
-fev::paint poly [expr {$enable_straight - $l / 2.0}] $high \
-    [expr {$enable_straight + $l / 2.0}] $pbot
+fev::gate_poly $enable_straight $l $high $pbot
 fev::poly_contact $enable_straight $high
-fev::paint poly [expr {$enable_crossed - $l / 2.0}] $ntop \
-    [expr {$enable_crossed + $l / 2.0}] $low
+fev::gate_poly $enable_crossed $l $ntop $low
 fev::poly_contact $enable_crossed $low
 fev_pufsw_1_run $enable_straight $rail $high
 fev_pufsw_1_strip $rail [expr {$low - 0.085}] [expr {$high + 0.085}]
@@ -86,8 +82,7 @@ fev_pufsw_1_run [expr {$rail - 0.085}] [expr {$node_crossed + 0.085}] $low
 # C: inverter gate, joined by poly to the centre contact, and met1 from
 # the enables to the centre
 set c_contact 1.75
-fev::paint poly [expr {$gate_inverter - $l / 2.0}] $ntop \
-    [expr {$gate_inverter + $l / 2.0}] $pbot
+fev::gate_poly $gate_inverter $l $ntop $pbot
 fev::paint poly $gate_inverter [expr {$c_contact - 0.165}] \
     $centre [expr {$c_contact + 0.165}]
 fev::poly_contact $centre $c_contact
@@ -98,11 +93,9 @@ fev::paint metal1 [expr {$node_crossed - 0.145}] [expr {$low - 0.115}] \
 
 # CB: n gate of the straight enable, p gate of the crossed enable and the
 # inverter drain, joined on met1
-fev::paint poly [expr {$enable_straight - $l / 2.0}] $ntop \
-    [expr {$enable_straight + $l / 2.0}] $low
+fev::gate_poly $enable_straight $l $ntop $low
 fev::poly_contact $enable_straight $low
-fev::paint poly [expr {$enable_crossed - $l / 2.0}] $high \
-    [expr {$enable_crossed + $l / 2.0}] $pbot
+fev::gate_poly $enable_crossed $l $high $pbot
 fev::poly_contact $enable_crossed $high
 fev_pufsw_1_strip $cb_drain [expr {$fev::ndiff_bottom - 0.02}] [expr {$fev::pdiff_top + 0.02}]
 fev::mcon $enable_straight $low

@@ -55,9 +55,9 @@ foreach x [list $out_source $pair_right] {
 }
 
 # Gate poly through the gap
-fev::paint poly [expr {$out_gate - $l / 2.0}] $ntop [expr {$out_gate + $l / 2.0}] $pbot_out
+fev::gate_poly $out_gate $l $ntop $pbot_out
 foreach x [list $gate_b $gate_eq] {
-    fev::paint poly [expr {$x - $l / 2.0}] $ntop [expr {$x + $l / 2.0}] $pbot_pair
+    fev::gate_poly $x $l $ntop $pbot_pair
 }
 
 # Two li rows fit in the gap of the stack: A low, gate contacts high.
