@@ -657,8 +657,8 @@ proc fev::report::document {folder report limits balance skew bias rows} {
     lappend text "" "## $section. Misses" ""
     set missed [misses $rows]
     if {[llength $missed]} {
-        lappend text "The rows below miss their limit, each at its worst corner. Signoff judges\
-            these rows, so a miss is listed here and not raised as an error."
+        lappend text "The rows below miss their limit at the corners given. Signoff judges these\
+            rows, so a miss is listed here and not raised as an error."
         set lines {}
         foreach entry $rows {
             lassign $entry row cell what values limit unit
