@@ -90,10 +90,14 @@ views: all
 # Tests
 #------------------------------------------------------------------------------
 
+# The balance report reads the report.json of the signoff run just made, so
+# it comes after that run and never from a second one.
 test: all
 	status=0; \
 	python3 -m pytest -q tests || status=1; \
 	signoff run signoff/fevrin.toml || status=1; \
+	tclsh checks/balance_report.tcl $(BUILD)/signoff/fevrin signoff/fevrin.limits.toml \
+	    doc/reports/balance.md > $(BUILD)/balance_misses.txt || status=1; \
 	exit $$status
 
 clean:
