@@ -14,32 +14,39 @@ proc fev::char::read_text {path what} {
     return $text
 }
 
-# The [[corner]] tables of a TOML limits file, as a dict by name.
-proc fev::char::read_corners {path} {
-    set lines [split [read_text $path "limits file"] \n]
-
-    set corners {}
-    set in_corner 0
-    foreach line $lines {
-        set line [string trim [regsub {#.*$} $line ""]]
+# Every [[KIND]] table of a TOML file whose values are plain strings or
+# numbers, as a list of dicts.
+proc fev::char::read_tables {path kind} {
+    set tables {}
+    set inside 0
+    set row 0
+    foreach line [split [read_text $path "limits file"] \n] {
+        incr row
+        set line [string trim [regsub {\s*#[^"]*$} $line ""]]
         if {$line eq ""} {
             continue
         }
         if {[string index $line 0] eq "\["} {
-            set in_corner [expr {$line eq "\[\[corner\]\]"}]
-            if {$in_corner} {
-                lappend corners {}
+            set inside [expr {$line eq "\[\[$kind\]\]"}]
+            if {$inside} {
+                lappend tables {}
             }
             continue
         }
-        if {!$in_corner} {
+        if {!$inside} {
             continue
         }
         if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-            error "char: unreadable line in $path: $line"
+            error "char: unreadable line $row in $path: $line"
         }
-        lset corners end [dict replace [lindex $corners end] $key [string trim $value \"]]
+        lset tables end [dict replace [lindex $tables end] $key [string trim $value \"]]
     }
+    return $tables
+}
+
+# The [[corner]] tables of a TOML limits file, as a dict by name.
+proc fev::char::read_corners {path} {
+    set corners [read_tables $path corner]
 
     set result {}
     foreach corner $corners {

@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 
 package require json
+source [file join [file dirname [file dirname [file normalize [info script]]]] char corners.tcl]
 
 namespace eval fev::report {
     variable root       [file dirname [file dirname [file normalize [info script]]]]
@@ -18,13 +19,11 @@ proc fev::report::fail {message} {
     return -code error -errorcode {FEV REPORT} $message
 }
 
+# The characteriser's readers, with their errors reported as the report's own
 proc fev::report::read_text {path what} {
-    if {![file isfile $path]} {
-        fail "no $what $path"
+    if {[catch {fev::char::read_text $path $what} text]} {
+        fail [regsub {^char: } $text ""]
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     return $text
 }
 
@@ -45,31 +44,9 @@ proc fev::report::agree {first second} {
 # Limits
 #------------------------------------------------------------------------------
 
-# Every [[KIND]] table of a TOML file whose values are plain strings or numbers.
 proc fev::report::read_tables {path kind} {
-    set tables {}
-    set inside 0
-    set row 0
-    foreach line [split [read_text $path "limits file"] \n] {
-        incr row
-        set line [string trim [regsub {\s*#[^"]*$} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string index $line 0] eq "\["} {
-            set inside [expr {$line eq "\[\[$kind\]\]"}]
-            if {$inside} {
-                lappend tables {}
-            }
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-            fail "unreadable line $row in $path: $line"
-        }
-        lset tables end [dict replace [lindex $tables end] $key [string trim $value \"]]
+    if {[catch {fev::char::read_tables $path $kind} tables]} {
+        fail [regsub {^char: } $tables ""]
     }
     return $tables
 }
