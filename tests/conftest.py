@@ -2,8 +2,10 @@
 # conftest.py  Shared helpers for the Fevrin tests
 #------------------------------------------------------------------------------
 
+import math
 import os
 import pathlib
+import re
 import subprocess
 import tempfile
 
@@ -20,6 +22,25 @@ def run_tcl(script, cwd=None, env=None):
         handle.flush()
         return subprocess.run(["tclsh", handle.name], text=True, capture_output=True,
                               cwd=cwd or ROOT, env=env, timeout=60)
+
+
+def bench_figures(output, bench, corner, names, positive=False):
+    """Named figures of one bench and corner in the summary that signoff sim prints."""
+    lines = re.findall(rf"(?m)^{bench} {corner}(?: \w+=\S+)*: (.*)$", output)
+    if len(lines) != 1:
+        raise ValueError(f"{len(lines)} summary lines of the {bench} bench in:\n{output[-2000:]}")
+    printed = dict(re.findall(r"(\w+)=([^,\s]+)", lines[0]))
+    values = {}
+    for name in names:
+        if name not in printed:
+            raise ValueError(f"the {bench} bench printed no {name}: {lines[0][:300]}")
+        try:
+            values[name] = float(printed[name])
+        except ValueError:
+            raise ValueError(f"the {bench} bench printed {name} = {printed[name]}") from None
+        if not math.isfinite(values[name]) or (positive and values[name] <= 0):
+            raise ValueError(f"the {bench} bench printed {name} = {printed[name]}")
+    return values
 
 
 def magicrc():

@@ -2,13 +2,12 @@
 # test_balance_liberty.py  Balance bench delays against the tt Liberty
 #------------------------------------------------------------------------------
 
-import math
 import re
 import subprocess
 
 import pytest
 
-from conftest import ROOT, run_tcl
+from conftest import ROOT, bench_figures, run_tcl
 
 LIBERTY   = ROOT / "lib" / "fevrin__tt_025C_3v30.lib"
 CORNER    = "tt_025C_3v30"
@@ -17,22 +16,7 @@ NAMES     = ("fev_inv_2_a_y_rise_ps", "fev_inv_2_a_y_fall_ps", "fev_inv_2_a_y_sl
 
 
 def figures(output, names=NAMES):
-    """Named figures of the balance run in the summary that signoff sim prints."""
-    lines = re.findall(rf"(?m)^balance {CORNER}(?: \w+=\S+)*: (.*)$", output)
-    if len(lines) != 1:
-        raise ValueError(f"{len(lines)} summary lines of the balance bench in:\n{output[-2000:]}")
-    printed = dict(re.findall(r"(\w+)=([^,\s]+)", lines[0]))
-    values = {}
-    for name in names:
-        if name not in printed:
-            raise ValueError(f"the balance bench printed no {name}: {lines[0][:300]}")
-        try:
-            values[name] = float(printed[name])
-        except ValueError:
-            raise ValueError(f"the balance bench printed {name} = {printed[name]}") from None
-        if not math.isfinite(values[name]) or values[name] <= 0:
-            raise ValueError(f"the balance bench printed {name} = {printed[name]}")
-    return values
+    return bench_figures(output, "balance", CORNER, names, positive=True)
 
 
 def liberty(group, slew_ns, load_factor):

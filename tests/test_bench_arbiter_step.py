@@ -2,13 +2,12 @@
 # test_bench_arbiter_step.py  Arbiter bias against a halved time step
 #------------------------------------------------------------------------------
 
-import math
 import re
 import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_figures
 
 DECK   = ROOT / "benches" / "arbiter.sp"
 CORNER = "tt_025C_3v30"
@@ -23,22 +22,7 @@ def deck_step():
 
 
 def figures(output, names=NAMES):
-    """Named figures of the arbiter run in the summary that signoff sim prints."""
-    lines = re.findall(rf"(?m)^arbiter {CORNER}(?: \w+=\S+)*: (.*)$", output)
-    if len(lines) != 1:
-        raise ValueError(f"{len(lines)} summary lines of the arbiter bench in:\n{output[-2000:]}")
-    printed = dict(re.findall(r"(\w+)=([^,\s]+)", lines[0]))
-    values = {}
-    for name in names:
-        if name not in printed:
-            raise ValueError(f"the arbiter bench printed no {name}: {lines[0]}")
-        try:
-            values[name] = float(printed[name])
-        except ValueError:
-            raise ValueError(f"the arbiter bench printed {name} = {printed[name]}") from None
-        if not math.isfinite(values[name]):
-            raise ValueError(f"the arbiter bench printed {name} = {printed[name]}")
-    return values
+    return bench_figures(output, "arbiter", CORNER, names)
 
 
 def step_change_within(first, second):
