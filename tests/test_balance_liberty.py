@@ -2,7 +2,6 @@
 # test_balance_liberty.py  Balance bench delays against the tt Liberty
 #------------------------------------------------------------------------------
 
-import re
 import subprocess
 
 import pytest
