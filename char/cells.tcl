@@ -47,7 +47,7 @@ fev::char::cell fev_nand2_1 {
 
 fev::char::cell fev_pufsw_1 {
     inputs          {IT IB C}
-    outputs         {OT "!((IT&!C)|(IB&C))" OB "!((IB&!C)|(IT&C))"}
+    outputs         {OT "(IT&!C)|(IB&C)" OB "(IB&!C)|(IT&C)"}
     max_capacitance 0.05
 }
 

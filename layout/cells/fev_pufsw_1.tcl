@@ -1,34 +1,76 @@
 #------------------------------------------------------------------------------
-# fev_pufsw_1.tcl  Arbiter-PUF switch, two crossed inverting muxes
+# fev_pufsw_1.tcl  Arbiter-PUF switch, two crossed buffered muxes
 #------------------------------------------------------------------------------
 
 fev::start_cell fev_pufsw_1 21
 
-set wn  0.44
-set wni 0.42
-set wp  1.46
-set l   0.5
+set wn 0.42
+set wp 1.07
+set l  0.5
 
 set width  $fev::width
 set centre [expr {$width / 2.0}]
 set ntop   [expr {$fev::ndiff_bottom + $wn}]
 set pbot   [expr {$fev::pdiff_top - $wp}]
+set n_li   [expr {$ntop + $fev::rule_li1_overhang}]
+set p_li   [expr {$pbot - $fev::rule_li1_overhang}]
 
-# Two rows of gate contacts share the gap: n gates on the lower row, its
-# licon 0.19 um above the n-diffusion, p gates on the upper row, its licon
-# 0.235 um below the p-diffusion. The two poly ends of a split enable gate
-# then clear the poly spacing by 5 nm, which is what bounds Wn + Wp.
-set low  [expr {$ntop + 0.275}]
-set high [expr {$pbot - 0.32}]
+# Three li1 lanes cross the gap on met1 tracks 4, 5 and 6: OT and the n
+# gate contacts low, M in the middle, IT and the p gate contacts high.
+set low    [fev::track 4]
+set middle [fev::track 5]
+set high   [fev::track 6]
+
+# The C bar joins the crossed-enable n gates, the CB inverter gates and the
+# C contact; it keeps the poly-to-diffusion space above the n band.
+set bar_bottom [expr {$ntop + 0.075}]
+set bar_top    [expr {$bar_bottom + 0.15}]
+
+# Pin tracks a and b: the met2 tracks at the second and third site centres
+set track_a [expr {$fev::met2_offset + $fev::met2_pitch}]
+set track_b [expr {$track_a + $fev::met2_pitch}]
 
 # Vertical li1 strip, 0.17 um wide, centred on x
 proc fev_pufsw_1_strip {x y1 y2} {
     fev::paint li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
 }
 
-# Horizontal li1 run, 0.17 um tall, centred on y
-proc fev_pufsw_1_run {x1 x2 y} {
+# Horizontal li1 lane, 0.17 um tall, centred on y
+proc fev_pufsw_1_lane {x1 x2 y} {
     fev::paint li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+
+# Poly contact on a gate, its li1 0.08 um past the cut in x. The cut may
+# sit up to 0.115 um off the gate centre to clear a neighbouring strip.
+proc fev_pufsw_1_gate_contact {x y} {
+    fev::paint li [expr {$x - 0.165}] [expr {$y - 0.085}] \
+        [expr {$x + 0.165}] [expr {$y + 0.085}]
+    fev::paint poly [expr {$x - 0.135}] [expr {$y - 0.165}] \
+        [expr {$x + 0.135}] [expr {$y + 0.165}]
+    fev::paint pc [expr {$x - 0.085}] [expr {$y - 0.085}] \
+        [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# mcon with a met1 pad that reaches 0.06 um past the cut along one axis:
+# y for a wire end or a vertical approach, x for a wire with a close
+# neighbour above or below
+proc fev_pufsw_1_mcon {x y {along y}} {
+    if {$along eq "x"} {
+        lassign {0.145 0.115} half_x half_y
+    } else {
+        lassign {0.115 0.145} half_x half_y
+    }
+    fev::paint li [expr {$x - 0.085}] [expr {$y - 0.085}] \
+        [expr {$x + 0.085}] [expr {$y + 0.085}]
+    fev::paint metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] \
+        [expr {$x + $half_x}] [expr {$y + $half_y}]
+    fev::paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] \
+        [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Horizontal met1 wire, 0.14 um tall, centred on y
+proc fev_pufsw_1_wire {x1 x2 y} {
+    fev::paint metal1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]
 }
 
 #------------------------------------------------------------------------------
@@ -37,89 +79,95 @@ proc fev_pufsw_1_run {x1 x2 y} {
 
 fev::start_half
 
-# Stack device: OT | IT | n1 | en | rail | en | n2 | IB | OT
-set xc 1.905
-fev::nfet $xc $wn $l 4
-fev::pfet $xc $wp $l 4
-lassign [fev::columns $xc $l 4] out_left node_straight rail node_crossed out_right
-lassign [fev::gates $xc $l 4] gate_straight enable_straight enable_crossed gate_crossed
-
-# C inverter, its source column on the centre line
-set xi [expr {$centre - [fev::finger_pitch $l] / 2.0}]
-fev::nfet $xi $wni $l 1
-fev::pfet $xi $wp $l 1
-lassign [fev::columns $xi $l 1] cb_drain centre_rail
-set gate_inverter $xi
+# One diffusion per band, its last column on the centre line, shared with
+# the mirror half as the CB node:
+#   OT | out | rail | IT | x1 | enable | M | IB | x2 | enable | rail | C | CB
+set xc [expr {$centre - 3 * [fev::finger_pitch $l]}]
+fev::nfet $xc $wn $l 6
+fev::pfet $xc $wp $l 6
+lassign [fev::columns $xc $l 6] col_ot col_rail col_x1 col_m col_x2 col_rail_inner col_cb
+lassign [fev::gates $xc $l 6] gate_out gate_it gate_straight gate_ib gate_crossed gate_inverter
 
 # Rails
-foreach x [list $rail $centre_rail] {
+foreach x [list $col_rail $col_rail_inner] {
     fev_pufsw_1_strip $x 0 $fev::ndiff_bottom
     fev_pufsw_1_strip $x $fev::pdiff_top $fev::row_height
 }
 
-# IT, straight data gate: through the gap, upper contact, strip over the
-# p gate for the pin and the crossing wire
-set strip_top 3.6
-fev::gate_poly $gate_straight $l $ntop $pbot
-fev::poly_contact $gate_straight $high
-fev_pufsw_1_strip $gate_straight $high $strip_top
-
-# IB, crossed data gate, drawn alike
-fev::gate_poly $gate_crossed $l $ntop $pbot
-fev::poly_contact $gate_crossed $high
-fev_pufsw_1_strip $gate_crossed $high $strip_top
-
-# C: p gate of the straight enable (upper contact) and n gate of the
-# crossed enable (lower contact), joined on li1 round the rail column
-fev::gate_poly $enable_straight $l $high $pbot
-fev::poly_contact $enable_straight $high
-fev::gate_poly $enable_crossed $l $ntop $low
-fev::poly_contact $enable_crossed $low
-fev_pufsw_1_run $enable_straight $rail $high
-fev_pufsw_1_strip $rail [expr {$low - 0.085}] [expr {$high + 0.085}]
-fev_pufsw_1_run [expr {$rail - 0.085}] [expr {$node_crossed + 0.085}] $low
-
-# C: inverter gate, joined by poly to the centre contact, and met1 from
-# the enables to the centre
-set c_contact 1.75
-fev::gate_poly $gate_inverter $l $ntop $pbot
-fev::paint poly $gate_inverter [expr {$c_contact - 0.165}] \
-    $centre [expr {$c_contact + 0.165}]
-fev::poly_contact $centre $c_contact
-fev::mcon $node_crossed $low
-fev::mcon $centre $low
-fev::paint metal1 [expr {$node_crossed - 0.145}] [expr {$low - 0.115}] \
-    [expr {$centre + 0.145}] [expr {$low + 0.115}]
-
-# CB: n gate of the straight enable, p gate of the crossed enable and the
-# inverter drain, joined on met1
-fev::gate_poly $enable_straight $l $ntop $low
-fev::poly_contact $enable_straight $low
-fev::gate_poly $enable_crossed $l $high $pbot
-fev::poly_contact $enable_crossed $high
-fev_pufsw_1_strip $cb_drain [expr {$fev::ndiff_bottom - 0.02}] [expr {$fev::pdiff_top + 0.02}]
-fev::mcon $enable_straight $low
-fev::mcon $enable_crossed $high
-fev::mcon $cb_drain $high
-fev::paint metal1 [expr {$enable_straight - 0.145}] [expr {$low - 0.115}] \
-    [expr {$enable_straight + 0.145}] [expr {$high + 0.115}]
-fev::paint metal1 [expr {$enable_straight - 0.145}] [expr {$high - 0.115}] \
-    [expr {$cb_drain + 0.145}] [expr {$high + 0.115}]
-
-# OT: both output columns through the gap, joined on met1 at track 2
-set ot_track [fev::track 2]
-foreach x [list $out_left $out_right] {
-    fev_pufsw_1_strip $x [expr {$fev::ndiff_bottom - 0.02}] [expr {$fev::pdiff_top + 0.02}]
-    fev::mcon $x $ot_track
+# Gates that run unbroken through the gap
+foreach x [list $gate_out $gate_it $gate_ib $gate_inverter] {
+    fev::gate_poly $x $l $ntop $pbot
 }
-fev::paint metal1 [expr {$out_left - 0.145}] [expr {$ot_track - 0.115}] \
-    [expr {$out_right + 0.145}] [expr {$ot_track + 0.115}]
 
-# OT flag over the n gate of IT, so that OT has access points at the x of IT
-fev::paint li [expr {$out_left - 0.085}] [expr {$ot_track - 0.085}] \
-    [expr {$gate_straight + 0.085}] [expr {$ot_track + 0.085}]
-fev_pufsw_1_strip $gate_straight [expr {[fev::track 1] - 0.085}] \
-    [expr {$ot_track + 0.085}]
+# OT: column through the gap, lane to the pin tracks
+fev_pufsw_1_strip $col_ot $n_li $p_li
+fev_pufsw_1_lane [expr {$col_ot - 0.085}] [expr {$track_b + 0.085}] $low
+
+# M: output inverter gate, contact moved off centre to clear the OT strip,
+# lane to the M column, column through the gap
+fev_pufsw_1_gate_contact [expr {$gate_out + 0.115}] $middle
+fev_pufsw_1_lane [expr {$gate_out + 0.115}] [expr {$col_m + 0.085}] $middle
+fev_pufsw_1_strip $col_m $n_li $p_li
+
+# IT: contact on the high lane, lane back to the pin tracks, strip over
+# the p gate to the crossing wire
+fev_pufsw_1_gate_contact $gate_it $high
+fev_pufsw_1_lane [expr {$track_a - 0.085}] $gate_it $high
+fev_pufsw_1_strip $gate_it [expr {$high - 0.085}] [expr {[fev::track 9] + 0.085}]
+
+# IB: contact on the high lane, off centre away from the M column, strip
+# over the p gate to the crossing wire
+fev_pufsw_1_gate_contact [expr {$gate_ib + 0.115}] $high
+fev_pufsw_1_strip $gate_ib [expr {$high - 0.085}] [expr {[fev::track 9] + 0.085}]
+
+# Straight enable, split: CB on the n gate (low contact), C on the p gate
+# (high contact), both off centre away from the M column
+set shifted [expr {$gate_straight - 0.115}]
+fev::gate_poly $gate_straight $l $ntop [expr {$low + 0.165}]
+fev::gate_poly $gate_straight $l [expr {$high - 0.165}] $pbot
+fev_pufsw_1_gate_contact $shifted $low
+fev_pufsw_1_gate_contact $shifted $high
+
+# Crossed enable, split: C on the n gate through the C bar, CB on the p
+# gate (middle contact) with a lane to the CB strip
+fev::gate_poly $gate_crossed $l $ntop $bar_top
+fev::gate_poly $gate_crossed $l [expr {$middle - 0.165}] $pbot
+fev_pufsw_1_gate_contact $gate_crossed $middle
+fev_pufsw_1_lane $gate_crossed $gate_inverter $middle
+
+# CB: the centre column reaches the strip over the inverter gate through
+# a flag in each band; the strip joins the bands round the C pin. The p
+# flag height is trimmed with the shield line below.
+set n_flag [expr {$fev::ndiff_bottom + $wn / 2.0}]
+set p_flag [expr {$pbot + 0.13}]
+fev_pufsw_1_strip $gate_inverter $n_flag $p_flag
+foreach y [list $n_flag $p_flag] {
+    fev_pufsw_1_lane [expr {$gate_inverter - 0.085}] [expr {$col_cb + 0.085}] $y
+}
+
+# C bar from the crossed enable to the centre
+fev::paint poly [expr {$gate_crossed - $l / 2.0}] $bar_bottom $centre $bar_top
+
+# C and CB met1 from the straight enable towards the centre
+fev_pufsw_1_mcon $shifted $low
+fev_pufsw_1_mcon $gate_inverter $low
+fev_pufsw_1_wire $shifted $gate_inverter $low
+fev_pufsw_1_mcon $shifted $high x
+fev_pufsw_1_wire $shifted $centre $high
+
+# VPWR shield under the IT wire, tied down at both rail columns. The IB
+# wire has the rail above it instead, and the IT wire passes nearer the
+# CB flags, so the line sits 20 nm below track 7 and the p flag 0.13 um
+# into the p band. Extracted, IT and IB then carry the same total
+# capacitance to within 0.1 aF, against about 14 aF with the line on
+# track 7.
+set shield_y     [fev::track 7]
+set shield_left  [expr {$col_rail - 0.145}]
+foreach x [list $col_rail $col_rail_inner] {
+    fev_pufsw_1_strip $x [expr {$shield_y - 0.085}] $fev::pdiff_top
+    fev_pufsw_1_mcon $x $shield_y
+}
+fev_pufsw_1_wire $shield_left $centre [expr {$shield_y - 0.02}]
 
 fev::mirror_halves
 
@@ -127,43 +175,36 @@ fev::mirror_halves
 # Centre
 #------------------------------------------------------------------------------
 
-# C pin on the centre site, over both halves' gate contact
-set c_pin [list [expr {$centre - 0.085}] [expr {$low - 0.085}] \
-    [expr {$centre + 0.085}] [expr {$pbot - 0.02 - 0.17}]]
+# C pin on the centre site, its contact on the C bar
+set c_pin [list [expr {$centre - 0.085}] [expr {$low - 0.165}] \
+    [expr {$centre + 0.085}] [expr {$p_li - 0.17}]]
 fev::paint li {*}$c_pin
+fev::paint poly [expr {$centre - 0.165}] $bar_bottom [expr {$centre + 0.165}] [expr {$low + 0.135}]
+fev::paint pc [expr {$centre - 0.085}] [expr {$low - 0.085}] \
+    [expr {$centre + 0.085}] [expr {$low + 0.085}]
+fev_pufsw_1_mcon $centre $high x
 
-# Crossing wires: IB to the left half's crossed gate, IT to the right
-# half's, on tracks 7 and 8
-set ib_track [fev::track 7]
+# Crossing wires: IT on track 8 to the right half's crossed gate, IB on
+# track 9 to the left half's crossed gate
 set it_track [fev::track 8]
-fev::crossing_pair metal1 $gate_crossed [fev::mirror_x $gate_straight] \
-    $ib_track $it_track 0.14
-fev::mcon $gate_crossed $ib_track
-fev::mcon [fev::mirror_x $gate_straight] $ib_track
-fev::mcon $gate_straight $it_track
-fev::mcon [fev::mirror_x $gate_crossed] $it_track
-
-# VPWR shields on tracks 6 and 9 give both crossing wires the same
-# neighbours. Without them the IT wire sees the rail and the IB wire sees
-# CB, which left the two nets 22 aF apart, near 0.5 ps of switch skew.
-set shield_left  [expr {$gate_straight - 0.145}]
-set shield_right [fev::mirror_x $shield_left]
-foreach j {6 9} {
-    set y [fev::track $j]
-    fev::paint metal1 $shield_left [expr {$y - 0.07}] $shield_right [expr {$y + 0.07}]
-    foreach x [list $rail [fev::mirror_x $rail]] {
-        fev::mcon $x $y
-    }
-}
+set ib_track [fev::track 9]
+fev::crossing_pair metal1 [expr {$gate_it - 0.115}] [expr {[fev::mirror_x $gate_ib] + 0.115}] \
+    $it_track $ib_track 0.14
+fev_pufsw_1_mcon $gate_it $it_track
+fev_pufsw_1_mcon [fev::mirror_x $gate_ib] $it_track
+fev_pufsw_1_mcon $gate_ib $ib_track
+fev_pufsw_1_mcon [fev::mirror_x $gate_it] $ib_track
 
 #------------------------------------------------------------------------------
 # Pins
 #------------------------------------------------------------------------------
 
-set it_pin [list [expr {$gate_straight - 0.085}] [expr {$high - 0.165}] \
-    [expr {$gate_straight + 0.085}] $strip_top]
-set ot_pin [list [expr {$gate_straight - 0.085}] [expr {[fev::track 1] - 0.085}] \
-    [expr {$gate_straight + 0.085}] [expr {$ot_track + 0.085}]]
+# IT and OT each cover the same two site centres, on tracks 6 and 4, so a
+# stacked column can reach either pin from either track.
+set it_pin [list [expr {$track_a - 0.085}] [expr {$high - 0.085}] \
+    [expr {$track_b + 0.085}] [expr {$high + 0.085}]]
+set ot_pin [list [expr {$track_a - 0.085}] [expr {$low - 0.085}] \
+    [expr {$track_b + 0.085}] [expr {$low + 0.085}]]
 
 fev::pin IT li {*}$it_pin input
 fev::pin IB li {*}[fev::mirror_box $it_pin] input
