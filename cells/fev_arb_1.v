@@ -30,8 +30,8 @@ module fev_arb_1 (
 
     // Timing from the tt Liberty, written by char/specify.tcl
     specify
-        (T => Q) = (0.2718, 0.2831);
-        (B => QN) = (0.2718, 0.2830);
+        (T => Q) = (0.2797, 0.2908);
+        (B => QN) = (0.2797, 0.2907);
     endspecify
 endmodule
 `endcelldefine

@@ -18,17 +18,17 @@ module fev_pufsw_1 (
 `endif
 );
 
-    assign OT = ~(C ? IB : IT);
-    assign OB = ~(C ? IT : IB);
+    assign OT = C ? IB : IT;
+    assign OB = C ? IT : IB;
 
     // Timing from the tt Liberty, written by char/specify.tcl
     specify
-        (IT => OT) = (0.2784, 0.3589);
-        (IB => OT) = (0.2767, 0.3569);
-        (C => OT) = (0.4033, 0.4396);
-        (IT => OB) = (0.2767, 0.3569);
-        (IB => OB) = (0.2784, 0.3589);
-        (C => OB) = (0.4033, 0.4396);
+        (IT => OT) = (0.4282, 0.4324);
+        (IB => OT) = (0.3278, 0.3627);
+        (C => OT) = (0.4710, 0.4670);
+        (IT => OB) = (0.3277, 0.3626);
+        (IB => OB) = (0.4282, 0.4323);
+        (C => OB) = (0.4710, 0.4670);
     endspecify
 endmodule
 `endcelldefine
