@@ -8,8 +8,10 @@ source [file join $here corners.tcl]
 source [file join $here cells.tcl]
 
 namespace eval fev::char {
-    variable least_step     5e-12
-    variable most_step      20e-12
+    # A step that grew with the input slew (up to 20 ps) put the fast output
+    # edge of fev_pufsw_1 more than 5 % off a 1 ps reference at large input
+    # slews and small loads, so every run takes one fixed step.
+    variable time_step      5e-12
     variable start          0.1e-9
     variable settle_base    1.5e-9
     variable settle_per_pf  40e-9
@@ -31,14 +33,6 @@ proc fev::char::netlist_ports {path cell} {
 #------------------------------------------------------------------------------
 # Simulation list
 #------------------------------------------------------------------------------
-
-# Time step of a run: a twentieth of the input slew (ns), within 5 to
-# 20 ps. Against a 1 ps step this moved no delay by more than 0.6 ps.
-proc fev::char::step {slew} {
-    variable least_step
-    variable most_step
-    expr {min($most_step, max($least_step, $slew * 1e-9 / 20.0))}
-}
 
 # Time for an edge to finish: slew in s, load in pF.
 proc fev::char::settle {slew load slowdown} {
@@ -105,6 +99,7 @@ proc fev::char::capacitance_runs {cell slowdown} {
 
 proc fev::char::deck {cell corner netlist models} {
     variable start
+    variable time_step
     set setup [cell_setup $cell]
     set inputs [dict get $setup inputs]
     set outputs [dict keys [dict get $setup outputs]]
@@ -177,7 +172,7 @@ proc fev::char::deck {cell corner netlist models} {
                 [dict get $run load] * 1e-12 : 1e-18}]
             lappend lines "alter cload_[string tolower $output] $load"
         }
-        lappend lines "tran [step [dict get $run slew]] $stop"
+        lappend lines "tran $time_step $stop"
         if {[dict get $run kind] eq "timing"} {
             set out [string tolower [dict get $run pin]]
             set first [dict get $run edge]
