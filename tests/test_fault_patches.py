@@ -28,8 +28,12 @@ def test_patch_applies_exactly(patch):
 
 def test_drifted_patch_refused(tmp_path):
     drifted = tmp_path / "drifted.patch"
-    text = (ROOT / "tests" / "faults" / "pufsw_challenge_swap.patch").read_text()
-    drifted.write_text(text.replace("fev::track 1", "fev::track 2", 1))
+    lines = (ROOT / "tests" / "faults" / "pufsw_challenge_swap.patch").read_text().split("\n")
+    hunk = next(index for index, line in enumerate(lines) if line.startswith("@@"))
+    context = next(index for index in range(hunk + 1, len(lines))
+                   if lines[index].startswith(" ") and lines[index].strip())
+    lines[context] += " drifted"
+    drifted.write_text("\n".join(lines))
     result = subprocess.run(["git", "apply", "--check", str(drifted)], cwd=ROOT,
                             text=True, capture_output=True)
     assert result.returncode != 0
