@@ -23,12 +23,12 @@ module fev_pufsw_1 (
 
     // Timing from the tt Liberty, written by char/specify.tcl
     specify
-        (IT => OT) = (0.4282, 0.4324);
-        (IB => OT) = (0.3278, 0.3627);
-        (C => OT) = (0.4710, 0.4670);
-        (IT => OB) = (0.3277, 0.3626);
-        (IB => OB) = (0.4282, 0.4323);
-        (C => OB) = (0.4710, 0.4670);
+        (IT => OT) = (0.4281, 0.4323);
+        (IB => OT) = (0.3277, 0.3626);
+        (C => OT) = (0.4710, 0.4669);
+        (IT => OB) = (0.3277, 0.3625);
+        (IB => OB) = (0.4281, 0.4322);
+        (C => OB) = (0.4709, 0.4669);
     endspecify
 endmodule
 `endcelldefine

@@ -155,18 +155,15 @@ fev_pufsw_1_wire $shifted $gate_inverter $low
 fev_pufsw_1_mcon $shifted $high x
 fev_pufsw_1_wire $shifted $centre $high
 
-# VPWR shield under the IT wire, tied down at both rail columns. The IB
-# wire has the rail above it instead, and the IT wire passes nearer the
-# CB flags, so the line sits 20 nm below track 7 and the p flag 0.13 um
-# into the p band. Extracted, IT and IB then carry the same total
-# capacitance to within 0.1 aF, against about 14 aF with the line on
-# track 7.
+# VPWR shield under the IT wire. The IB wire has the rail above it
+# instead, and the IT wire passes nearer the CB flags, so the line sits
+# 20 nm below track 7 and the p flag 0.13 um into the p band. The line is
+# tied down at the inner rail column only, because a tie at the outer one
+# leaves no room for the via pads of the IT pin on track 6.
 set shield_y     [fev::track 7]
 set shield_left  [expr {$col_rail - 0.145}]
-foreach x [list $col_rail $col_rail_inner] {
-    fev_pufsw_1_strip $x [expr {$shield_y - 0.085}] $fev::pdiff_top
-    fev_pufsw_1_mcon $x $shield_y
-}
+fev_pufsw_1_strip $col_rail_inner [expr {$shield_y - 0.085}] $fev::pdiff_top
+fev_pufsw_1_mcon $col_rail_inner $shield_y
 fev_pufsw_1_wire $shield_left $centre [expr {$shield_y - 0.02}]
 
 fev::mirror_halves
