@@ -6,8 +6,11 @@ Each finding below gives the failing case, its severity, the fix, and the test
 or run that covers it. Rows 1 to 13 are the findings of the design review of
 the Fevrin architecture, held before any design work, and rows 14 to 16 come
 from a second reading of the plan and specification, in which nothing was
-simulated. Rows 17 to 19 were found while building the library. A row whose cover belongs to a part not built yet says so and
-stays open, with its row in signoff/pending.
+simulated. Rows 17 to 19 were found while building the library. Rows 20 to
+24 are the findings of a review of the block plan, held after the central
+cells were built, that the balance benches and the redrawn switch answer. A
+row whose cover belongs to a part not built yet says so and stays open,
+with its row in signoff/pending.
 
 1. Findings
 ===========
@@ -59,17 +62,17 @@ The findings are listed below.
      - high
      - both latch nodes buffered by identical mirrored inverters, both
        outputs captured alike
-     - fev_arb_1 is drawn so (signoff lvs and logic pass); the bias row needs
-       the arbiter bench and the block's capture loads (pending
-       fevrin:spec:bias_fev_arb_1, report:skew)
+     - fev_arb_1 is drawn so (signoff lvs and logic pass); the arbiter
+       bench holds bias_fev_arb_1 with Q and QN loaded alike (signoff spec);
+       the bias with the block's capture loads is open (pending report:skew)
    * - 6
      - router-drawn stage nets differ by microns, 1 to 3 ps per switch
      - high
      - stage nets made short and alike by placement; as-placed skew
        reported per switch
-     - fev_pufsw_1 puts each output over its own side's input for a
-       stacked column, and shields its crossing wires with VPWR lines; the
-       as-placed skew is open (pending report:skew, fevrin:spec:skew_fev_pufsw_1)
+     - the skew bench holds skew_fev_pufsw_1 with the next switch as load
+       (signoff spec); the column pin plan of row 21; the as-placed skew is
+       open (pending report:skew)
    * - 7
      - the reset challenge adds every stage's skew coherently
      - medium
@@ -97,7 +100,9 @@ The findings are listed below.
        undefined
      - medium
      - imbalance taken only over arcs with both output edges
-     - open: pending bench:balance
+     - the balance bench measures only arcs with both output edges, and the
+       balance report fails on a lone edge; the flop itself is open (pending
+       cell:fev_dfrtp_1)
    * - 11
      - the installed tech writes the boundary on 235/4 and uses 81/4 as the
        STDCELL marker
@@ -127,8 +132,9 @@ The findings are listed below.
      - the 16 switches and the arbiter are stacked in one column, one per
        row, on a common vertical axis; each output pin lies at the x of the
        same side's input pin, so each stage pair is a mirrored met2 pair
-     - fev_pufsw_1 has OT at the x of IT and OB at the x of IB; the column
-       placement is open (pending case:pufsw_column, block:fev_shuttle)
+     - the column pin plan of row 21 (checks/column_pins.tcl on the library
+       LEF); the column placement is open (pending case:pufsw_column,
+       block:fev_shuttle)
    * - 15
      - the plan flags a response unresolved when the two capture flops
        disagree, but a resolved arbiter gives Q and QN that differ and an
@@ -173,3 +179,49 @@ The findings are listed below.
      - signoff drc, lvs and faults on both cells (pass); the bias rows need
        the arbiter bench and the mismatch study (pending
        fevrin:spec:bias_fev_arb_1, report:mismatch)
+   * - 20
+     - no p/n ratio puts the first fev_pufsw_1 in the band at both corners:
+       its falling output ran through two 0.44 um nfets in series and slowed
+       by 51 % from tt to ss against 6 % for the rise
+     - high
+     - an inverter after each mux, so that each output edge holds one n and
+       one p transition; both paths become non-inverting
+     - balance_fev_pufsw_1 at both corners from the balance bench (signoff
+       spec)
+   * - 21
+     - IT and OT of fev_pufsw_1 shared one x, so a straight met2 stage net
+       into an R0 row ran over the row's own OT via, a short in every other
+       row of the column
+     - high
+     - stage nets alternate between two adjacent met2 tracks; IT, OT and T
+       each offer a via on both, at separate heights, and IB, OB and B are
+       mirrored
+     - checks/column_pins.tcl on lef/fev_pufsw_1.lef and lef/fev_arb_1.lef
+       (tests/test_column_pins.py); the routed column is open (pending
+       case:pufsw_column, block:fev_shuttle)
+   * - 22
+     - fev_arb_1 (22 sites) and fev_pufsw_1 (21 sites) could never share a
+       centre line, because their centres differed by half a site
+     - high
+     - fev_arb_1 redrawn on 21 sites, its T and B on the switch's tracks
+     - checks/column_pins.tcl refuses cells of unequal site parity
+       (tests/test_column_pins.py)
+   * - 23
+     - the balance report reads signoff's report.json, which exists only
+       after signoff run, so a report written by make fails on a fresh
+       clone, and a second signoff run breaks the CI budget
+     - medium
+     - make test writes the report after signoff run, from that run's
+       folder, and CI prints its list of misses
+     - .ci/run on a fresh clone (checks/balance_report.tcl,
+       tests/test_balance_report.py)
+   * - 24
+     - 0.5 ps of switch skew is only about 20 to 40 aF of one-sided load, a
+       fraction of a micron of met1, so a report of net lengths cannot hold
+       the budget
+     - high
+     - the skew bench prints the skew's sensitivity to load on OT, and the
+       specification states the wire budget it gives
+     - the skew bench (signoff spec) and doc/reports/balance.md; each stage's
+       extracted net capacitances in the block are open (pending
+       block:fev_shuttle)

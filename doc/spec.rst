@@ -104,9 +104,10 @@ Cell          Sites  Ports          Function
 fev_inv_2     5      A Y            Y = !A, two fingers (Wn 0.65 um, Wp 1.6 um each)
 fev_nand2_1   8      A EN Y         Y = !(A & EN), ring-oscillator stage; the A nfets
                                     sit next to Y in the stack
-fev_pufsw_1   21     IT IB C OT OB  OT = !(C ? IB : IT), OB = !(C ? IT : IB); both
-                                    paths invert
-fev_arb_1     22     T B Q QN       cross-coupled NAND latch, each node buffered;
+fev_pufsw_1   21     IT IB C OT OB  OT = C ? IB : IT, OB = C ? IT : IB; each path is
+                                    a clocked-inverter mux and an output inverter,
+                                    so both paths are non-inverting
+fev_arb_1     21     T B Q QN       cross-coupled NAND latch, each node buffered;
                                     Q = QN = 0 at idle, Q = 1 when T rises first,
                                     QN = 1 when B rises first
 fev_xcbit_1   15     EQ Q QN        EQ = 1 holds both nodes low (Q = QN = 1); on
@@ -122,13 +123,32 @@ each, so that both see the same neighbours. The tracks are listed below.
 ============  ==============  ===========================================
 Cell          Crossing pair   VPWR beside it
 ============  ==============  ===========================================
-fev_pufsw_1   tracks 7, 8     shield lines on tracks 6 and 9
+fev_pufsw_1   tracks 8, 9     a line 20 nm below track 7, the VPWR rail above
 fev_arb_1     tracks 8, 9     shield line on track 7, the VPWR rail above
 fev_xcbit_1   tracks 7, 8     shield lines on tracks 6 and 9
 ============  ==============  ===========================================
- The outputs of fev_pufsw_1 lie at the x of their own
-side's input (OT over IT, OB over IB), so that stacked switches connect by
-straight mirrored met2.
+
+The switch and the arbiter are stacked in the block as one column, rows
+alternating R0 and MX, on a common centre line. A straight met2 wire that
+enters an R0 row from below passes the OT pin before it reaches IT, so two
+consecutive stage nets cannot share a track. The stage nets therefore
+alternate between two adjacent met2 tracks, a and b. In an R0 row IT is
+reached on a and OT leaves on b, and in an MX row the other way round. IT,
+OT and the arbiter's T each offer a via on both tracks, and no other net
+has met1 where the via pads go. The access points are listed below, in um
+from the left edge of each cell, and IB, OB and B are their mirror images.
+checks/column_pins.tcl confirms the plan from the LEF views.
+
+============  ======  ==============  ===========  ====================
+Cell          Pin     Tracks a, b     met1 track   li1 y range
+============  ======  ==============  ===========  ====================
+fev_pufsw_1   IT      0.72, 1.20      6            2.32 to 2.49
+fev_pufsw_1   OT      0.72, 1.20      4            1.58 to 1.75
+fev_arb_1     T       0.72, 1.20      5            1.95 to 2.12
+============  ======  ==============  ===========  ====================
+
+Both cells are 21 sites wide, so a and b lie 4.32 um and 3.84 um left of
+the common centre line.
 
 6. Characterisation
 ===================
@@ -158,14 +178,92 @@ the arcs T to Q with B low and B to QN with T low. fev_xcbit_1 has pins,
 capacitance and leakage at EQ = 1 but no arcs, because its release is
 decided by mismatch and noise.
 
-7. Rules for parts not built yet
+7. Testbenches
+==============
+
+The balance, skew and arbiter testbenches under benches/ are plain ngspice
+decks that signoff runs on the extracted netlists at both corners, and
+signoff judges their figures against the limits of section 4. After that
+run, make test writes doc/reports/balance.md from the run's own logs with
+checks/balance_report.tcl, and CI prints the cells and switches that miss.
+
+7.1 Balance
+-----------
+
+Every arc is driven through a fev_inv_2 from a 0.1 ns ramp, so that its
+input slew is one that a real net gives, and its output is loaded by four
+copies of the arc's own input pin of the same cell, their other inputs at
+VGND. The direction of each output edge is read from the output level, so
+inverting and non-inverting arcs are measured alike. An arc whose output
+does not switch rail to rail and back prints no figure, and then neither
+does its cell. The arcs and side states are listed below.
+
+============  ==========================================================
+Cell          Arcs and side states
+============  ==========================================================
+fev_inv_2     A to Y
+fev_nand2_1   A to Y (EN = 1), EN to Y (A = 1)
+fev_pufsw_1   IT and IB to each output they reach, at C = 0 and 1, with
+              the other data input at 0 and at 1; C to OT and to OB with
+              IT and IB unequal, both ways
+============  ==========================================================
+
+The imbalance of a cell is the largest, over these arcs, of the slower
+output edge's delay over the faster one's. Arcs with one output edge only,
+such as a reset, are not measured.
+
+7.2 Skew
+--------
+
+IT and IB take the same edge through two identical fev_inv_2 drivers, and
+OT and OB are loaded by IT and IB of a second fev_pufsw_1 whose C is tied
+like the first one's. The skew is the delay from IT to the output it steers
+minus the delay from IB to the output it steers, at C = 0 and 1 and for
+each output edge. The run uses a 0.5 ps step and a relative tolerance of
+1e-5. At a 0.25 ps step every skew moved by 0.0001 ps or less (signoff sim
+of the skew testbench at tt_025C_3v30, both steps, at commit b9ba65f).
+
+In the nominal layout the OT path is the slower at both values of C (0.04
+ps at tt, 0.06 ps at ss), because the internal node of the OT half carries
+0.8 aF more through the crossing wires than that of the OB half. The
+alternating MX rows of the column flip cells in y only, so they do not
+cancel this part. It cancels in pairs along a crossed challenge and adds
+up along a straight one.
+
+The testbench also adds 5 aF to OT alone and prints the change of the OT
+path's delay per aF, averaged over C and both edges. This sensitivity sets
+the budget for any one-sided wire load on a stage net, listed below from the
+make test run at commit b9ba65f.
+
+================  ===================  =====================================
+Corner            Sensitivity          One-sided load that uses all 0.5 ps
+================  ===================  =====================================
+tt_025C_3v30      0.0124 ps/aF         40 aF
+ss_100C_3v00      0.0176 ps/aF         28 aF
+================  ===================  =====================================
+
+The two nets of every stage in the block must therefore differ by well
+under 28 aF, which is a fraction of a micron of met1.
+
+7.3 Arbiter
+-----------
+
+T and B are driven through identical fev_inv_2 drivers, and Q and QN each
+drive one fev_inv_2. The capture flops that load them in the block are not
+drawn yet. B is launched first and T a time d later, measured at the
+launch ramps. Bisection inside the deck, from d = -50 ps to 50 ps, finds to
+0.01 ps the d at which Q changes, with every trial run for 4 ns at a 1 ps
+step and decided by the final levels. tests/test_bench_arbiter_step.py
+shows that halving the step moves the result by less than 0.05 ps.
+
+8. Rules for parts not built yet
 ================================
 
 The rules below bind parts that are still to be drawn or written.
 
 - The 16 switches and fev_arb_1 are stacked in one column of the block, one
-  per row, so that each stage-to-stage pair is a mirrored met2 pair about the
-  common axis.
+  per row, so that each stage-to-stage pair is a mirrored pair of straight
+  met2 wires about the common axis, on tracks a and b in turn (section 5).
 - An arbiter response is valid when the captured Q and QN of fev_arb_1
   differ, and unresolved when they are equal (at idle T = B = 0 both read 0).
 - The mismatch study adds each instance's arbiter offset, found by bisection

@@ -18,7 +18,10 @@ doc/spec.rst and the design review's findings in doc/design_review.rst.
 The six central cells exist: fev_inv_2, fev_nand2_1, fev_pufsw_1, fev_arb_1,
 fev_xcbit_1 and fev_tap_1, with LEF, Liberty at tt_025C_3v30 and
 ss_100C_3v00, and Verilog whose specify delays come from the tt Liberty.
-What is not built or not met yet is listed, a row each, in signoff/pending.
+The balance, skew and arbiter testbenches hold the cells to the rise/fall
+band, the switch skew and the arbiter bias, and doc/reports/balance.md gives
+their figures. What is not built or not met yet is listed, a row each, in
+signoff/pending.
 
 ## 2. Use
 
@@ -27,13 +30,14 @@ The two set-up commands are listed below.
 | Command | What it does |
 |---------|--------------|
 | `make` | builds every cell from source into build/ (GDS, LEF, flat .mag), extracts it with `signoff extract`, characterises it in ngspice and writes Liberty and Verilog, all in parallel on every core |
-| `make test` | runs pytest and then `signoff run signoff/fevrin.toml` |
+| `make test` | runs pytest, then `signoff run signoff/fevrin.toml`, then writes doc/reports/balance.md from that run |
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and
 cells/ after a change; signoff's rebuilt check holds the committed views to
 a fresh build. CI runs
 `.ci/run`, which installs what it uses, runs `make test` and prints
-signoff/pending. PDK_ROOT and PDK default to /opt/pdk and sky130A.
+signoff/pending and the balance report's list of cells that miss the
+rise/fall band and switches that miss the skew budget. PDK_ROOT and PDK default to /opt/pdk and sky130A.
 
 ## 3. Sign-off
 
@@ -69,8 +73,9 @@ The folders are listed below.
 | layout/ | template, generator procedures, template rule check, one Tcl file per cell |
 | cells/ | hand-written SPICE and Verilog per cell; the Verilog specify blocks are generated |
 | char/ | characteriser, Liberty writer and specify writer |
-| benches/ | ngspice benches |
+| benches/ | ngspice testbenches |
+| checks/ | the project's own checks and reports (column pins, balance report) |
 | lef/, lib/ | committed LEF and Liberty, generated |
 | signoff/ | configuration, locked limits copy, pending list |
-| doc/ | specification and design review |
+| doc/ | specification, design review and reports |
 | tests/ | pytest, with own inputs in tests/cases/ and files from elsewhere in tests/fixtures/ |
