@@ -80,8 +80,14 @@ $(filter-out $(CHAR_CELLS:%=$(BUILD)/verilog/%.v),$(CELLS:%=$(BUILD)/verilog/%.v
 
 verilog: $(CELLS:%=$(BUILD)/verilog/%.v)
 
+TECH           := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).tech
+REFERENCE_TECH := tests/fixtures/s8-magic-techfile-2019-pre-alpha.tech
+
+doc/reports/techtable.md: checks/techtable.tcl $(REFERENCE_TECH)
+	tclsh checks/techtable.tcl $(TECH) $(REFERENCE_TECH) $@
+
 # Refresh the committed views from a build.
-views: all
+views: all doc/reports/techtable.md
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/fev_site.lef lef/
 	cp $(CORNERS:%=$(BUILD)/lib/fevrin__%.lib) lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) cells/

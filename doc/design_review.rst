@@ -108,8 +108,9 @@ The findings are listed below.
        STDCELL marker
      - medium
      - FIXED_BBOX and MASKHINTS_STDCELL set over the cell box
-     - signoff lef and drc on both cells (pass); the tech-table report is
-       open (pending check:techtable)
+     - signoff lef and drc on every cell (pass); checks/techtable.tcl reports
+       the renamed layer in doc/reports/techtable.md
+       (tests/test_techtable.py)
    * - 12
      - gencell's own nwell reaches below the template band and notches
        against fev_tap_1
