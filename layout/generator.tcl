@@ -394,6 +394,7 @@ proc fev::template_layers {{bands {}}} {
     variable hvi_bottom_ext
     variable hvntm_bottom
     variable hvntm_top
+    variable hvntm_side_ext
     if {$bands eq {}} {
         set bands [implant_bands]
     }
@@ -407,7 +408,8 @@ proc fev::template_layers {{bands {}}} {
     set hints [dict create \
         STDCELL [list [list 0 0 $width $row_height]] \
         HVI     [list [list $left [expr {-$hvi_bottom_ext}] $right $top]] \
-        HVNTM   [list [list 0 $hvntm_bottom $width $hvntm_top]] \
+        HVNTM   [list [list [expr {-$hvntm_side_ext}] $hvntm_bottom \
+                     [expr {$width + $hvntm_side_ext}] $hvntm_top]] \
         NSDM    [dict get $bands nsdm] \
         PSDM    [dict get $bands psdm]]
     mask_hints $hints

@@ -62,6 +62,10 @@ namespace eval fev {
     # VGND edge, so every cell carries HVI that far to keep one edge.
     variable hvi_bottom_ext   0.16
 
+    # HVNTM reaches past both sides, so that a lone one-site fill cell keeps
+    # the HVNTM width. Every neighbour carries the same band and merges it.
+    variable hvntm_side_ext   0.11
+
     #--------------------------------------------------------------------------
     # Side keep-outs
     #--------------------------------------------------------------------------
@@ -93,6 +97,7 @@ namespace eval fev {
     variable rule_nwell_over_pdiff      0.33
     variable rule_nwell_over_ntap       0.33
     variable rule_nwell_width           0.84
+    variable rule_hvi_width             0.60
     variable rule_hv_nwell_spacing      2.0
     variable rule_implant_width         0.38
     variable rule_implant_enclosure     0.125

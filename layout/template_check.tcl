@@ -35,7 +35,11 @@ proc fev::template_rules {} {
         {diff_spacing_side           -keepout_diff     keepout_diff  rule_mv_diff_spacing} \
         {poly_spacing_side           -keepout_poly     keepout_poly  rule_poly_spacing} \
         {li1_spacing_side            -keepout_li1      keepout_li1   rule_li1_spacing} \
-        {met_spacing_side            -keepout_met      keepout_met   rule_met_spacing}
+        {met_spacing_side            -keepout_met      keepout_met   rule_met_spacing} \
+        {nwell_width_one_site        0                 site_width+2*nwell_side_ext  rule_nwell_width} \
+        {hvi_width_one_site          0                 site_width+2*nwell_side_ext  rule_hvi_width} \
+        {implant_width_one_site      0                 site_width    rule_implant_width} \
+        {hvntm_width_one_site        0                 site_width+2*hvntm_side_ext  rule_hvntm_width}
 }
 
 # Evaluate an edge such as "row_height-rail_li1_width/2" over fev variables.

@@ -201,3 +201,54 @@ gds write {gds}
     diff = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(65, 20))).merged()
     boxes = sorted((box.left, box.bottom, box.right, box.top) for box in (p.bbox() for p in diff.each()))
     assert boxes == [(420, 675, 1500, 1325), (420, 2500, 1500, 3500)]
+
+
+#------------------------------------------------------------------------------
+# Template layers and LEF class
+#------------------------------------------------------------------------------
+
+def test_one_site_cell_layers(tmp_path, template):
+    """Every template layer of a lone one-site cell has its box and its kit width."""
+    gds = tmp_path / "one.gds"
+    run_magic(SOURCES + f"""
+set ::env(PDK) [tech name]
+fev::start_cell fev_probe_1 1
+fev::flatten_devices
+fev::rails
+fev::template_layers
+gds write {gds}
+""", tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def boxes(layer, datatype):
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            return []
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        return sorted((box.left, box.bottom, box.right, box.top) for box in (polygon.bbox() for polygon in region.each()))
+
+    def nm(*values):
+        return tuple(round(value * 1000) for value in values)
+
+    t = template
+    width, height = t["site_width"], t["row_height"]
+    side, hvntm_side = t["nwell_side_ext"], t["hvntm_side_ext"]
+    wanted = {
+        "nwell":   ((64, 20), [nm(-side, t["nwell_bottom"], width + side, height + t["nwell_top_ext"])]),
+        "hvi":     ((75, 20), [nm(-side, -t["hvi_bottom_ext"], width + side, height + t["nwell_top_ext"])]),
+        "hvntm":   ((125, 20), [nm(-hvntm_side, t["hvntm_bottom"], width + hvntm_side, t["hvntm_top"])]),
+        "nsdm":    ((93, 44), [nm(0, t["psdm_strip_top"], width, t["implant_edge"])]),
+        "psdm":    ((94, 20), [nm(0, 0, width, t["psdm_strip_top"]), nm(0, t["implant_edge"], width, height)]),
+        "stdcell": ((81, 4), [nm(0, 0, width, height)]),
+    }
+    least = {"nwell": t["rule_nwell_width"], "hvi": t["rule_hvi_width"], "hvntm": t["rule_hvntm_width"],
+             "nsdm": t["rule_implant_width"], "psdm": t["rule_implant_width"], "stdcell": 0}
+    for name, (layer, expected) in wanted.items():
+        drawn = boxes(*layer)
+        assert drawn == sorted(expected), name
+        for x1, y1, x2, y2 in drawn:
+            assert min(x2 - x1, y2 - y1) >= round(least[name] * 1000), name
+    assert boxes(65, 20) == [] and boxes(66, 20) == []
+

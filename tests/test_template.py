@@ -77,6 +77,10 @@ PAST_LIMIT = [
     ({"keepout_poly": 0.10}, "poly_spacing_side"),
     ({"keepout_li1": 0.08}, "li1_spacing_side"),
     ({"keepout_met": 0.065}, "met_spacing_side"),
+    ({"nwell_side_ext": 0.175}, "nwell_width_one_site"),
+    ({"site_width": 0.235}, "hvi_width_one_site"),
+    ({"site_width": 0.375}, "implant_width_one_site"),
+    ({"hvntm_side_ext": 0.105}, "hvntm_width_one_site"),
 ]
 
 
