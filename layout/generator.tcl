@@ -8,6 +8,7 @@ namespace eval fev {
     variable scale        0.0
     variable device_count 0
     variable ports        {}
+    variable lef_class    CORE
 }
 
 #------------------------------------------------------------------------------
@@ -77,6 +78,7 @@ proc fev::start_cell {name sites} {
     variable site_width
     variable device_count
     variable ports
+    variable lef_class
     if {![string is integer -strict $sites] || $sites < 1} {
         error "fev: $name needs a whole number of sites, not '$sites'"
     }
@@ -88,6 +90,7 @@ proc fev::start_cell {name sites} {
     set width [expr {$sites * $site_width}]
     set device_count 0
     set ports {}
+    set lef_class CORE
     cellname create ${name}_devices
     load ${name}_devices
     box values 0 0 0 0
@@ -455,12 +458,24 @@ proc fev::pin {name layer x1 y1 x2 y2 direction {use signal}} {
 # Finish and write
 #------------------------------------------------------------------------------
 
+# LEF macro class of the cell, written by finish. Core cells that the flow
+# places by class, such as fill cells, set theirs after start_cell.
+proc fev::lef_class {class} {
+    variable lef_class
+    set known {CORE {CORE SPACER} {CORE TIEHIGH} {CORE TIELOW} {CORE WELLTAP}}
+    if {[lsearch -exact $known $class] < 0} {
+        error "fev: LEF class '$class' is not one of: [join $known {, }]"
+    }
+    set lef_class $class
+}
+
 proc fev::finish {build {symmetry "X Y"}} {
     variable cell
     variable width
     variable row_height
     variable site_name
-    property LEFclass CORE
+    variable lef_class
+    property LEFclass $lef_class
     property LEFsite $site_name
     property LEFsymmetry $symmetry
     box values 0 0 0 0

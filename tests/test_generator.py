@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 
 import klayout.db as db
@@ -252,3 +253,24 @@ gds write {gds}
             assert min(x2 - x1, y2 - y1) >= round(least[name] * 1000), name
     assert boxes(65, 20) == [] and boxes(66, 20) == []
 
+
+def test_lef_class(tmp_path):
+    """A cell's LEF class is CORE unless it sets another; an unknown class is refused."""
+    result = run_magic(SOURCES + f"""
+set ::env(PDK) [tech name]
+foreach {{name class}} {{fev_spacer_1 {{CORE SPACER}} fev_plain_1 {{}}}} {{
+    fev::start_cell $name 1
+    if {{$class ne {{}}}} {{
+        fev::lef_class $class
+    }}
+    fev::flatten_devices
+    fev::rails
+    fev::template_layers
+    fev::finish {tmp_path}
+}}
+puts "BAD [catch {{fev::lef_class SPACER}} message] $message"
+""", tmp_path)
+    assert "BAD 1" in result.stdout and "not one of" in result.stdout, result.stdout + result.stderr
+    classes = {name: re.search(r"^\s*CLASS (.*?) ;", (tmp_path / "lef" / f"{name}.lef").read_text(), re.M).group(1)
+               for name in ("fev_spacer_1", "fev_plain_1")}
+    assert classes == {"fev_spacer_1": "CORE SPACER", "fev_plain_1": "CORE"}
