@@ -1,0 +1,4 @@
+* fev_fill_1.spice  Fill cell, one site wide
+
+.subckt fev_fill_1 VGND VPWR
+.ends

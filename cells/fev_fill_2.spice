@@ -1,0 +1,4 @@
+* fev_fill_2.spice  Fill cell, two sites wide
+
+.subckt fev_fill_2 VGND VPWR
+.ends
