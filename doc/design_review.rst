@@ -48,8 +48,9 @@ The findings are listed below.
      - high
      - one HVNTM band from mask hints, kept 0.185 um clear of the P-tap
      - rules ptap_to_hvntm and hvntm_spacing_across_rail of the template
-       check; signoff abutment (passes). The case with fev_fill_1 between two
-       cells is open until the fill cells exist (pending cell:fev_fill_1)
+       check; signoff abutment, which lays fev_fill_1 between two other cells
+       in 20 neighbour pairs in R0 and MX rows, and signoff drc, which places
+       it between fev_inv_2 cells (pass)
    * - 4
      - an MX row above an R0 row puts nwells 2 Y_NW apart; nwell.8 needs
        2.0 um

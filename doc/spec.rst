@@ -28,7 +28,7 @@ Nwell                                  y from 1.745 um to 4.125 um, 0.18 um past
 HVI (mask hint)                        y from -0.16 um to 4.125 um, 0.18 um past each side
 PSDM (mask hint)                       y from 0 to 0.51 um and from 1.745 um to the top, full width
 NSDM (mask hint)                       y from 0.51 um to 1.745 um (to 3.69 um in fev_tap_1), full width
-HVNTM (mask hint)                      y from 0.57 um to 1.59 um, full width
+HVNTM (mask hint)                      y from 0.57 um to 1.59 um, 0.11 um past each side
 n-device diffusion band                y from 0.755 um to 1.405 um
 p-device diffusion band                y from 2.075 um to 3.795 um
 P-tap, N-tap of fev_tap_1              y from 0.135 to 0.385 um, and from 3.315 to 3.565 um
@@ -85,6 +85,8 @@ Switch skew, fev_pufsw_1         0.5 ps     largest of IT path minus IB path ove
 Arbiter bias, fev_arb_1          1.0 ps     arrival difference at which Q changes, nominal
                                             layout
 fev_tap_1 rail current           0.001 nA   from VPWR to VGND at the corner supply
+Fill cell rail current           0.001 nA   from VPWR to VGND through fev_fill_1 and
+                                            fev_fill_2 at the corner supply
 fev_xcbit_1 equalised level      0.9 min    lower of Q and QN over VPWR while EQ is high
 fev_xcbit_1 split                0.9 min    output difference over VPWR after a release
                                             nudged by 1 uA, each way
@@ -113,6 +115,9 @@ fev_arb_1     21     T B Q QN       cross-coupled NAND latch, each node buffered
 fev_xcbit_1   15     EQ Q QN        EQ = 1 holds both nodes low (Q = QN = 1); on
                                     release the pair resolves to Q = !QN
 fev_tap_1     2      none           N-tap to VPWR, P-tap to VGND
+fev_fill_1    1      none           rails, wells, HVI, implants and HVNTM only
+                                    (CORE SPACER)
+fev_fill_2    2      none           as fev_fill_1
 ============  =====  =============  ===================================================
 
 fev_pufsw_1, fev_arb_1 and fev_xcbit_1 are drawn as one half and its mirror
