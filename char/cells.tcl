@@ -25,7 +25,11 @@ proc fev::char::cell_setup {name} {
 
 proc fev::char::loads {name} {
     variable load_fractions
-    set maximum [dict get [cell_setup $name] max_capacitance]
+    set setup [cell_setup $name]
+    if {![dict exists $setup max_capacitance]} {
+        error "char: $name has no max_capacitance"
+    }
+    set maximum [dict get $setup max_capacitance]
     lmap fraction $load_fractions {format %.4g [expr {$fraction * $maximum}]}
 }
 

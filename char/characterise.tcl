@@ -312,7 +312,12 @@ proc fev::char::figures {cell corner runs results} {
     set setup [cell_setup $cell]
     set inputs [dict get $setup inputs]
     set vdd [dict get $corner vdd]
-    set loads [loads $cell]
+
+    # A tie cell drives no table, so it has no load index.
+    set loads {}
+    if {[dict exists $setup max_capacitance]} {
+        set loads [loads $cell]
+    }
 
     set leakage {}
     set states [leakage_states $setup]
@@ -325,7 +330,10 @@ proc fev::char::figures {cell corner runs results} {
     }
     set leakage_mean [expr {$total / [llength $states] / $vdd}]
 
-    set arcs [tables $cell $corner $runs $results $leakage_mean]
+    set arcs {}
+    if {[cell_arcs $setup] ne {}} {
+        set arcs [tables $cell $corner $runs $results $leakage_mean]
+    }
     set timing {}
     dict for {key edges} $arcs {
         lassign $key related pin

@@ -145,9 +145,11 @@ proc fev::char::cell_group {result area} {
         "    cell_leakage_power : [number [expr {$total / [llength $leakages]}]] ;"]
     foreach entry $leakages {
         lassign $entry state value
-        lappend lines "    leakage_power () \{" \
-            "      when : \"[condition $state]\" ;" \
-            "      value : [number $value] ;" \
+        lappend lines "    leakage_power () \{"
+        if {$state ne {}} {
+            lappend lines "      when : \"[condition $state]\" ;"
+        }
+        lappend lines "      value : [number $value] ;" \
             "      related_pg_pin : VPWR ;" \
             "    \}"
     }
@@ -180,7 +182,9 @@ proc fev::char::cell_group {result area} {
         if {$function ne ""} {
             lappend lines "      function : \"$function\" ;"
         }
-        lappend lines "      max_capacitance : [number [lindex $loads end]] ;"
+        if {$loads ne {}} {
+            lappend lines "      max_capacitance : [number [lindex $loads end]] ;"
+        }
         foreach arc $arcs {
             if {[dict get $arc pin] ne $output} {
                 continue

@@ -295,3 +295,50 @@ def test_listed_arcs_read():
 def test_garbled_listed_arc_refused(arcs, message):
     result = listed_arcs(arcs)
     assert result.returncode != 0 and message in result.stderr
+
+
+#------------------------------------------------------------------------------
+# Cells with no input
+#------------------------------------------------------------------------------
+
+TIE_SETUP = 'inputs {} outputs {HI "1" LO "0"}'
+
+
+def tie_tcl(body, setup=TIE_SETUP):
+    return tcl(f"fev::char::cell fev_probe_1 {{{setup}}}\n" + body, "characterise.tcl", "liberty.tcl")
+
+
+def test_tie_liberty_has_functions_and_no_tables():
+    result = tie_tcl("""
+set figures [dict create cell fev_probe_1 corner tt_025C_3v30 slews $fev::char::slews loads {} \\
+    timing {} capacitance {} leakage {{{} 0.04}}]
+puts [join [fev::char::cell_group $figures 9.768] \\n]
+""")
+    assert result.returncode == 0, result.stderr
+    text = result.stdout
+    assert 'pin (HI) {' in text and 'function : "1" ;' in text
+    assert 'pin (LO) {' in text and 'function : "0" ;' in text
+    assert "cell_leakage_power : 0.04 ;" in text
+    for absent in ("max_capacitance", "when", "timing", "direction : input"):
+        assert absent not in text, absent
+
+
+def test_output_without_table_keeps_max_capacitance():
+    result = tie_tcl("""
+set figures [dict create cell fev_probe_1 corner tt_025C_3v30 slews $fev::char::slews \\
+    loads {0.0003 0.0012 0.08} timing {} capacitance {} leakage {{{} 0.04}}]
+puts [join [fev::char::cell_group $figures 9.768] \\n]
+""", setup='inputs {} outputs {HI "1" LO "0"} max_capacitance 0.08')
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.count("max_capacitance : 0.08 ;") == 2
+
+
+def test_arcs_without_max_capacitance_refused():
+    result = tie_tcl("fev::char::timing_runs fev_probe_1 1.0\n", setup='inputs {A} outputs {Y "!A"}')
+    assert result.returncode != 0 and "fev_probe_1 has no max_capacitance" in result.stderr
+
+
+def test_tie_function_naming_a_missing_input_refused():
+    result = tie_tcl("fev::char::cell_arcs [fev::char::cell_setup fev_probe_1]\n",
+                     setup='inputs {} outputs {HI "A" LO "0"}')
+    assert result.returncode != 0 and "not an input" in result.stderr
