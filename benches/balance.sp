@@ -10,6 +10,13 @@ vramp ramp 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 5.5n 0 5.6n {vdd})
 * Fanout-4 loads
 *------------------------------------------------------------------------------
 
+.subckt fo4_fev_inv_1_a pin vpwr
+x1 pin y1 0 vpwr fev_inv_1
+x2 pin y2 0 vpwr fev_inv_1
+x3 pin y3 0 vpwr fev_inv_1
+x4 pin y4 0 vpwr fev_inv_1
+.ends
+
 .subckt fo4_fev_inv_2_a pin vpwr
 x1 pin y1 0 vpwr fev_inv_2
 x2 pin y2 0 vpwr fev_inv_2
@@ -59,6 +66,11 @@ x4 0 0 pin ot4 ob4 0 vpwr fev_pufsw_1
 * Each arc ARC of CELL has a fev_inv_2 driver into in_CELL_ARC, the DUT with
 * its side inputs tied, and its output out_CELL_ARC loaded by four copies of
 * the arc's input pin.
+
+* fev_inv_1
+xdriver_fev_inv_1_a_y  ramp in_fev_inv_1_a_y 0 vpwr fev_inv_2
+xdut_fev_inv_1_a_y     in_fev_inv_1_a_y out_fev_inv_1_a_y 0 vpwr fev_inv_1
+xload_fev_inv_1_a_y    out_fev_inv_1_a_y vpwr fo4_fev_inv_1_a
 
 * fev_inv_2
 xdriver_fev_inv_2_a_y  ramp in_fev_inv_2_a_y 0 vpwr fev_inv_2
@@ -133,8 +145,9 @@ option noinit
 tran 10p 10.5n
 
 * Cell and arc pairs
-set cells = ( fev_inv_2 fev_nand2_1 fev_pufsw_1 )
-set arcs  = ( fev_inv_2   a_y
+set cells = ( fev_inv_1 fev_inv_2 fev_nand2_1 fev_pufsw_1 )
+set arcs  = ( fev_inv_1   a_y
++             fev_inv_2   a_y
 +             fev_nand2_1 a_y           fev_nand2_1 en_y
 +             fev_pufsw_1 it_ot_c0_ib0  fev_pufsw_1 it_ot_c0_ib1
 +             fev_pufsw_1 it_ob_c1_ib0  fev_pufsw_1 it_ob_c1_ib1

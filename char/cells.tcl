@@ -37,6 +37,12 @@ proc fev::char::loads {name} {
 # Cells
 #------------------------------------------------------------------------------
 
+fev::char::cell fev_inv_1 {
+    inputs          {A}
+    outputs         {Y "!A"}
+    max_capacitance 0.075
+}
+
 fev::char::cell fev_inv_2 {
     inputs          {A}
     outputs         {Y "!A"}
