@@ -24,6 +24,13 @@ x3 pin y3 0 vpwr fev_inv_2
 x4 pin y4 0 vpwr fev_inv_2
 .ends
 
+.subckt fo4_fev_buf_4_a pin vpwr
+x1 pin out1 0 vpwr fev_buf_4
+x2 pin out2 0 vpwr fev_buf_4
+x3 pin out3 0 vpwr fev_buf_4
+x4 pin out4 0 vpwr fev_buf_4
+.ends
+
 .subckt fo4_fev_nand2_1_a pin vpwr
 x1 pin 0 y1 0 vpwr fev_nand2_1
 x2 pin 0 y2 0 vpwr fev_nand2_1
@@ -76,6 +83,11 @@ xload_fev_inv_1_a_y    out_fev_inv_1_a_y vpwr fo4_fev_inv_1_a
 xdriver_fev_inv_2_a_y  ramp in_fev_inv_2_a_y 0 vpwr fev_inv_2
 xdut_fev_inv_2_a_y     in_fev_inv_2_a_y out_fev_inv_2_a_y 0 vpwr fev_inv_2
 xload_fev_inv_2_a_y    out_fev_inv_2_a_y vpwr fo4_fev_inv_2_a
+
+* fev_buf_4
+xdriver_fev_buf_4_a_x  ramp in_fev_buf_4_a_x 0 vpwr fev_inv_2
+xdut_fev_buf_4_a_x     in_fev_buf_4_a_x out_fev_buf_4_a_x 0 vpwr fev_buf_4
+xload_fev_buf_4_a_x    out_fev_buf_4_a_x vpwr fo4_fev_buf_4_a
 
 * fev_nand2_1
 xdriver_fev_nand2_1_a_y  ramp in_fev_nand2_1_a_y 0 vpwr fev_inv_2
@@ -145,9 +157,10 @@ option noinit
 tran 10p 10.5n
 
 * Cell and arc pairs
-set cells = ( fev_inv_1 fev_inv_2 fev_nand2_1 fev_pufsw_1 )
+set cells = ( fev_inv_1 fev_inv_2 fev_buf_4 fev_nand2_1 fev_pufsw_1 )
 set arcs  = ( fev_inv_1   a_y
 +             fev_inv_2   a_y
++             fev_buf_4   a_x
 +             fev_nand2_1 a_y           fev_nand2_1 en_y
 +             fev_pufsw_1 it_ot_c0_ib0  fev_pufsw_1 it_ot_c0_ib1
 +             fev_pufsw_1 it_ob_c1_ib0  fev_pufsw_1 it_ob_c1_ib1

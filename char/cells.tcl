@@ -49,6 +49,12 @@ fev::char::cell fev_inv_2 {
     max_capacitance 0.15
 }
 
+fev::char::cell fev_buf_4 {
+    inputs          {A}
+    outputs         {X "A"}
+    max_capacitance 0.3
+}
+
 fev::char::cell fev_nand2_1 {
     inputs          {A EN}
     outputs         {Y "!(A&EN)"}

@@ -1,0 +1,21 @@
+//-----------------------------------------------------------------------------
+// fev_buf_4.v  Buffer, drive 4
+//-----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+`celldefine
+module fev_buf_4 (
+    input  wire A,
+    output wire X
+`ifdef USE_POWER_PINS
+    ,
+    inout  wire VPWR,
+    inout  wire VGND
+`endif
+);
+
+    buf (X, A);
+
+endmodule
+`endcelldefine
