@@ -86,3 +86,10 @@ fev::char::cell fev_xcbit_1 {
     leakage_states  {{EQ 1}}
     max_capacitance 0.08
 }
+
+# A tie cell: constant outputs, one leakage state, and no table, so no
+# max_capacitance either.
+fev::char::cell fev_conb_1 {
+    inputs          {}
+    outputs         {HI "1" LO "0"}
+}

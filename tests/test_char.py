@@ -308,6 +308,20 @@ def tie_tcl(body, setup=TIE_SETUP):
     return tcl(f"fev::char::cell fev_probe_1 {{{setup}}}\n" + body, "characterise.tcl", "liberty.tcl")
 
 
+def test_tie_deck_holds_one_operating_point():
+    result = tie_tcl(f"""
+set corner {{name tt_025C_3v30 process tt vdd 3.3 temp 25}}
+lassign [fev::char::deck fev_conb_1 $corner {{{ROOT / 'cells' / 'fev_conb_1.spice'}}} {{}}] text runs
+puts "runs [llength $runs]"
+puts $text
+""")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "runs 0"
+    assert lines.count("op") == 1
+    assert not any(line.startswith(("tran", "alter @v")) for line in lines)
+
+
 def test_tie_liberty_has_functions_and_no_tables():
     result = tie_tcl("""
 set figures [dict create cell fev_probe_1 corner tt_025C_3v30 slews $fev::char::slews loads {} \\
@@ -342,3 +356,23 @@ def test_tie_function_naming_a_missing_input_refused():
     result = tie_tcl("fev::char::cell_arcs [fev::char::cell_setup fev_probe_1]\n",
                      setup='inputs {} outputs {HI "A" LO "0"}')
     assert result.returncode != 0 and "not an input" in result.stderr
+
+
+def test_tie_cell_characterised(tmp_path):
+    result = subprocess.run(["tclsh", str(CHAR / "characterise.tcl"), "fev_conb_1", "tt_025C_3v30",
+                             str(ROOT / "cells" / "fev_conb_1.spice"), str(tmp_path)],
+                            text=True, capture_output=True, cwd=ROOT, timeout=600)
+    assert result.returncode == 0, result.stderr
+    figures = tcl(f"""
+set result [fev::char::read_text {{{tmp_path / 'fev_conb_1.result'}}} result]
+puts [llength [dict get $result timing]]
+puts [llength [dict get $result loads]]
+lassign [dict get $result leakage] only
+puts [llength [dict get $result leakage]]
+puts [expr {{[lindex $only 0] eq ""}}]
+puts [lindex $only 1]
+""", "corners.tcl")
+    assert figures.returncode == 0, figures.stderr
+    timing, loads, states, unconditioned, nanowatts = figures.stdout.split()
+    assert (timing, loads, states, unconditioned) == ("0", "0", "1", "1")
+    assert 0 < float(nanowatts) < 1
