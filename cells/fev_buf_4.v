@@ -17,5 +17,9 @@ module fev_buf_4 (
 
     buf (X, A);
 
+    // Timing from the tt Liberty, written by char/specify.tcl
+    specify
+        (A => X) = (0.2542, 0.2547);
+    endspecify
 endmodule
 `endcelldefine

@@ -17,5 +17,9 @@ module fev_inv_1 (
 
     not (Y, A);
 
+    // Timing from the tt Liberty, written by char/specify.tcl
+    specify
+        (A => Y) = (0.1296, 0.1388);
+    endspecify
 endmodule
 `endcelldefine
