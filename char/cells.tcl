@@ -25,7 +25,11 @@ proc fev::char::cell_setup {name} {
 
 proc fev::char::loads {name} {
     variable load_fractions
-    set maximum [dict get [cell_setup $name] max_capacitance]
+    set setup [cell_setup $name]
+    if {![dict exists $setup max_capacitance]} {
+        error "char: $name has no max_capacitance"
+    }
+    set maximum [dict get $setup max_capacitance]
     lmap fraction $load_fractions {format %.4g [expr {$fraction * $maximum}]}
 }
 
@@ -33,10 +37,22 @@ proc fev::char::loads {name} {
 # Cells
 #------------------------------------------------------------------------------
 
+fev::char::cell fev_inv_1 {
+    inputs          {A}
+    outputs         {Y "!A"}
+    max_capacitance 0.075
+}
+
 fev::char::cell fev_inv_2 {
     inputs          {A}
     outputs         {Y "!A"}
     max_capacitance 0.15
+}
+
+fev::char::cell fev_buf_4 {
+    inputs          {A}
+    outputs         {X "A"}
+    max_capacitance 0.3
 }
 
 fev::char::cell fev_nand2_1 {
@@ -69,4 +85,11 @@ fev::char::cell fev_xcbit_1 {
     arcs            {}
     leakage_states  {{EQ 1}}
     max_capacitance 0.08
+}
+
+# A tie cell: constant outputs, one leakage state, and no table, so no
+# max_capacitance either.
+fev::char::cell fev_conb_1 {
+    inputs          {}
+    outputs         {HI "1" LO "0"}
 }

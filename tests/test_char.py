@@ -295,3 +295,84 @@ def test_listed_arcs_read():
 def test_garbled_listed_arc_refused(arcs, message):
     result = listed_arcs(arcs)
     assert result.returncode != 0 and message in result.stderr
+
+
+#------------------------------------------------------------------------------
+# Cells with no input
+#------------------------------------------------------------------------------
+
+TIE_SETUP = 'inputs {} outputs {HI "1" LO "0"}'
+
+
+def tie_tcl(body, setup=TIE_SETUP):
+    return tcl(f"fev::char::cell fev_probe_1 {{{setup}}}\n" + body, "characterise.tcl", "liberty.tcl")
+
+
+def test_tie_deck_holds_one_operating_point():
+    result = tie_tcl(f"""
+set corner {{name tt_025C_3v30 process tt vdd 3.3 temp 25}}
+lassign [fev::char::deck fev_conb_1 $corner {{{ROOT / 'cells' / 'fev_conb_1.spice'}}} {{}}] text runs
+puts "runs [llength $runs]"
+puts $text
+""")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "runs 0"
+    assert lines.count("op") == 1
+    assert not any(line.startswith(("tran", "alter @v")) for line in lines)
+
+
+def test_tie_liberty_has_functions_and_no_tables():
+    result = tie_tcl("""
+set figures [dict create cell fev_probe_1 corner tt_025C_3v30 slews $fev::char::slews loads {} \\
+    timing {} capacitance {} leakage {{{} 0.04}}]
+puts [join [fev::char::cell_group $figures 9.768] \\n]
+""")
+    assert result.returncode == 0, result.stderr
+    text = result.stdout
+    assert 'pin (HI) {' in text and 'function : "1" ;' in text
+    assert 'pin (LO) {' in text and 'function : "0" ;' in text
+    assert "cell_leakage_power : 0.04 ;" in text
+    for absent in ("max_capacitance", "when", "timing", "direction : input"):
+        assert absent not in text, absent
+
+
+def test_output_without_table_keeps_max_capacitance():
+    result = tie_tcl("""
+set figures [dict create cell fev_probe_1 corner tt_025C_3v30 slews $fev::char::slews \\
+    loads {0.0003 0.0012 0.08} timing {} capacitance {} leakage {{{} 0.04}}]
+puts [join [fev::char::cell_group $figures 9.768] \\n]
+""", setup='inputs {} outputs {HI "1" LO "0"} max_capacitance 0.08')
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.count("max_capacitance : 0.08 ;") == 2
+
+
+def test_arcs_without_max_capacitance_refused():
+    result = tie_tcl("fev::char::timing_runs fev_probe_1 1.0\n", setup='inputs {A} outputs {Y "!A"}')
+    assert result.returncode != 0 and "fev_probe_1 has no max_capacitance" in result.stderr
+
+
+def test_tie_function_naming_a_missing_input_refused():
+    result = tie_tcl("fev::char::cell_arcs [fev::char::cell_setup fev_probe_1]\n",
+                     setup='inputs {} outputs {HI "A" LO "0"}')
+    assert result.returncode != 0 and "not an input" in result.stderr
+
+
+def test_tie_cell_characterised(tmp_path):
+    result = subprocess.run(["tclsh", str(CHAR / "characterise.tcl"), "fev_conb_1", "tt_025C_3v30",
+                             str(ROOT / "cells" / "fev_conb_1.spice"), str(tmp_path)],
+                            text=True, capture_output=True, cwd=ROOT, timeout=600)
+    assert result.returncode == 0, result.stderr
+    figures = tcl(f"""
+set result [fev::char::read_text {{{tmp_path / 'fev_conb_1.result'}}} result]
+puts [llength [dict get $result timing]]
+puts [llength [dict get $result loads]]
+lassign [dict get $result leakage] only
+puts [llength [dict get $result leakage]]
+puts [expr {{[lindex $only 0] eq ""}}]
+puts [lindex $only 1]
+""", "corners.tcl")
+    assert figures.returncode == 0, figures.stderr
+    timing, loads, states, unconditioned, nanowatts = figures.stdout.split()
+    assert (timing, loads, states, unconditioned) == ("0", "0", "1", "1")
+    assert 0 < float(nanowatts) < 1
