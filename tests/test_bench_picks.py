@@ -16,7 +16,7 @@ from conftest import ROOT
 BALANCE  = ROOT / "benches" / "balance.sp"
 SKEW     = ROOT / "benches" / "skew.sp"
 STANDINS = ROOT / "tests" / "cases" / "bench_picks" / "standins.spice"
-CELLS    = ("fev_inv_2", "fev_nand2_1", "fev_pufsw_1")
+CELLS    = ("fev_inv_1", "fev_inv_2", "fev_buf_4", "fev_nand2_1", "fev_pufsw_1")
 SKEWS    = ("c0_rise", "c0_fall", "c1_rise", "c1_fall")
 MARGIN   = 1.02   # worst over runner-up, so the order of the arcs matters
 

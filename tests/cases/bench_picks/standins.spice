@@ -9,7 +9,7 @@
 .func high(volts, supply) {1 / (1 + exp(-(volts - 0.5 * supply) / 0.05))}
 
 *------------------------------------------------------------------------------
-* Inverter
+* Inverters
 *------------------------------------------------------------------------------
 
 .subckt fev_inv_2 A Y VGND VPWR
@@ -19,6 +19,28 @@ Bpin_a  VGND a_late I = 1e-3 * v(A, a_late) / {inv_pin}
 Cout    Y VGND 1f
 Bout    VGND Y I = 1e-3 * ((1 - high(v(a_late, VGND), v(VPWR, VGND))) * v(VPWR, Y) / {inv_rise}
 +                          - high(v(a_late, VGND), v(VPWR, VGND)) * v(Y, VGND) / {inv_fall})
+.ends
+
+.subckt fev_inv_1 A Y VGND VPWR
+Cpin_a  a_late VGND 1f
+Bpin_a  VGND a_late I = 1e-3 * v(A, a_late) / {inv_pin}
+
+Cout    Y VGND 1f
+Bout    VGND Y I = 1e-3 * ((1 - high(v(a_late, VGND), v(VPWR, VGND))) * v(VPWR, Y) / {inv_rise}
++                          - high(v(a_late, VGND), v(VPWR, VGND)) * v(Y, VGND) / {inv_fall})
+.ends
+
+*------------------------------------------------------------------------------
+* Buffer
+*------------------------------------------------------------------------------
+
+.subckt fev_buf_4 A X VGND VPWR
+Cpin_a  a_late VGND 1f
+Bpin_a  VGND a_late I = 1e-3 * v(A, a_late) / {inv_pin}
+
+Cout    X VGND 1f
+Bout    VGND X I = 1e-3 * (high(v(a_late, VGND), v(VPWR, VGND)) * v(VPWR, X) / {inv_rise}
++                          - (1 - high(v(a_late, VGND), v(VPWR, VGND))) * v(X, VGND) / {inv_fall})
 .ends
 
 *------------------------------------------------------------------------------
