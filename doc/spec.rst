@@ -97,28 +97,33 @@ fev_xcbit_1 resolve time         3 ns max   EQ falling to the resolving output a
 5. Cells
 ========
 
-The cells built so far are listed below. Every cell has VGND and VPWR
-besides the ports shown.
+The cells are listed below with their size on the 0.48 um by 4.07 um site.
+Every cell has VGND and VPWR besides the ports shown.
 
-============  =====  =============  ===================================================
-Cell          Sites  Ports          Function
-============  =====  =============  ===================================================
-fev_inv_2     5      A Y            Y = !A, two fingers (Wn 0.65 um, Wp 1.6 um each)
-fev_nand2_1   8      A EN Y         Y = !(A & EN), ring-oscillator stage; the A nfets
-                                    sit next to Y in the stack
-fev_pufsw_1   21     IT IB C OT OB  OT = C ? IB : IT, OB = C ? IT : IB; each path is
-                                    a clocked-inverter mux and an output inverter,
-                                    so both paths are non-inverting
-fev_arb_1     21     T B Q QN       cross-coupled NAND latch, each node buffered;
-                                    Q = QN = 0 at idle, Q = 1 when T rises first,
-                                    QN = 1 when B rises first
-fev_xcbit_1   15     EQ Q QN        EQ = 1 holds both nodes low (Q = QN = 1); on
-                                    release the pair resolves to Q = !QN
-fev_tap_1     2      none           N-tap to VPWR, P-tap to VGND
-fev_fill_1    1      none           rails, wells, HVI, implants and HVNTM only
-                                    (CORE SPACER)
-fev_fill_2    2      none           as fev_fill_1
-============  =====  =============  ===================================================
+============  =====  ==========  =============  ==============================================
+Cell          Sites  Area (um2)  Ports          Function
+============  =====  ==========  =============  ==============================================
+fev_inv_1     3      5.861       A Y            Y = !A, one finger (Wn 0.6 um, Wp 1.6 um)
+fev_inv_2     5      9.768       A Y            Y = !A, two fingers (Wn 0.65 um, Wp 1.6 um each)
+fev_buf_4     10     19.536      A X            X = A, fev_inv_1 driving four fingers of the
+                                                same size on one diffusion
+fev_nand2_1   8      15.629      A EN Y         Y = !(A & EN), ring-oscillator stage; the A
+                                                nfets sit next to Y in the stack
+fev_pufsw_1   21     41.026      IT IB C OT OB  OT = C ? IB : IT, OB = C ? IT : IB; each path
+                                                is a clocked-inverter mux and an output
+                                                inverter, so both paths are non-inverting
+fev_arb_1     21     41.026      T B Q QN       cross-coupled NAND latch, each node buffered;
+                                                Q = QN = 0 at idle, Q = 1 when T rises first,
+                                                QN = 1 when B rises first
+fev_xcbit_1   15     29.304      EQ Q QN        EQ = 1 holds both nodes low (Q = QN = 1); on
+                                                release the pair resolves to Q = !QN
+fev_conb_1    5      9.768       HI LO          HI = 1 through a pfet, LO = 0 through an nfet,
+                                                each gated by the other output
+fev_tap_1     2      3.907       none           N-tap to VPWR, P-tap to VGND
+fev_fill_1    1      1.954       none           rails, wells, HVI, implants and HVNTM only
+                                                (CORE SPACER)
+fev_fill_2    2      3.907       none           as fev_fill_1
+============  =====  ==========  =============  ==============================================
 
 fev_pufsw_1, fev_arb_1 and fev_xcbit_1 are drawn as one half and its mirror
 image about the vertical centre line. The two wires that cross the centre
@@ -171,7 +176,9 @@ The output limits are listed below.
 ============  ================
 Cell          max_capacitance
 ============  ================
+fev_inv_1     0.075 pF
 fev_inv_2     0.15 pF
+fev_buf_4     0.30 pF
 fev_nand2_1   0.10 pF
 fev_pufsw_1   0.05 pF
 fev_arb_1     0.08 pF
@@ -181,7 +188,27 @@ fev_xcbit_1   0.08 pF
 fev_arb_1 is a latch with no combinational function, so its Liberty gives
 the arcs T to Q with B low and B to QN with T low. fev_xcbit_1 has pins,
 capacitance and leakage at EQ = 1 but no arcs, because its release is
-decided by mismatch and noise.
+decided by mismatch and noise. fev_conb_1 has no input and no table, so
+its Liberty gives the constant functions of HI and LO, leakage and area,
+and no max_capacitance.
+
+Yosys maps logic onto the tt Liberty with ABC. Synthesis must not use the
+cells below, which are instantiated by hand or by tie insertion.
+
+============  ==============================================================
+Cell          Reason
+============  ==============================================================
+fev_pufsw_1   a two-output cell of the chain column; ABC cannot map a
+              multi-output cell
+fev_arb_1     a latch whose outputs have no Liberty function
+fev_xcbit_1   a metastable bit whose outputs follow mismatch and noise
+fev_conb_1    a tie cell, placed by tie insertion and never by ABC
+============  ==============================================================
+
+fev_inv_1 and fev_nand2_1 carry the mapping. tests/test_synthesis.py maps a
+3-to-8 decoder and an 8:1 multiplexer onto the library with these cells
+excluded and simulates each netlist against its RTL over every input in
+Icarus Verilog.
 
 7. Testbenches
 ==============
@@ -206,7 +233,9 @@ does its cell. The arcs and side states are listed below.
 ============  ==========================================================
 Cell          Arcs and side states
 ============  ==========================================================
+fev_inv_1     A to Y
 fev_inv_2     A to Y
+fev_buf_4     A to X
 fev_nand2_1   A to Y (EN = 1), EN to Y (A = 1)
 fev_pufsw_1   IT and IB to each output they reach, at C = 0 and 1, with
               the other data input at 0 and at 1; C to OT and to OB with

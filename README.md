@@ -15,9 +15,13 @@ doc/spec.rst and the design review's findings in doc/design_review.rst.
 
 ## 1. Status
 
-The six central cells exist: fev_inv_2, fev_nand2_1, fev_pufsw_1, fev_arb_1,
-fev_xcbit_1 and fev_tap_1, with LEF, Liberty at tt_025C_3v30 and
-ss_100C_3v00, and Verilog whose specify delays come from the tt Liberty.
+The six central cells exist (fev_inv_2, fev_nand2_1, fev_pufsw_1, fev_arb_1,
+fev_xcbit_1 and fev_tap_1), and so do fev_inv_1, fev_buf_4, fev_conb_1,
+fev_fill_1 and fev_fill_2. Every cell has LEF, and every cell with an output
+has Liberty at tt_025C_3v30 and ss_100C_3v00 and Verilog whose specify delays
+come from the tt Liberty. The capture flop fev_dfrtp_1 is not drawn yet.
+checks/techtable.tcl compares the installed tech file with the 2019 S8
+reference in doc/reports/techtable.md.
 The balance, skew and arbiter testbenches hold the cells to the rise/fall
 band, the switch skew and the arbiter bias, and doc/reports/balance.md gives
 their figures. What is not built or not met yet is listed, a row each, in
@@ -58,6 +62,7 @@ The tools below were found on the build machine.
 | netgen | 1.5.321 |
 | ngspice | 45 |
 | Yosys | 0.69 |
+| Icarus Verilog | 13.0 |
 | OpenROAD | 26Q2 |
 | OpenSTA | 3.1.0 |
 | KLayout | 0.30.8 |
@@ -74,7 +79,7 @@ The folders are listed below.
 | cells/ | hand-written SPICE and Verilog per cell; the Verilog specify blocks are generated |
 | char/ | characteriser, Liberty writer and specify writer |
 | benches/ | ngspice testbenches |
-| checks/ | the project's own checks and reports (column pins, balance report) |
+| checks/ | the project's own checks and reports (column pins, balance report, tech table) |
 | lef/, lib/ | committed LEF and Liberty, generated |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | specification, design review and reports |
