@@ -1,0 +1,700 @@
+#------------------------------------------------------------------------------
+# block_report.tcl  Stage-net capacitances of the fev_shuttle switch chain
+#------------------------------------------------------------------------------
+
+namespace eval fev::block {
+    variable root       [file dirname [file dirname [file normalize [info script]]]]
+    variable generator  checks/block_report.tcl
+    variable switch     fev_pufsw_1
+    variable arbiter    fev_arb_1
+    variable number     {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable units      {FF 1e-15 PF 1e-12 NF 1e-9 UF 1e-6 F 1.0}
+    # The hand figure leaves out vias and coupling, so only a factor of 2 is
+    # taken as a sign of a unit or layer error.
+    variable agreement  {0.5 2.0}
+}
+
+proc fev::block::fail {message} {
+    return -code error -errorcode {FEV BLOCK} $message
+}
+
+proc fev::block::read_file {path what} {
+    if {![file isfile $path]} {
+        fail "no $what $path"
+    }
+    if {[catch {open $path} handle]} {
+        fail "cannot read $what $path: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc fev::block::is_number {value} {
+    variable number
+    regexp "^$number\$" $value
+}
+
+proc fev::block::numbers {path line_number values} {
+    foreach value $values {
+        if {![is_number $value]} {
+            fail "$path line $line_number: '$value' is not a number"
+        }
+    }
+}
+
+# ODB and SPEF escape the same characters differently, so names are compared
+# with every backslash removed.
+proc fev::block::plain {name} {
+    regsub -all {\\(.)} $name {\1}
+}
+
+#------------------------------------------------------------------------------
+# Connectivity dump
+#------------------------------------------------------------------------------
+
+proc fev::block::read_dump {path} {
+    set dump [dict create die {} core {} masters {} instances {} wires {}]
+    set line_number 0
+    foreach line [split [read_file $path "connectivity dump"] \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![string is list $line]} {
+            fail "$path line $line_number is garbled: $line"
+        }
+        set fields [lassign $line keyword]
+        switch -- $keyword {
+            design {
+                if {[llength $fields] != 1} {
+                    fail "$path line $line_number: design takes one name"
+                }
+                dict set dump design [lindex $fields 0]
+            }
+            die - core {
+                if {[llength $fields] != 4} {
+                    fail "$path line $line_number: $keyword takes four coordinates"
+                }
+                numbers $path $line_number $fields
+                dict set dump $keyword $fields
+            }
+            master {
+                if {[llength $fields] != 4} {
+                    fail "$path line $line_number: master takes a name, class, count and area"
+                }
+                lassign $fields name class count area
+                if {![string is integer -strict $count]} {
+                    fail "$path line $line_number: count '$count' is not an integer"
+                }
+                numbers $path $line_number [list $area]
+                dict set dump masters $name [dict create class $class count $count area $area]
+            }
+            instance {
+                if {[llength $fields] != 3 || [llength [lindex $fields 2]] % 2} {
+                    fail "$path line $line_number: instance takes a name, a master and pin-net pairs"
+                }
+                lassign $fields name master pins
+                if {[dict exists $dump instances $name]} {
+                    fail "$path line $line_number: instance $name is listed twice"
+                }
+                dict set dump instances $name [dict create master $master pins $pins]
+            }
+            wire {
+                if {[llength $fields] != 3} {
+                    fail "$path line $line_number: wire takes a net, a layer and a length"
+                }
+                lassign $fields net layer length
+                numbers $path $line_number [list $length]
+                dict set dump wires [plain $net] $layer $length
+            }
+            default {
+                fail "$path line $line_number: unknown record '$keyword'"
+            }
+        }
+    }
+    foreach key {design die core} {
+        if {![dict exists $dump $key] || ![llength [dict get $dump $key]]} {
+            fail "$path has no $key record"
+        }
+    }
+    if {![dict size [dict get $dump masters]]} {
+        fail "$path has no master records"
+    }
+    return $dump
+}
+
+#------------------------------------------------------------------------------
+# Chain order
+#------------------------------------------------------------------------------
+
+proc fev::block::pin {dump instance name} {
+    set pins [dict get $dump instances $instance pins]
+    if {![dict exists $pins $name] || [dict get $pins $name] in {"" -}} {
+        fail "chain: $instance has no net on $name"
+    }
+    return [plain [dict get $pins $name]]
+}
+
+# Stages run from the launch, the switch whose IT net no switch drives, to
+# the arbiter. Each stage record holds its instance and its two output nets.
+proc fev::block::chain {dump} {
+    variable switch
+    variable arbiter
+
+    set switches {}
+    set arbiters {}
+    dict for {name record} [dict get $dump instances] {
+        switch -- [dict get $record master] \
+            $switch  {lappend switches $name} \
+            $arbiter {lappend arbiters $name}
+    }
+    if {![llength $switches]} {
+        fail "chain: the dump holds no $switch"
+    }
+    if {![llength $arbiters]} {
+        fail "chain: the dump holds no $arbiter"
+    }
+
+    # Loads of each net
+    set loads {}
+    foreach name $switches {
+        dict lappend loads [pin $dump $name IT] [list $name IT]
+        dict lappend loads [pin $dump $name IB] [list $name IB]
+    }
+    foreach name $arbiters {
+        dict lappend loads [pin $dump $name T] [list $name T]
+        dict lappend loads [pin $dump $name B] [list $name B]
+    }
+
+    # Launch stage
+    set driven {}
+    foreach name $switches {
+        lappend driven [pin $dump $name OT] [pin $dump $name OB]
+    }
+    set launches [lmap name $switches {
+        expr {[pin $dump $name IT] in $driven ? [continue] : $name}
+    }]
+    if {[llength $launches] != 1} {
+        fail "chain: [llength $launches] switches have an IT net that no switch drives\
+            ([join [lsort $launches] {, }]), expected exactly one"
+    }
+
+    # Walk to the arbiter
+    set stages {}
+    set current [lindex $launches 0]
+    set visited {}
+    while 1 {
+        if {$current in $visited} {
+            fail "chain: the chain loops back to $current"
+        }
+        lappend visited $current
+        set top [pin $dump $current OT]
+        set bottom [pin $dump $current OB]
+        foreach {net side} [list $top OT $bottom OB] {
+            set count [expr {[dict exists $loads $net] ? [llength [dict get $loads $net]] : 0}]
+            if {$count != 1} {
+                fail "chain: $side net $net of $current reaches $count chain inputs, expected one"
+            }
+        }
+        lassign [lindex [dict get $loads $top] 0] next top_pin
+        lassign [lindex [dict get $loads $bottom] 0] bottom_next bottom_pin
+        if {$bottom_next ne $next} {
+            fail "chain: $current drives $next on OT but $bottom_next on OB"
+        }
+        if {!(($top_pin eq "IT" && $bottom_pin eq "IB") || ($top_pin eq "T" && $bottom_pin eq "B"))} {
+            fail "chain: $current reaches $next on $top_pin and $bottom_pin"
+        }
+        lappend stages [dict create instance [plain $current] top $top bottom $bottom next $next]
+        if {$top_pin eq "T"} {
+            break
+        }
+        set current $next
+    }
+
+    set missing [lmap name $switches {expr {$name in $visited ? [continue] : $name}}]
+    if {[llength $missing]} {
+        fail "chain: [llength $missing] switches lie off the chain ([join [lsort $missing] {, }])"
+    }
+    set launch [lindex $launches 0]
+    return [dict create stages $stages arbiter [plain $next] \
+        launch [dict create instance [plain $launch] top [pin $dump $launch IT] \
+            bottom [pin $dump $launch IB]]]
+}
+
+#------------------------------------------------------------------------------
+# SPEF
+#------------------------------------------------------------------------------
+
+# Total capacitance of every D_NET in farads, by plain net name. Every line
+# must be one that SPEF allows, so a cut or garbled file cannot pass.
+proc fev::block::read_spef {path} {
+    variable units
+    set text [read_file $path SPEF]
+    set unit ""
+    set names {}
+    set totals {}
+    set section header
+    set net ""
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim [regsub {//.*$} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
+        switch -glob -- $keyword {
+            *SPEF - *DESIGN - *DATE - *VENDOR - *PROGRAM - *VERSION - *DESIGN_FLOW -
+            *DIVIDER - *DELIMITER - *BUS_DELIMITER - *T_UNIT - *R_UNIT - *L_UNIT {
+                set section header
+            }
+            *C_UNIT {
+                set name [string toupper [lindex $words 2]]
+                if {[llength $words] != 3 || ![is_number [lindex $words 1]]
+                        || ![dict exists $units $name]} {
+                    fail "$path line $line_number: garbled *C_UNIT: $line"
+                }
+                set unit [expr {[lindex $words 1] * [dict get $units $name]}]
+            }
+            *NAME_MAP - *PORTS - *POWER_NETS - *GROUND_NETS - *CONN - *CAP - *RES {
+                set section [string range $keyword 1 end]
+            }
+            *D_NET {
+                if {[llength $words] != 3 || ![is_number [lindex $words 2]]} {
+                    fail "$path line $line_number: garbled *D_NET: $line"
+                }
+                if {$unit eq ""} {
+                    fail "$path line $line_number: *D_NET before *C_UNIT"
+                }
+                set net [lindex $words 1]
+                if {[regexp {^\*[0-9]+$} $net]} {
+                    if {![dict exists $names $net]} {
+                        fail "$path line $line_number: $net is not in the *NAME_MAP"
+                    }
+                    set net [dict get $names $net]
+                }
+                set net [plain $net]
+                if {[dict exists $totals $net]} {
+                    fail "$path line $line_number: a second *D_NET for $net"
+                }
+                dict set totals $net [expr {[lindex $words 2] * $unit}]
+                set section net
+            }
+            *END {
+                if {$net eq ""} {
+                    fail "$path line $line_number: *END outside a *D_NET"
+                }
+                set net ""
+                set section body
+            }
+            default {
+                if {![body_line $section $words]} {
+                    fail "$path line $line_number: garbled line in the [string tolower $section]\
+                        section: $line"
+                }
+                if {$section eq "NAME_MAP"} {
+                    dict set names [lindex $words 0] [lindex $words 1]
+                }
+            }
+        }
+    }
+    if {$unit eq ""} {
+        fail "$path has no *C_UNIT"
+    }
+    if {$net ne ""} {
+        fail "$path ends inside the *D_NET of $net"
+    }
+    if {![dict size $totals]} {
+        fail "$path holds no *D_NET"
+    }
+    return $totals
+}
+
+proc fev::block::body_line {section words} {
+    set count [llength $words]
+    switch -- $section {
+        NAME_MAP {
+            return [expr {$count == 2 && [regexp {^\*[0-9]+$} [lindex $words 0]]}]
+        }
+        PORTS {
+            return [expr {$count >= 2 && [lindex $words 1] in {I O B}}]
+        }
+        POWER_NETS - GROUND_NETS {
+            return 1
+        }
+        CONN {
+            return [expr {$count >= 3 && [lindex $words 0] in {*P *I}}]
+        }
+        CAP - RES {
+            return [expr {($count == 3 || $count == 4)
+                && [string is integer -strict [lindex $words 0]]
+                && [is_number [lindex $words end]]}]
+        }
+    }
+    return 0
+}
+
+proc fev::block::capacitance {totals net} {
+    if {![dict exists $totals $net]} {
+        fail "the SPEF has no *D_NET for stage net $net"
+    }
+    return [dict get $totals $net]
+}
+
+#------------------------------------------------------------------------------
+# Technology LEF
+#------------------------------------------------------------------------------
+
+# Width, area capacitance (pF/um2) and edge capacitance (pF/um) of each
+# routing layer.
+proc fev::block::read_lef {path} {
+    set layers {}
+    set layer ""
+    set routing 0
+    set line_number 0
+    foreach line [split [read_file $path "technology LEF"] \n] {
+        incr line_number
+        set words [regexp -all -inline {\S+} [regsub {#.*$} $line ""]]
+        if {![llength $words]} {
+            continue
+        }
+        # The spacing table repeats WIDTH with two values, so only the
+        # one-value form is the layer's width.
+        switch -regexp -- [join $words] {
+            {^LAYER \S+$} {
+                set layer [lindex $words 1]
+                set routing 0
+                set values {}
+            }
+            {^END \S+$} {
+                if {$layer ne "" && [lindex $words 1] eq $layer} {
+                    if {$routing} {
+                        dict set layers $layer $values
+                    }
+                    set layer ""
+                }
+            }
+            {^TYPE ROUTING ;$} {
+                set routing 1
+            }
+            {^(WIDTH|EDGECAPACITANCE|CAPACITANCE CPERSQDIST) \S+ ;$} {
+                if {$layer eq ""} {
+                    continue
+                }
+                set value [lindex $words end-1]
+                if {![is_number $value]} {
+                    fail "$path line $line_number: '$value' is not a number"
+                }
+                dict set values [lindex $words 0] $value
+            }
+        }
+    }
+    if {![dict size $layers]} {
+        fail "$path holds no routing layer"
+    }
+    return $layers
+}
+
+# Area plus two edges along the routed length of each layer, in farads
+proc fev::block::hand_capacitance {layers lengths path} {
+    set rows {}
+    set total 0.0
+    dict for {layer length} $lengths {
+        if {![dict exists $layers $layer]} {
+            fail "$path has no routing layer $layer"
+        }
+        foreach key {WIDTH CAPACITANCE EDGECAPACITANCE} {
+            if {![dict exists $layers $layer $key]} {
+                fail "$path gives no $key for $layer"
+            }
+        }
+        set width [dict get $layers $layer WIDTH]
+        set area [dict get $layers $layer CAPACITANCE]
+        set edge [dict get $layers $layer EDGECAPACITANCE]
+        set value [expr {$length * ($width * $area + 2.0 * $edge) * 1e-12}]
+        lappend rows [list $layer $length $width $area $edge $value]
+        set total [expr {$total + $value}]
+    }
+    return [list $total $rows]
+}
+
+#------------------------------------------------------------------------------
+# Provenance
+#------------------------------------------------------------------------------
+
+proc fev::block::commit {} {
+    variable root
+    if {[auto_execok git] eq ""} {
+        return "an unknown commit (git is not available)"
+    }
+    if {[catch {exec -ignorestderr git -C $root rev-parse --short HEAD} hash]} {
+        return "an unknown commit (git finds no work tree at $root)"
+    }
+    if {[catch {exec -ignorestderr git -C $root status --porcelain --untracked-files=no} changes]} {
+        return "commit $hash (git status failed)"
+    }
+    if {$changes ne ""} {
+        append hash -dirty
+    }
+    return "commit $hash"
+}
+
+#------------------------------------------------------------------------------
+# Markdown
+#------------------------------------------------------------------------------
+
+proc fev::block::attofarads {value} {
+    format %.1f [expr {$value * 1e18}]
+}
+
+# A table with padded columns. Columns named in numeric are right-aligned.
+proc fev::block::table {header rows {numeric {}}} {
+    set widths [lmap cell $header {string length $cell}]
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule {}
+    set index 0
+    foreach width $widths {
+        lappend rule [expr {$index in $numeric
+            ? "[string repeat - [expr {$width - 1}]]:" : [string repeat - $width]}]
+        incr index
+    }
+    set lines {}
+    foreach row [list $header {} {*}$rows] {
+        if {![llength $row]} {
+            lappend lines "| [join $rule { | }] |"
+            continue
+        }
+        set cells {}
+        set index 0
+        foreach cell $row width $widths {
+            lappend cells [format [expr {$index in $numeric ? "%*s" : "%-*s"}] $width $cell]
+            incr index
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return [join $lines \n]
+}
+
+proc fev::block::area_rows {dump} {
+    lassign [dict get $dump die] x0 y0 x1 y1
+    set die [expr {($x1 - $x0) * ($y1 - $y0)}]
+    lassign [dict get $dump core] x0 y0 x1 y1
+    set core [expr {($x1 - $x0) * ($y1 - $y0)}]
+    if {$core <= 0} {
+        fail "the core area of the dump is not positive"
+    }
+    set cells 0.0
+    set fill 0.0
+    set rows {}
+    foreach name [lsort [dict keys [dict get $dump masters]]] {
+        set record [dict get $dump masters $name]
+        set class [dict get $record class]
+        set area [dict get $record area]
+        if {$class eq "CORE_SPACER"} {
+            set fill [expr {$fill + $area}]
+        } else {
+            set cells [expr {$cells + $area}]
+        }
+        lappend rows [list $name $class [dict get $record count] \
+            [format %.3f $area]]
+    }
+    return [list $die $core $cells $fill $rows]
+}
+
+proc fev::block::document {arguments dump chain totals layers budget hand} {
+    variable generator
+    variable switch
+    variable arbiter
+    variable agreement
+    lassign $arguments dump_path spef_path lef_path
+
+    set command "tclsh $generator [join $arguments]"
+    set stages [dict get $chain stages]
+    set count [llength $stages]
+    set budget_text [format %g $budget]
+
+    set text {}
+    lappend text "Generated by $generator from `$command` at [commit]. Do not edit."
+    lappend text "" "# [dict get $dump design] switch chain stage nets" ""
+    lappend text "The block contains a chain of $count $switch switches that ends in the\
+        $arbiter instance [dict get $chain arbiter]. Each stage drives two nets into the next\
+        stage, one from OT and one from OB, and the two must carry the same capacitance so\
+        that the stage adds no skew. The specification allows the two nets of a stage to\
+        differ by $budget_text aF, the one-sided load that uses the whole 0.5 ps skew budget\
+        at the slow corner. The capacitances below are the *D_NET totals of the SPEF\
+        $spef_path, which hold wire and coupling capacitance but no pin capacitance.\
+        Connectivity and routed lengths are read from $dump_path."
+
+    # Stage table
+    set rows {}
+    set over {}
+    set index 0
+    foreach stage $stages {
+        set top [capacitance $totals [dict get $stage top]]
+        set bottom [capacitance $totals [dict get $stage bottom]]
+        set difference [expr {($top - $bottom) * 1e18}]
+        set verdict [expr {abs($difference) > $budget ? "over budget" : "within"}]
+        if {abs($difference) > $budget} {
+            lappend over [list $index [dict get $stage instance] \
+                [expr {$difference > 0 ? "OT" : "OB"}] [format %.1f [expr {abs($difference)}]]]
+        }
+        lappend rows [list $index [dict get $stage instance] \
+            [dict get $stage top] [attofarads $top] [dict get $stage bottom] [attofarads $bottom] \
+            [format %.1f [expr {abs($difference)}]] [expr {$difference > 0 ? "OT"
+                : $difference < 0 ? "OB" : "none"}] $budget_text $verdict]
+        incr index
+    }
+    lappend text "" "## 1. Stage nets" ""
+    lappend text "The stages are listed below in chain order, from the launch to the arbiter.\
+        Stage 0 is the switch whose IT net no switch drives. Capacitances are in aF."
+    lappend text "" [table {Stage Instance {OT net} {C OT} {OB net} {C OB} Difference Heavier \
+        Budget Verdict} $rows {0 3 5 6 8}]
+
+    # Misses
+    lappend text "" "## 2. Stages over budget" ""
+    if {[llength $over]} {
+        lappend text "The stages below exceed the budget of $budget_text aF."
+        set lines {}
+        foreach entry $over {
+            lassign $entry index instance side difference
+            lappend lines [list $index $instance $side $difference]
+        }
+        lappend text "" [table {Stage Instance Heavier Difference} $lines {0 3}]
+    } else {
+        lappend text "Every stage is within the budget of $budget_text aF."
+    }
+
+    # Launch pair
+    set launch [dict get $chain launch]
+    set top [capacitance $totals [dict get $launch top]]
+    set bottom [capacitance $totals [dict get $launch bottom]]
+    lappend text "" "## 3. Launch pair" ""
+    lappend text "The launch buffer drives IT and IB of stage 0. Its two nets are listed below\
+        for reference and are not judged, because the sensitivity behind the budget was\
+        measured at the outputs of $switch."
+    lappend text "" [table {Instance {IT net} {C IT} {IB net} {C IB} Difference} [list [list \
+        [dict get $launch instance] [dict get $launch top] [attofarads $top] \
+        [dict get $launch bottom] [attofarads $bottom] \
+        [format %.1f [expr {abs($top - $bottom) * 1e18}]]]] {2 4 5}]
+
+    # Hand calculation
+    lassign $hand net extracted estimate parts
+    set ratio [expr {$extracted / $estimate}]
+    lassign $agreement low high
+    set agrees [expr {$ratio >= $low && $ratio <= $high}]
+    lappend text "" "## 4. Hand calculation" ""
+    lappend text "The capacitance of stage net $net is estimated below from its routed length\
+        on each layer and the per-micron values of $lef_path, as the area term over the wire\
+        width plus two edges. Vias, pins and coupling to neighbours are left out, so the\
+        estimate can only agree roughly with the extracted figure."
+    set lines {}
+    foreach part $parts {
+        lassign $part layer length width area edge value
+        lappend lines [list $layer [format %.3f $length] $width $area $edge [attofarads $value]]
+    }
+    lappend text "" [table {Layer {Length (um)} {Width (um)} {Area (pF/um2)} {Edge (pF/um)} \
+        {C (aF)}} $lines {1 2 3 4 5}]
+    lappend text "" "The estimate is compared with the extracted total below."
+    lappend text "" [table {Net {Estimate (aF)} {Extracted (aF)} {Extracted / estimate}} \
+        [list [list $net [attofarads $estimate] [attofarads $extracted] [format %.2f $ratio]]] \
+        {1 2 3}]
+    if {$agrees} {
+        lappend text "" "The ratio lies between $low and $high, so the SPEF units and layers\
+            are read consistently."
+    } else {
+        lappend text "" "The ratio lies outside $low to $high, which points at a unit or layer\
+            error in the extraction or in this report."
+    }
+
+    # Area
+    lassign [area_rows $dump] die core cells fill rows
+    lappend text "" "## 5. Area and cells" ""
+    lappend text "The block's area is listed below. Utilisation is the area of every instance\
+        except fill cells (class CORE_SPACER) over the core area."
+    lappend text "" [table {Figure Value} [list \
+        [list "Die area (um2)" [format %.3f $die]] \
+        [list "Core area (um2)" [format %.3f $core]] \
+        [list "Cell area without fill (um2)" [format %.3f $cells]] \
+        [list "Fill area (um2)" [format %.3f $fill]] \
+        [list "Utilisation" [format "%.1f %%" [expr {100.0 * $cells / $core}]]]] {1}]
+    lappend text "" "The instances are counted below by master."
+    lappend text "" [table {Master Class Count {Area (um2)}} $rows {2 3}]
+
+    return [list "[join $text \n]\n" $over $agrees $ratio]
+}
+
+# The first stage net with routed wire, to compare with a hand figure
+proc fev::block::hand_net {dump chain totals layers lef_path} {
+    foreach stage [dict get $chain stages] {
+        foreach side {top bottom} {
+            set net [dict get $stage $side]
+            if {[dict exists $dump wires $net]} {
+                lassign [hand_capacitance $layers [dict get $dump wires $net] $lef_path] \
+                    estimate parts
+                if {$estimate > 0} {
+                    return [list $net [capacitance $totals $net] $estimate $parts]
+                }
+            }
+        }
+    }
+    fail "the dump gives no routed length for any stage net, so no hand figure can be made"
+}
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+
+proc fev::block::main {arguments} {
+    if {[llength $arguments] != 5} {
+        puts stderr "usage: tclsh checks/block_report.tcl DUMP SPEF TECH_LEF BUDGET_AF OUTPUT_MD"
+        exit 2
+    }
+    lassign $arguments dump_path spef_path lef_path budget output
+    if {![is_number $budget] || $budget <= 0} {
+        fail "the budget '$budget' is not a positive number of aF"
+    }
+
+    set dump [read_dump $dump_path]
+    set totals [read_spef $spef_path]
+    set layers [read_lef $lef_path]
+    set chain [chain $dump]
+    set hand [hand_net $dump $chain $totals $layers $lef_path]
+
+    lassign [document $arguments $dump $chain $totals $layers $budget $hand] text over agrees ratio
+    file mkdir [file dirname $output]
+    set handle [open $output.part w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $output.part $output
+
+    if {[llength $over]} {
+        puts "Stages over the $budget aF budget:"
+        foreach entry $over {
+            lassign $entry index instance side difference
+            puts [format "  stage %-3s %-24s %s heavier by %s aF" $index $instance $side $difference]
+        }
+    } else {
+        puts "Stages over the $budget aF budget: none"
+    }
+    if {!$agrees} {
+        puts "Hand calculation: extracted over estimate is [format %.2f $ratio]"
+    }
+}
+
+if {[catch {fev::block::main $argv} message options]} {
+    set message [string map {\n " "} $message]
+    if {[dict get $options -errorcode] ne {FEV BLOCK}} {
+        set message "internal error: $message"
+    }
+    puts stderr "block_report: $message"
+    exit 1
+}
