@@ -87,18 +87,6 @@ set design [$block getName]
 set dbu [$block getDbUnitsPerMicron]
 
 #------------------------------------------------------------------------------
-# Extraction
-#------------------------------------------------------------------------------
-
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $rules_path
-set spef_path [file join $output $design.spef]
-write_spef $spef_path
-if {![file isfile $spef_path] || [file size $spef_path] == 0} {
-    fev::extract::fail "OpenRCX wrote no SPEF at $spef_path"
-}
-
-#------------------------------------------------------------------------------
 # Connectivity dump
 #------------------------------------------------------------------------------
 
@@ -171,4 +159,17 @@ set dump_path [file join $output connectivity.txt]
 set handle [open $dump_path w]
 puts $handle [join $lines \n]
 close $handle
+
+#------------------------------------------------------------------------------
+# Extraction
+#------------------------------------------------------------------------------
+
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rules_path
+set spef_path [file join $output $design.spef]
+write_spef $spef_path
+if {![file isfile $spef_path] || [file size $spef_path] == 0} {
+    fev::extract::fail "OpenRCX wrote no SPEF at $spef_path"
+}
+
 puts "block_extract: wrote $spef_path and $dump_path"

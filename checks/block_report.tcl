@@ -585,6 +585,10 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
         [dict get $launch instance] [dict get $launch top] [attofarads $top] \
         [dict get $launch bottom] [attofarads $bottom] \
         [format %.1f [expr {abs($top - $bottom) * 1e18}]]]] {2 4 5}]
+    if {[dict get $launch top] eq [dict get $launch bottom]} {
+        lappend text "" "Note that IT and IB of stage 0 are one net, [dict get $launch top], so the\
+            launch has no mirrored pair of wires."
+    }
 
     # Hand calculation
     lassign $hand net extracted estimate parts

@@ -227,6 +227,14 @@ def test_hand_calculation_off_by_a_factor_of_two(case):
     assert "Hand calculation: extracted over estimate is 2.50" in result.stdout
 
 
+def test_launch_on_one_net(case):
+    edit(case / "dump.txt", "IT launch_t IB launch_b", "IT launch_t IB launch_t")
+    result = written(case)
+    assert table(result.text, "Launch pair") == [
+        ["sw_d", "launch_t", "160.0", "launch_t", "160.0", "0.0"]]
+    assert "IT and IB of stage 0 are one net, launch_t" in result.text
+
+
 def test_area_and_cells(case):
     result = written(case)
     figures = dict((row[0], row[1]) for row in table(result.text, "Area and cells"))
