@@ -12,6 +12,7 @@ namespace eval fev::block {
     # The hand figure leaves out vias and coupling, so only a factor of 2 is
     # taken as a sign of a unit or layer error.
     variable agreement  {0.5 2.0}
+    variable pin_cap_none 0
 }
 
 proc fev::block::fail {message} {
@@ -231,6 +232,8 @@ proc fev::block::chain {dump} {
 # must be one that SPEF allows, so a cut or garbled file cannot pass.
 proc fev::block::read_spef {path} {
     variable units
+    variable pin_cap_none
+    set pin_cap_none 0
     set text [read_file $path SPEF]
     set unit ""
     set names {}
@@ -247,7 +250,12 @@ proc fev::block::read_spef {path} {
         set words [regexp -all -inline {\S+} $line]
         set keyword [lindex $words 0]
         switch -glob -- $keyword {
-            *SPEF - *DESIGN - *DATE - *VENDOR - *PROGRAM - *VERSION - *DESIGN_FLOW -
+            *DESIGN_FLOW {
+                if {[string match {*"PIN_CAP NONE"*} $line]} {
+                    set pin_cap_none 1
+                }
+            }
+            *SPEF - *DESIGN - *DATE - *VENDOR - *PROGRAM - *VERSION -
             *DIVIDER - *DELIMITER - *BUS_DELIMITER - *T_UNIT - *R_UNIT - *L_UNIT {
                 set section header
             }
@@ -528,11 +536,14 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
     lappend text "The block contains a chain of $count $switch switches that ends in the\
         $arbiter instance [dict get $chain arbiter]. Each stage drives two nets into the next\
         stage, one from OT and one from OB, and the two must carry the same capacitance so\
-        that the stage adds no skew. The specification allows the two nets of a stage to\
-        differ by $budget_text aF, the one-sided load that uses the whole 0.5 ps skew budget\
-        at the slow corner. The capacitances below are the *D_NET totals of the SPEF\
-        $spef_path, which hold wire and coupling capacitance but no pin capacitance.\
-        Connectivity and routed lengths are read from $dump_path."
+        that the stage adds no skew. The wire budget of the specification is the one-sided\
+        load that uses the whole 0.5 ps skew limit at the slow corner, and the two nets of a\
+        stage are held here to a difference of $budget_text aF. The capacitances below are\
+        the *D_NET totals of the SPEF $spef_path, which include coupling capacitance.\
+        [expr {$fev::block::pin_cap_none ? "Its header states PIN_CAP NONE, so pin\
+        capacitance is not included." : "Its header does not state PIN_CAP NONE, so pin\
+        capacitance may be included."}] Connectivity and routed lengths are read from\
+        $dump_path."
 
     # Stage table
     set rows {}
@@ -612,8 +623,8 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
         [list [list $net [attofarads $estimate] [attofarads $extracted] [format %.2f $ratio]]] \
         {1 2 3}]
     if {$agrees} {
-        lappend text "" "The ratio lies between $low and $high, so the SPEF units and layers\
-            are read consistently."
+        lappend text "" "The ratio lies between $low and $high, so no unit or layer error of\
+            a factor of 2 is seen."
     } else {
         lappend text "" "The ratio lies outside $low to $high, which points at a unit or layer\
             error in the extraction or in this report."

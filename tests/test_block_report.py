@@ -227,6 +227,12 @@ def test_hand_calculation_off_by_a_factor_of_two(case):
     assert "Hand calculation: extracted over estimate is 2.50" in result.stdout
 
 
+def test_pin_capacitance_stated(case):
+    assert "so pin capacitance is not included" in written(case).text
+    edit(case / "chain.spef", '"PIN_CAP NONE"', '"PIN_CAP C"')
+    assert "so pin capacitance may be included" in written(case).text
+
+
 def test_launch_on_one_net(case):
     edit(case / "dump.txt", "IT launch_t IB launch_b", "IT launch_t IB launch_t")
     result = written(case)
