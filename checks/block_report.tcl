@@ -3,15 +3,15 @@
 #------------------------------------------------------------------------------
 
 namespace eval fev::block {
-    variable root       [file dirname [file dirname [file normalize [info script]]]]
-    variable generator  checks/block_report.tcl
-    variable switch     fev_pufsw_1
-    variable arbiter    fev_arb_1
-    variable number     {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    variable units      {FF 1e-15 PF 1e-12 NF 1e-9 UF 1e-6 F 1.0}
+    variable root         [file dirname [file dirname [file normalize [info script]]]]
+    variable generator    checks/block_report.tcl
+    variable switch       fev_pufsw_1
+    variable arbiter      fev_arb_1
+    variable number       {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable units        {FF 1e-15 PF 1e-12 NF 1e-9 UF 1e-6 F 1.0}
     # The hand figure leaves out vias and coupling, so only a factor of 2 is
     # taken as a sign of a unit or layer error.
-    variable agreement  {0.5 2.0}
+    variable agreement    {0.5 2.0}
     variable pin_cap_none 0
 }
 
