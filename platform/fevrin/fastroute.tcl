@@ -1,0 +1,10 @@
+#------------------------------------------------------------------------------
+# fastroute.tcl  Global routing layers of the fevrin platform
+#------------------------------------------------------------------------------
+
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.2
+
+# The layer range goes to both routers from here: detailed_route refuses its
+# own -bottom_routing_layer option.
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+set_routing_layers -clock  $::env(MIN_CLK_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
