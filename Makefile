@@ -16,10 +16,10 @@ MAKEFLAGS += --jobs=$(JOBS) --no-builtin-rules
 
 LAYOUT_SOURCES := layout/template.tcl layout/generator.tcl layout/build_cell.tcl
 
-.PHONY: all cells extract lib verilog views test clean
+.PHONY: all cells extract lib verilog views block test clean
 .DELETE_ON_ERROR:
 
-all: cells lib verilog
+all: cells lib verilog block
 
 #------------------------------------------------------------------------------
 # Cells
@@ -92,6 +92,35 @@ views: all doc/reports/techtable.md
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/fev_site.lef lef/
 	cp $(CORNERS:%=$(BUILD)/lib/fevrin__%.lib) lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) cells/
+
+#------------------------------------------------------------------------------
+# Block
+#------------------------------------------------------------------------------
+
+FLOW_HOME  ?= /opt/orfs/flow
+BLOCK_DIR  := $(abspath $(BUILD))/block
+BLOCK_CORES ?= $(JOBS)
+
+# ORFS runs from its own folder and writes only under build/block. Yosys's
+# abc hangs on a long TMPDIR, so the flow gets /tmp.
+BLOCK_FLOW := $(MAKE) -C $(FLOW_HOME) --no-print-directory \
+              DESIGN_CONFIG=$(abspath block/fev_shuttle/config.mk) \
+              PLATFORM_DIR=$(abspath platform/fevrin) \
+              WORK_HOME=$(BLOCK_DIR) RESULTS_DIR=$(BLOCK_DIR) \
+              LOG_DIR=$(BLOCK_DIR)/logs REPORTS_DIR=$(BLOCK_DIR)/reports \
+              OBJECTS_DIR=$(BLOCK_DIR)/objects NUM_CORES=$(BLOCK_CORES)
+
+BLOCK_SOURCES := $(wildcard platform/fevrin/* block/fev_shuttle/*) \
+                 lef/*.lef lib/fevrin__tt_025C_3v30.lib
+
+block: $(BLOCK_DIR)/6_final.gds
+
+$(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(CELLS:%=$(BUILD)/gds/%.gds)
+	rm -rf $(BLOCK_DIR)
+	mkdir -p $(BLOCK_DIR)
+	env -u MAKEFLAGS -u MFLAGS TMPDIR=/tmp $(BLOCK_FLOW) --jobs=1 finish \
+	    > $(BUILD)/block.log 2>&1 || { tail -40 $(BUILD)/block.log; exit 1; }
+	test -s $(BLOCK_DIR)/6_final.odb && test -s $(BLOCK_DIR)/6_final.def
 
 #------------------------------------------------------------------------------
 # Tests

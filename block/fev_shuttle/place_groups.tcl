@@ -1,0 +1,178 @@
+#------------------------------------------------------------------------------
+# place_groups.tcl  Fixed placement of the chain, rings and bits
+#------------------------------------------------------------------------------
+
+# ORFS sources this file inside a procedure, so its state lives in a
+# namespace of its own.
+namespace eval shuttle {
+  variable site_width 0.48
+  variable row_height 4.07
+
+  # Column origins, in um from the core's left edge
+  variable chain_x 18.72
+  variable ring_x  41.28
+  variable bit_x   66.24
+
+  variable placed {}
+  variable tap_count 0
+}
+
+#------------------------------------------------------------------------------
+# Helpers
+#------------------------------------------------------------------------------
+
+proc shuttle::find_instance {name} {
+  set inst [[ord::get_db_block] findInst [string map {[ \\[ ] \\]} $name]]
+  if {$inst == "NULL"} {
+    utl::error FLW 802 "place_groups.tcl: no instance $name"
+  }
+  return $inst
+}
+
+proc shuttle::row_origin {row} {
+  variable row_height
+  set core [[ord::get_db_block] getCoreArea]
+  set dbu  [[ord::get_db_block] getDbUnitsPerMicron]
+  return [list [$core xMin] [expr {[$core yMin] + round($row * $row_height * $dbu)}]]
+}
+
+proc shuttle::row_orient {row} {
+  set origin [row_origin $row]
+  foreach db_row [[ord::get_db_block] getRows] {
+    if {[$db_row getOrigin] eq $origin} {
+      return [$db_row getOrient]
+    }
+  }
+  utl::error FLW 803 "place_groups.tcl: no row $row at the core's left edge"
+}
+
+# Places an instance in a core row at x um from the core's left edge. A
+# mirrored cell is flipped about its own vertical axis.
+proc shuttle::place {inst row x {mirrored 0}} {
+  variable site_width
+  variable placed
+  set orient [row_orient $row]
+  if {$mirrored} {
+    set orient [dict get {R0 MY MX R180} $orient]
+  }
+  if {abs($x / $site_width - round($x / $site_width)) > 1e-6} {
+    utl::error FLW 804 "place_groups.tcl: x $x um is off the site grid"
+  }
+  lassign [row_origin $row] x_min y_min
+  set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+  $inst setOrient $orient
+  $inst setLocation [expr {$x_min + round($x * $dbu)}] $y_min
+  $inst setPlacementStatus FIRM
+  lappend placed $inst
+}
+
+proc shuttle::place_tap {row x} {
+  variable tap_count
+  set master [[ord::get_db] findMaster $::env(TAP_CELL_NAME)]
+  set inst [odb::dbInst_create [ord::get_db_block] $master "group_tap_$tap_count"]
+  incr tap_count
+  place $inst $row $x
+}
+
+proc shuttle::overlaps {first second} {
+  set a [$first getBBox]
+  set b [$second getBBox]
+  return [expr {[$a xMin] < [$b xMax] && [$b xMin] < [$a xMax] &&
+                [$a yMin] < [$b yMax] && [$b yMin] < [$a yMax]}]
+}
+
+#------------------------------------------------------------------------------
+# Groups
+#------------------------------------------------------------------------------
+
+proc shuttle::place_groups {} {
+  variable chain_x
+  variable ring_x
+  variable bit_x
+  variable placed
+
+  # Every group keeps 1.5 um clear of the met4 straps, which are 1.6 um wide
+  # and alternate VGND and VPWR every half pitch from the offset
+  set half_pitch [expr {$::env(FEVRIN_STRAP_PITCH) / 2.0}]
+  set core_width [expr {[[[ord::get_db_block] getCoreArea] dx] / \
+                        double([[ord::get_db_block] getDbUnitsPerMicron])}]
+  for {set strap $::env(FEVRIN_STRAP_OFFSET)} {$strap < $core_width} \
+      {set strap [expr {$strap + $half_pitch}]} {
+    foreach {left right} [list [expr {$chain_x - 3.36}] [expr {$chain_x + 13.44}] \
+        $ring_x [expr {$ring_x + 11.52}] $bit_x [expr {$bit_x + 12.00}]] {
+      if {$left < $strap + 2.3 && $right > $strap - 2.3} {
+        utl::error FLW 801 "place_groups.tcl: the group at x $left um meets the strap at $strap um"
+      }
+    }
+  }
+
+  # Chain column
+  # The launch buffer sits below stage 0 with its output bar across the
+  # column's axis, 10.5 sites from the switch's left edge.
+  place_tap 0 [expr {$chain_x - 0.96}]
+  place [find_instance chain_launch] 0 [expr {$chain_x + 2.40}]
+  place_tap 0 [expr {$chain_x + 10.08}]
+
+  for {set stage 0} {$stage < 16} {incr stage} {
+    set row [expr {$stage + 1}]
+    place_tap $row [expr {$chain_x - 0.96}]
+    place [find_instance "chain\[$stage\].switch"] $row $chain_x
+    place_tap $row [expr {$chain_x + 10.08}]
+  }
+
+  # The arbiter's loads are mirror images about its axis
+  place_tap 17 [expr {$chain_x - 3.36}]
+  place [find_instance chain_load_q] 17 [expr {$chain_x - 2.40}] 1
+  place [find_instance chain_arbiter] 17 $chain_x
+  place [find_instance chain_load_qn] 17 [expr {$chain_x + 10.08}]
+  place_tap 17 [expr {$chain_x + 12.48}]
+
+  # Rings
+  for {set ring 0} {$ring < 8} {incr ring} {
+    set x $ring_x
+    place_tap $ring $x
+    set x [expr {$x + 0.96}]
+    place [find_instance "rings\[$ring\].gate"] $ring $x
+    set x [expr {$x + 3.84}]
+    foreach stage {inv0 inv1 inv2 inv3} {
+      place [find_instance "rings\[$ring\].$stage"] $ring $x
+      set x [expr {$x + 1.44}]
+    }
+    place_tap $ring $x
+  }
+
+  # Bits, each loaded by two mirrored inverters
+  for {set index 0} {$index < 8} {incr index} {
+    place_tap $index $bit_x
+    place [find_instance "bits\[$index\].load_q"] $index [expr {$bit_x + 0.96}] 1
+    place [find_instance "bits\[$index\].cell"] $index [expr {$bit_x + 2.40}]
+    place [find_instance "bits\[$index\].load_qn"] $index [expr {$bit_x + 9.60}]
+    place_tap $index [expr {$bit_x + 11.04}]
+  }
+
+  # Taps under the groups
+  # tapcell ran before the groups were placed. Its taps and end caps that
+  # overlap a group are removed, because each group row has its own taps at
+  # both ends.
+  set tap_master [[ord::get_db] findMaster $::env(TAP_CELL_NAME)]
+  set removed 0
+  foreach inst [[ord::get_db_block] getInsts] {
+    if {[lsearch -exact $placed $inst] >= 0} {
+      continue
+    }
+    foreach group_inst $placed {
+      if {[overlaps $inst $group_inst]} {
+        if {[$inst getMaster] ne $tap_master} {
+          utl::error FLW 805 "place_groups.tcl: [$inst getName] lies under a group"
+        }
+        odb::dbInst_destroy $inst
+        incr removed
+        break
+      }
+    }
+  }
+
+  puts "place_groups.tcl: [llength $placed] cells placed FIRM, $removed taps removed under groups"
+}
+
+shuttle::place_groups
