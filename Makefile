@@ -121,6 +121,8 @@ $(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(CELLS:%=$(BUILD)/gds/%.gds)
 	env -u MAKEFLAGS -u MFLAGS TMPDIR=/tmp $(BLOCK_FLOW) --jobs=1 finish \
 	    > $(BUILD)/block.log 2>&1 || { tail -40 $(BUILD)/block.log; exit 1; }
 	test -s $(BLOCK_DIR)/6_final.odb && test -s $(BLOCK_DIR)/6_final.def
+	python3 block/fev_shuttle/stage_nets.py $(BLOCK_DIR)/6_final.def lef/fev_pufsw_1.lef \
+	    > $(BLOCK_DIR)/stage_nets.md
 
 #------------------------------------------------------------------------------
 # Tests

@@ -3,6 +3,7 @@
 # layer_rc.py  Wire and via RC from the kit's technology LEF
 #------------------------------------------------------------------------------
 
+import os
 import re
 import sys
 
@@ -66,9 +67,11 @@ def set_rc_tcl(tlef_path, text):
         "# setRC.tcl  Wire and via RC for the fevrin platform",
         "#------------------------------------------------------------------------------",
         "",
-        f"# From {tlef_path}: a minimum-width wire",
-        "# has R = RPERSQ / WIDTH and C = CPERSQDIST x WIDTH + 2 x EDGECAPACITANCE",
-        "# per um, and a via the RESISTANCE of one cut. Units are kohm and pF.",
+        "# From the kit's technology LEF,",
+        f"# {tlef_path}",
+        "# A minimum-width wire has R = RPERSQ / WIDTH and",
+        "# C = CPERSQDIST x WIDTH + 2 x EDGECAPACITANCE per um, and a via the",
+        "# RESISTANCE of one cut. Units are kohm and pF.",
         "",
     ]
     for name, (resistance, capacitance) in wires.items():
@@ -88,7 +91,8 @@ def main(argv):
     with open(tlef_path) as handle:
         text = handle.read()
     try:
-        output = set_rc_tcl(tlef_path.replace("/opt/pdk", "$PDK_ROOT"), text)
+        shown = tlef_path.replace(os.environ.get("PDK_ROOT", "/opt/pdk"), "$PDK_ROOT", 1)
+        output = set_rc_tcl(shown, text)
     except TechLefError as error:
         sys.exit(f"layer_rc.py: {tlef_path}: {error}")
     with open(argv[2], "w") as handle:

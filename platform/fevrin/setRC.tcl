@@ -3,9 +3,11 @@
 # setRC.tcl  Wire and via RC for the fevrin platform
 #------------------------------------------------------------------------------
 
-# From $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef: a minimum-width wire
-# has R = RPERSQ / WIDTH and C = CPERSQDIST x WIDTH + 2 x EDGECAPACITANCE
-# per um, and a via the RESISTANCE of one cut. Units are kohm and pF.
+# From the kit's technology LEF,
+# $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+# A minimum-width wire has R = RPERSQ / WIDTH and
+# C = CPERSQDIST x WIDTH + 2 x EDGECAPACITANCE per um, and a via the
+# RESISTANCE of one cut. Units are kohm and pF.
 
 set_layer_rc -layer li1  -resistance 7.5294e-02 -capacitance 8.7682e-05
 set_layer_rc -layer met1 -resistance 8.9286e-04 -capacitance 8.4743e-05
