@@ -74,6 +74,25 @@ proc shuttle::place_tap {row x} {
   place $inst $row $x
 }
 
+# Blocks met1 over a rectangle given in um within a placed cell, in the
+# cell's own R0 frame, so that the router keeps off it.
+proc shuttle::block_met1 {inst left bottom right top} {
+  set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+  lassign [$inst getLocation] x y
+  set width [expr {[[$inst getMaster] getWidth] / double($dbu)}]
+  set height [expr {[[$inst getMaster] getHeight] / double($dbu)}]
+  if {[$inst getOrient] in {MX R180}} {
+    lassign [list [expr {$height - $top}] [expr {$height - $bottom}]] bottom top
+  }
+  if {[$inst getOrient] in {MY R180}} {
+    lassign [list [expr {$width - $right}] [expr {$width - $left}]] left right
+  }
+  set layer [[[ord::get_db] getTech] findLayer met1]
+  odb::dbObstruction_create [ord::get_db_block] $layer \
+      [expr {$x + round($left * $dbu)}] [expr {$y + round($bottom * $dbu)}] \
+      [expr {$x + round($right * $dbu)}] [expr {$y + round($top * $dbu)}]
+}
+
 proc shuttle::overlaps {first second} {
   set a [$first getBBox]
   set b [$second getBBox]
@@ -116,7 +135,16 @@ proc shuttle::place_groups {} {
   for {set stage 0} {$stage < 16} {incr stage} {
     set row [expr {$stage + 1}]
     place_tap $row [expr {$chain_x - 0.96}]
-    place [find_instance "chain\[$stage\].switch"] $row $chain_x
+    set switch [find_instance "chain\[$stage\].switch"]
+    place $switch $row $chain_x
+
+    # The router would reach OT and OB on the site next to the cell's side,
+    # or land on the met1 wires of IT and IB that cross the cell, and jog on
+    # met1 to do either. met1 is blocked there, so each stage net leaves and
+    # arrives on tracks a and b.
+    block_met1 $switch 0.00 0.48 0.30 3.59
+    block_met1 $switch 9.78 0.48 10.08 3.59
+    block_met1 $switch 0.50 2.95 9.58 3.70
     place_tap $row [expr {$chain_x + 10.08}]
   }
 

@@ -58,7 +58,16 @@ def routing(name, statement):
         layer = layer_match.group(1)
         rest = part[layer_match.end():]
         points = []
+        skip_next = False
         for token in re.finditer(r"\(\s*([^)]*)\)|(\S+)", rest):
+            if skip_next:
+                skip_next = False
+                continue
+            if token.group(2) == "RECT":
+                skip_next = True
+                continue
+            if token.group(2) in ("MASK", "VIRTUAL") or (token.group(2) or "").isdigit():
+                continue
             if token.group(1) is not None:
                 fields = token.group(1).split()
                 if len(fields) < 2:
