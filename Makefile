@@ -110,8 +110,10 @@ BLOCK_FLOW := $(MAKE) -C $(FLOW_HOME) --no-print-directory \
               LOG_DIR=$(BLOCK_DIR)/logs REPORTS_DIR=$(BLOCK_DIR)/reports \
               OBJECTS_DIR=$(BLOCK_DIR)/objects NUM_CORES=$(BLOCK_CORES)
 
-BLOCK_SOURCES := $(wildcard platform/fevrin/* block/fev_shuttle/*) \
-                 lef/*.lef lib/fevrin__tt_025C_3v30.lib
+BLOCK_SOURCES := $(wildcard platform/fevrin/*.mk platform/fevrin/*.tcl platform/fevrin/*.lyt \
+                            platform/fevrin/*.map block/fev_shuttle/*.mk block/fev_shuttle/*.v \
+                            block/fev_shuttle/*.sdc block/fev_shuttle/*.tcl) \
+                 block/fev_shuttle/stage_nets.py lef/*.lef lib/fevrin__tt_025C_3v30.lib
 
 block: $(BLOCK_DIR)/6_final.gds
 
