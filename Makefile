@@ -115,7 +115,7 @@ BLOCK_SOURCES := $(wildcard platform/fevrin/*.mk platform/fevrin/*.tcl platform/
                             block/fev_shuttle/*.sdc block/fev_shuttle/*.tcl) \
                  block/fev_shuttle/stage_nets.py lef/*.lef lib/fevrin__tt_025C_3v30.lib
 
-block: $(BLOCK_DIR)/6_final.gds
+block: doc/reports/block.md
 
 $(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(CELLS:%=$(BUILD)/gds/%.gds)
 	rm -rf $(BLOCK_DIR)
@@ -125,6 +125,20 @@ $(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(CELLS:%=$(BUILD)/gds/%.gds)
 	test -s $(BLOCK_DIR)/6_final.odb && test -s $(BLOCK_DIR)/6_final.def
 	python3 block/fev_shuttle/stage_nets.py $(BLOCK_DIR)/6_final.def lef/fev_pufsw_1.lef \
 	    > $(BLOCK_DIR)/stage_nets.md
+
+# The budget is the one-sided stage-net load that uses the whole switch
+# skew limit at ss, from the skew testbench's sensitivity.
+STAGE_BUDGET_AF := 28
+TECH_LEF        := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+
+doc/reports/block.md: $(BLOCK_DIR)/6_final.gds checks/block_extract.tcl checks/block_report.tcl
+	rm -rf $(BLOCK_DIR)/extract
+	FEV_ODB=$(BLOCK_DIR)/6_final.odb FEV_OUTPUT=$(BLOCK_DIR)/extract \
+	    openroad -exit -no_init -no_splash checks/block_extract.tcl > $(BUILD)/block_extract.log 2>&1 \
+	    || { tail -20 $(BUILD)/block_extract.log; exit 1; }
+	tclsh checks/block_report.tcl $(BLOCK_DIR)/extract/connectivity.txt \
+	    $(BLOCK_DIR)/extract/fev_shuttle.spef $(TECH_LEF) $(STAGE_BUDGET_AF) $@ \
+	    > $(BUILD)/stage_misses.txt
 
 #------------------------------------------------------------------------------
 # Tests

@@ -597,8 +597,9 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
         [dict get $launch bottom] [attofarads $bottom] \
         [format %.1f [expr {abs($top - $bottom) * 1e18}]]]] {2 4 5}]
     if {[dict get $launch top] eq [dict get $launch bottom]} {
-        lappend text "" "Note that IT and IB of stage 0 are one net, [dict get $launch top], so the\
-            launch has no mirrored pair of wires."
+        lappend text "" "Note that IT and IB of stage 0 are one net, [dict get $launch top], driven\
+            by the single output of the launch buffer. A net total cannot show whether its two\
+            branches are mirror images, so this table does not judge them."
     }
 
     # Hand calculation

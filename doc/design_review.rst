@@ -8,7 +8,8 @@ the Fevrin architecture, held before any design work, and rows 14 to 16 come
 from a second reading of the plan and specification, in which nothing was
 simulated. Rows 17 to 19 were found while building the library. Rows 20 to
 24 are the findings of a review of the block plan, held after the central
-cells were built, that the balance benches and the redrawn switch answer. A
+cells were built, that the balance benches and the redrawn switch answer.
+Rows 25 to 28 were found while building the platform and the routed block. A
 row whose cover belongs to a part not built yet says so and stays open,
 with its row in signoff/pending.
 
@@ -32,8 +33,10 @@ The findings are listed below.
      - high
      - every row starts and ends with fev_tap_1, pitch given in microns,
        taps placed inside fixed groups, fev_tap_1 SYMMETRY X Y
-     - open: the tap-pitch check and the routed block are not built
-       (pending check:tappitch, block:fev_shuttle)
+     - make block: every row of fev_shuttle starts and ends with
+       fev_tap_1, taps sit at both ends of every fixed group row, and
+       signoff routed passes Magic's full-style DRC (LU.3, LU.2, nwell.4);
+       the computed pitch is open (pending check:tappitch)
    * - 2
      - side keep-outs from same-layer spacing put fev_tap_1's P-tap 0.30 um
        from a neighbour's nfet (diff/tap.15b needs 0.37 um)
@@ -72,8 +75,10 @@ The findings are listed below.
      - stage nets made short and alike by placement; as-placed skew
        reported per switch
      - the skew bench holds skew_fev_pufsw_1 with the next switch as load
-       (signoff spec); the column pin plan of row 21; the as-placed skew is
-       open (pending report:skew)
+       (signoff spec); doc/reports/block.md from make block gives each
+       stage's two extracted net capacitances, and five stages over budget
+       stand in signoff/pending; the as-placed skew simulation is open
+       (pending report:skew)
    * - 7
      - the reset challenge adds every stage's skew coherently
      - medium
@@ -128,15 +133,16 @@ The findings are listed below.
        whole library
    * - 14
      - fev_pufsw_1 mirrored about its centre line and abutted along a row
-       gives stage nets of W + b - a and W + a - b, which differ by 2 |a - b|;
+       gives stage nets of W + b - a and W + a - b, which differ by twice the
+       difference of a and b;
        1.92 um uses the whole 0.5 ps budget
      - high
      - the 16 switches and the arbiter are stacked in one column, one per
        row, on a common vertical axis; each output pin lies at the x of the
        same side's input pin, so each stage pair is a mirrored met2 pair
      - the column pin plan of row 21 (checks/column_pins.tcl on the library
-       LEF); the column placement is open (pending case:pufsw_column,
-       block:fev_shuttle)
+       LEF); make block places the column on one axis (signoff routed
+       passes)
    * - 15
      - the plan flags a response unresolved when the two capture flops
        disagree, but a resolved arbiter gives Q and QN that differ and an
@@ -199,8 +205,8 @@ The findings are listed below.
        each offer a via on both, at separate heights, and IB, OB and B are
        mirrored
      - checks/column_pins.tcl on lef/fev_pufsw_1.lef and lef/fev_arb_1.lef
-       (tests/test_column_pins.py); the routed column is open (pending
-       case:pufsw_column, block:fev_shuttle)
+       (tests/test_column_pins.py); make block routes the column with 11 of
+       16 stage pairs as straight mirrored met2 (signoff routed passes)
    * - 22
      - fev_arb_1 (22 sites) and fev_pufsw_1 (21 sites) could never share a
        centre line, because their centres differed by half a site
@@ -224,6 +230,40 @@ The findings are listed below.
      - high
      - the skew bench prints the skew's sensitivity to load on OT, and the
        specification states the wire budget it gives
-     - the skew bench (signoff spec) and doc/reports/balance.md; each stage's
-       extracted net capacitances in the block are open (pending
-       block:fev_shuttle)
+     - the skew bench (signoff spec) and doc/reports/balance.md; make block
+       writes each stage's two extracted net capacitances against 28 aF in
+       doc/reports/block.md, with one net checked by hand from the
+       technology LEF (ratio 1.34)
+   * - 25
+     - a block placed and routed without fill cells fails signoff's routed
+       check at empty sites (nwell.2a, nwell.1, psdm.1, psdm.2 between cells,
+       and nwell islands with no tap)
+     - high
+     - fev_fill_1 and fev_fill_2 are the platform's fill cells, and every
+       row starts and ends with fev_tap_1
+     - make block and signoff routed (pass)
+   * - 26
+     - OpenROAD routes a stage net with no regard for its mirror, jogging
+       0.48 to 1.44 um on met1 in 11 of 16 pairs
+     - high
+     - met1 routing blockages in each switch steer the stage nets onto
+       tracks a and b; 11 of 16 pairs are then straight mirrored met2
+     - doc/reports/block.md from make block; the five stages that still
+       miss the 28 aF budget stand in signoff/pending (block:stage_N)
+   * - 27
+     - the router prefers access points off tracks a and b: the outer li1
+       bar of OT and OB at x 0.24 um, and the met1 crossing wires that the
+       LEF of fev_pufsw_1 counts as part of IT and IB
+     - medium
+     - open: trim OT and OB to tracks a and b and move the crossing met1 of
+       IT and IB to OBS
+     - open (pending cell:pufsw_pin_access)
+   * - 28
+     - the tap distance must be safe before the largest pitch is computed,
+       although tapcell rounds it down and staggers inner rows at twice the
+       distance
+     - high
+     - 14 um, which leaves no diffusion more than 13.99 um from a contact
+       in any row
+     - signoff routed, whose Magic full-style DRC holds LU.3 and LU.2 on
+       the block (pass); the computed pitch is open (pending check:tappitch)

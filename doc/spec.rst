@@ -290,7 +290,73 @@ launch ramps. Bisection inside the deck, from d = -50 ps to 50 ps, finds to
 step and decided by the final levels. tests/test_bench_arbiter_step.py
 shows that halving the step moves the result by less than 0.05 ps.
 
-8. Rules for parts not built yet
+8. Platform and block
+=====================
+
+platform/fevrin/ is an OpenROAD-flow-scripts platform on the kit's
+technology LEF (sky130_fd_sc_hd__nom.tlef, read where it lies), with
+fev_site, the library's LEF, the tt Liberty and the built GDS. make block
+runs the flow from $FLOW_HOME into build/block/, extracts the routed block
+with OpenRCX and writes doc/reports/block.md. The platform settings are
+listed below.
+
+=========================  ================================================
+Setting                    Value
+=========================  ================================================
+Site                       fev_site
+Tracks (pitch, offset)     li1 0.48, 0.24 um; met1 0.37, 0.185 um both ways;
+                           met2 0.48, 0.24 um; met3 0.74, 0.37 um; met4
+                           0.96, 0.48 um; met5 3.33, 1.665 um
+Signal routing             met1 to met5, onto li1 pins
+Taps and end caps          fev_tap_1, tapcell distance 14 um
+Fill                       fev_fill_1, fev_fill_2
+Tie and buffer             fev_conb_1 (HI, LO), fev_buf_4
+Not used by synthesis      fev_pufsw_1, fev_arb_1, fev_xcbit_1, fev_conb_1
+Wire RC                    from the technology LEF, by platform/fevrin/layer_rc.py
+=========================  ================================================
+
+The tap distance stands until the largest pitch is computed. tapcell rounds
+it down to whole tap widths and staggers inner rows at twice the distance,
+so with 14 um the first and last rows carry a tap every 13.44 um and the
+inner rows one every 27.84 um. A diffusion midway between two taps of an
+inner row is then 13.92 um from both contacts in x and at most 1.37 um in
+y, 13.99 um in all, inside the 15.0 um of LU.3 and LU.2 without counting
+the taps of the row that shares the well. Every row starts and ends with
+fev_tap_1.
+
+The block fev_shuttle contains the groups below. Each group is instantiated
+by hand with fixed names and placed FIRM after floorplanning by
+block/fev_shuttle/place_groups.tcl, with fev_tap_1 at both ends of every
+group row. OpenROAD places and routes the rest.
+
+===========  ====================================================  =========================
+Group        Cells                                                 Placement
+===========  ====================================================  =========================
+Chain        fev_buf_4 launch, 16 fev_pufsw_1, fev_arb_1, and one  one column on the common
+             fev_inv_2 on each of Q and QN                         axis, one cell per row,
+                                                                   loads mirrored
+Rings        8 of fev_nand2_1 and four fev_inv_1, with an 8:1      one column
+             multiplexer in RTL, mapped by Yosys
+Bits         8 fev_xcbit_1 on a shared EQ, one fev_inv_1 on each   one column, loads
+             of Q and QN, with a 3-bit decoder in RTL              mirrored
+===========  ====================================================  =========================
+
+The block has no flip-flop yet, so a virtual clock (io_clock, 50 ns) times
+the I/O only. Each ring is a loop by design, and the A to Y arc of its
+fev_nand2_1 is disabled for timing, so that a ring times as a path from its
+enable to the multiplexer.
+
+Each switch carries met1 routing blockages beside its pins, placed by the
+placement step, which steer the stage nets onto tracks a and b. In the
+routed block 11 of the 16 stage pairs are exact mirror images of straight
+met2, 4.07 um long. doc/reports/block.md gives each stage's two extracted
+net capacitances against the wire budget of section 7.2 (28 aF), with a
+hand calculation of one net from the technology LEF, and make block prints
+the stages over budget. The launch buffer feeds its net 0.96 um right of
+the axis, so the IT branch of stage 0 carries 4.80 um of met1 and the IB
+branch 2.88 um.
+
+9. Rules for parts not built yet
 ================================
 
 The rules below bind parts that are still to be drawn or written.

@@ -21,7 +21,11 @@ fev_fill_1 and fev_fill_2. Every cell has LEF, and every cell with an output
 has Liberty at tt_025C_3v30 and ss_100C_3v00 and Verilog whose specify delays
 come from the tt Liberty. The capture flop fev_dfrtp_1 is not drawn yet.
 checks/techtable.tcl compares the installed tech file with the 2019 S8
-reference in doc/reports/techtable.md.
+reference in doc/reports/techtable.md. The OpenROAD platform
+platform/fevrin/ routes the test block fev_shuttle (the switch chain, the
+gated rings and the bit array, every row cell used), and
+doc/reports/block.md gives the extracted stage-net capacitances of its
+chain.
 The balance, skew and arbiter testbenches hold the cells to the rise/fall
 band, the switch skew and the arbiter bias, and doc/reports/balance.md gives
 their figures. What is not built or not met yet is listed, a row each, in
@@ -33,7 +37,7 @@ The two set-up commands are listed below.
 
 | Command | What it does |
 |---------|--------------|
-| `make` | builds every cell from source into build/ (GDS, LEF, flat .mag), extracts it with `signoff extract`, characterises it in ngspice and writes Liberty and Verilog, all in parallel on every core |
+| `make` | builds every cell from source into build/ (GDS, LEF, flat .mag), extracts it with `signoff extract`, characterises it in ngspice and writes Liberty and Verilog, all in parallel on every core, then places and routes fev_shuttle with OpenROAD-flow-scripts into build/block/ and writes doc/reports/block.md |
 | `make test` | runs pytest, then `signoff run signoff/fevrin.toml`, then writes doc/reports/balance.md from that run |
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and
@@ -41,7 +45,9 @@ cells/ after a change; signoff's rebuilt check holds the committed views to
 a fresh build. CI runs
 `.ci/run`, which installs what it uses, runs `make test` and prints
 signoff/pending and the balance report's list of cells that miss the
-rise/fall band and switches that miss the skew budget. PDK_ROOT and PDK default to /opt/pdk and sky130A.
+rise/fall band, switches that miss the skew budget, and stages of the
+routed chain whose two nets differ by more than the wire budget. PDK_ROOT and PDK default to /opt/pdk and sky130A, and FLOW_HOME to
+/opt/orfs/flow.
 
 ## 3. Sign-off
 
@@ -64,6 +70,7 @@ The tools below were found on the build machine.
 | Yosys | 0.69 |
 | Icarus Verilog | 13.0 |
 | OpenROAD | 26Q2 |
+| OpenROAD-flow-scripts | as installed in /opt/orfs |
 | OpenSTA | 3.1.0 |
 | KLayout | 0.30.8 |
 | signoff | 1.6c |
@@ -79,7 +86,9 @@ The folders are listed below.
 | cells/ | hand-written SPICE and Verilog per cell; the Verilog specify blocks are generated |
 | char/ | characteriser, Liberty writer and specify writer |
 | benches/ | ngspice testbenches |
-| checks/ | the project's own checks and reports (column pins, balance report, tech table) |
+| platform/fevrin/ | OpenROAD-flow-scripts platform |
+| block/fev_shuttle/ | RTL, constraints, flow settings and placement of the test block |
+| checks/ | the project's own checks and reports (column pins, balance report, tech table, block report) |
 | lef/, lib/ | committed LEF and Liberty, generated |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | specification, design review and reports |
