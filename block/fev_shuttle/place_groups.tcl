@@ -132,6 +132,9 @@ proc shuttle::place_groups {} {
   place [find_instance chain_launch] 0 [expr {$chain_x + 2.40}]
   place_tap 0 [expr {$chain_x + 10.08}]
 
+  # met1 tracks 6 and 4 of the switch's IT and OT pins
+  set it_track 2.405
+  set ot_track 1.665
   for {set stage 0} {$stage < 16} {incr stage} {
     set row [expr {$stage + 1}]
     place_tap $row [expr {$chain_x - 0.96}]
@@ -145,6 +148,21 @@ proc shuttle::place_groups {} {
     block_met1 $switch 0.00 0.48 0.30 3.59
     block_met1 $switch 9.78 0.48 10.08 3.59
     block_met1 $switch 0.50 2.95 9.58 3.70
+
+    # Each stage net changes track at every stage: in an MX row IT is
+    # reached on a and OT leaves on b, in an R0 row the other way round.
+    # met1 is blocked over the via pad of the other track of each pin, and
+    # of its mirror, so that the router cannot pick a side of its own.
+    if {[$switch getOrient] eq "MX"} {
+      set closed [list 1.02 1.45 $it_track 0.45 0.90 $ot_track]
+    } else {
+      set closed [list 0.45 0.90 $it_track 1.02 1.45 $ot_track]
+    }
+    foreach {left right track} $closed {
+      block_met1 $switch $left [expr {$track - 0.2}] $right [expr {$track + 0.2}]
+      block_met1 $switch [expr {10.08 - $right}] [expr {$track - 0.2}] \
+          [expr {10.08 - $left}] [expr {$track + 0.2}]
+    }
     place_tap $row [expr {$chain_x + 10.08}]
   }
 
