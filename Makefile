@@ -16,10 +16,10 @@ MAKEFLAGS += --jobs=$(JOBS) --no-builtin-rules
 
 LAYOUT_SOURCES := layout/template.tcl layout/generator.tcl layout/build_cell.tcl
 
-.PHONY: all cells extract lib verilog views block test clean
+.PHONY: all cells tappitch extract lib verilog views block test clean
 .DELETE_ON_ERROR:
 
-all: cells lib verilog block
+all: cells tappitch lib verilog block
 
 #------------------------------------------------------------------------------
 # Cells
@@ -37,6 +37,22 @@ $(BUILD)/gds/%.gds: layout/cells/%.tcl $(LAYOUT_SOURCES) $(BUILD)/template.ok
 $(BUILD)/lef/fev_site.lef: layout/site_lef.tcl layout/template.tcl
 	mkdir -p $(dir $@)
 	tclsh layout/site_lef.tcl $@
+
+#------------------------------------------------------------------------------
+# Tap pitch and its test rows
+#------------------------------------------------------------------------------
+
+TECH := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).tech
+
+tappitch: $(BUILD)/gds/fev_taprows.gds
+
+# The tap's .mag is written with its GDS.
+$(BUILD)/tappitch.txt: checks/tappitch.tcl layout/template.tcl $(BUILD)/gds/fev_tap_1.gds
+	tclsh checks/tappitch.tcl $(TECH) layout/template.tcl $(BUILD)/mag/fev_tap_1.mag > $@
+
+$(BUILD)/gds/fev_taprows.gds: layout/structures/fev_taprows.tcl $(BUILD)/tappitch.txt \
+        $(BUILD)/gds/fev_tap_1.gds $(BUILD)/gds/fev_inv_2.gds $(BUILD)/gds/fev_fill_1.gds
+	tclsh layout/structures/fev_taprows.tcl $(BUILD)/tappitch.txt $(BUILD)
 
 #------------------------------------------------------------------------------
 # Extraction and characterisation
@@ -81,7 +97,6 @@ $(filter-out $(CHAR_CELLS:%=$(BUILD)/verilog/%.v),$(CELLS:%=$(BUILD)/verilog/%.v
 
 verilog: $(CELLS:%=$(BUILD)/verilog/%.v)
 
-TECH           := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).tech
 REFERENCE_TECH := tests/fixtures/s8-magic-techfile-2019-pre-alpha.tech
 
 doc/reports/techtable.md: checks/techtable.tcl $(REFERENCE_TECH)
