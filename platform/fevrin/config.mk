@@ -54,7 +54,7 @@ export FEVRIN_STRAP_OFFSET ?= 12.0
 
 export TAP_CELL_NAME       = fev_tap_1
 export TAPCELL_TCL        ?= $(PLATFORM_DIR)/tapcell.tcl
-export FEVRIN_TAP_DISTANCE ?= 14
+export FEVRIN_TAP_DISTANCE ?= 29.28
 
 #------------------------------------------------------------------------------
 # Place and route
