@@ -9,7 +9,8 @@ from a second reading of the plan and specification, in which nothing was
 simulated. Rows 17 to 19 were found while building the library. Rows 20 to
 24 are the findings of a review of the block plan, held after the central
 cells were built, that the balance benches and the redrawn switch answer.
-Rows 25 to 28 were found while building the platform and the routed block. A
+Rows 25 to 28 were found while building the platform and the routed block,
+and row 29 is the review's finding on the tap-pitch test rows. A
 row whose cover belongs to a part not built yet says so and stays open,
 with its row in signoff/pending.
 
@@ -34,9 +35,10 @@ The findings are listed below.
      - every row starts and ends with fev_tap_1, pitch given in microns,
        taps placed inside fixed groups, fev_tap_1 SYMMETRY X Y
      - make block: every row of fev_shuttle starts and ends with
-       fev_tap_1, taps sit at both ends of every fixed group row, and
-       signoff routed passes Magic's full-style DRC (LU.3, LU.2, nwell.4);
-       the computed pitch is open (pending check:tappitch)
+       fev_tap_1, taps sit at both ends of every fixed group row, the
+       tapcell distance of 29.28 um follows from the computed pitch
+       (checks/tappitch.tcl, tests/test_tappitch.py), and signoff routed
+       passes Magic's full-style DRC (LU.3, LU.2, nwell.4)
    * - 2
      - side keep-outs from same-layer spacing put fev_tap_1's P-tap 0.30 um
        from a neighbour's nfet (diff/tap.15b needs 0.37 um)
@@ -76,7 +78,7 @@ The findings are listed below.
        reported per switch
      - the skew bench holds skew_fev_pufsw_1 with the next switch as load
        (signoff spec); doc/reports/block.md from make block gives each
-       stage's two extracted net capacitances, and five stages over budget
+       stage's two extracted net capacitances, and four stages over budget
        stand in signoff/pending; the as-placed skew simulation is open
        (pending report:skew)
    * - 7
@@ -205,8 +207,8 @@ The findings are listed below.
        each offer a via on both, at separate heights, and IB, OB and B are
        mirrored
      - checks/column_pins.tcl on lef/fev_pufsw_1.lef and lef/fev_arb_1.lef
-       (tests/test_column_pins.py); make block routes the column with 11 of
-       16 stage pairs as straight mirrored met2 (signoff routed passes)
+       (tests/test_column_pins.py); make block routes the column with all 16
+       stage pairs as straight mirrored met2 (signoff routed passes)
    * - 22
      - fev_arb_1 (22 sites) and fev_pufsw_1 (21 sites) could never share a
        centre line, because their centres differed by half a site
@@ -246,24 +248,42 @@ The findings are listed below.
      - OpenROAD routes a stage net with no regard for its mirror, jogging
        0.48 to 1.44 um on met1 in 11 of 16 pairs
      - high
-     - met1 routing blockages in each switch steer the stage nets onto
-       tracks a and b; 11 of 16 pairs are then straight mirrored met2
-     - doc/reports/block.md from make block; the five stages that still
-       miss the 28 aF budget stand in signoff/pending (block:stage_N)
+     - met1 routing blockages in each switch close the other track of each
+       stage pin, so that every stage net changes track at every stage;
+       all 16 pairs are then straight mirrored met2
+     - build/block/stage_nets.md and doc/reports/block.md from make block;
+       the four stages whose nets still differ by more than 28 aF through
+       their surroundings stand in signoff/pending (block:stage_N)
    * - 27
      - the router prefers access points off tracks a and b: the outer li1
        bar of OT and OB at x 0.24 um, and the met1 crossing wires that the
        LEF of fev_pufsw_1 counts as part of IT and IB
      - medium
-     - open: trim OT and OB to tracks a and b and move the crossing met1 of
-       IT and IB to OBS
-     - open (pending cell:pufsw_pin_access)
+     - the LEF of every cell is written with Magic's lef write -pinonly, so
+       that a pin is its labelled li1 box and the rest of its net an
+       obstruction; met1 blockages leave each switch pin one track
+     - make block: every stage pair routes as straight mirrored met2
+       (build/block/stage_nets.md), and signoff lef and routed pass
    * - 28
      - the tap distance must be safe before the largest pitch is computed,
        although tapcell rounds it down and staggers inner rows at twice the
        distance
      - high
-     - 14 um, which leaves no diffusion more than 13.99 um from a contact
-       in any row
-     - signoff routed, whose Magic full-style DRC holds LU.3 and LU.2 on
-       the block (pass); the computed pitch is open (pending check:tappitch)
+     - first 14 um, which left no diffusion more than 13.99 um from a
+       contact; now 29.28 um, the largest distance whose rounded and
+       staggered taps keep every shared well's contacts within the computed
+       pitch
+     - tests/test_tappitch.py (hand calculation of 29.28 um); signoff
+       routed, whose Magic full-style DRC holds LU.3 and LU.2 on the block
+       (pass)
+   * - 29
+     - test rows built with tapcell cannot show a pitch one site too wide:
+       tapcell rounds its distance down to whole tap widths and staggers
+       inner rows, so a planted pitch of 63 sites comes out as 62 again and
+       the fault passes for the wrong reason
+     - high
+     - the test structure fev_taprows places its taps at exact site
+       positions by the project's own placement, in five rows R0, MX, R0,
+       MX, R0, at the computed pitch of 62 sites
+     - signoff drc on fev_taprows (pass) and signoff faults: tap_pitch_wide
+       and tap_removed each fail drc:fev_taprows/LU.3

@@ -23,7 +23,8 @@ li1 and met2 tracks                    pitch 0.48 um, offset 0.24 um
 met3, met4, met5 tracks                pitch 0.74, 0.96 and 3.33 um
 met1 rails                             0.48 um, centred on the row edges
 li1 rails                              0.17 um, centred on the row edges, mcon at every site centre
-Signal pins                            li1, each over an access point (site centre, met1 track 1 to 9)
+Signal pins                            li1, each over an access point (site centre, met1 track 1 to 9);
+                                       the LEF pin is the labelled box, other metal an obstruction
 Nwell                                  y from 1.745 um to 4.125 um, 0.18 um past each side
 HVI (mask hint)                        y from -0.16 um to 4.125 um, 0.18 um past each side
 PSDM (mask hint)                       y from 0 to 0.51 um and from 1.745 um to the top, full width
@@ -308,21 +309,42 @@ Tracks (pitch, offset)     li1 0.48, 0.24 um; met1 0.37, 0.185 um both ways;
                            met2 0.48, 0.24 um; met3 0.74, 0.37 um; met4
                            0.96, 0.48 um; met5 3.33, 1.665 um
 Signal routing             met1 to met5, onto li1 pins
-Taps and end caps          fev_tap_1, tapcell distance 14 um
+Taps and end caps          fev_tap_1, tapcell distance 29.28 um
 Fill                       fev_fill_1, fev_fill_2
 Tie and buffer             fev_conb_1 (HI, LO), fev_buf_4
 Not used by synthesis      fev_pufsw_1, fev_arb_1, fev_xcbit_1, fev_conb_1
 Wire RC                    from the technology LEF, by platform/fevrin/layer_rc.py
 =========================  ================================================
 
-The tap distance stands until the largest pitch is computed. tapcell rounds
-it down to whole tap widths and staggers inner rows at twice the distance,
-so with 14 um the first and last rows carry a tap every 13.44 um and the
-inner rows one every 27.84 um. A diffusion midway between two taps of an
-inner row is then 13.92 um from both contacts in x and at most 1.37 um in
-y, 13.99 um in all, inside the 15.0 um of LU.3 and LU.2 without counting
-the taps of the row that shares the well. Every row starts and ends with
-fev_tap_1.
+checks/tappitch.tcl computes the largest tap pitch from the kit's tech
+file, the template and the built fev_tap_1. In the full DRC style, LU.3
+grows every N-tap contact inside its nwell, and LU.2 every P-tap contact
+outside nwell, in square steps, so that a contact reaches 15.0 um from its
+centre (0.085 + 11 x 1.27 + 0.945 um for LU.3, 0.085 + 17 x 0.84 + 0.635 um
+for LU.2). The contacts of neighbouring taps may therefore stand at most
+30.0 um apart, and with both contacts 0.48 um from the tap's left side the
+largest pitch is 62 sites (29.76 um). At 63 sites a window from 15.48 to
+15.72 um past the left tap's edge is out of reach.
+
+tapcell rounds its distance down to whole tap widths (0.96 um), puts taps
+at that spacing in the first and last rows and at twice it in the other
+rows, staggered, and each nwell and p-region is shared by two rows. The
+distance is 29.28 um. The first and last rows then carry a tap every 30 tap
+widths (28.80 um) and the other rows one every 61 tap widths (58.56 um),
+starting at 29.28 um and 58.56 um in turn, so each shared well has a
+contact every 29.28 um. Next to an end cap a gap grows by one tap width
+less one site, to 29.76 um, which is the pitch. At 29.76 um the same gap
+would be 30.24 um. Every row starts and ends with fev_tap_1.
+
+The pitch is judged by signoff on fev_taprows, a structure that is not a
+row cell. layout/structures/fev_taprows.tcl places five rows (R0, MX, R0,
+MX, R0) of a tap, 12 fev_inv_2, a tap, 12 fev_inv_2 and a tap, at exact site
+positions and at the computed pitch, because tapcell would round a pitch
+one site wider back to the same placement. fev_inv_2 is used because its
+P- and N-diffusion share one x range, so that at one site more the window
+out of reach falls on diffusion. The faults tap_pitch_wide (one site past
+the pitch) and tap_removed (the middle tap of the top row, whose nwell no
+other row shares) must each fail drc:fev_taprows/LU.3.
 
 The block fev_shuttle contains the groups below. Each group is instantiated
 by hand with fixed names and placed FIRM after floorplanning by
@@ -346,15 +368,17 @@ the I/O only. Each ring is a loop by design, and the A to Y arc of its
 fev_nand2_1 is disabled for timing, so that a ring times as a path from its
 enable to the multiplexer.
 
-Each switch carries met1 routing blockages beside its pins, placed by the
-placement step, which steer the stage nets onto tracks a and b. In the
-routed block 11 of the 16 stage pairs are exact mirror images of straight
-met2, 4.07 um long. doc/reports/block.md gives each stage's two extracted
-net capacitances against the wire budget of section 7.2 (28 aF), with a
-hand calculation of one net from the technology LEF, and make block prints
-the stages over budget. The launch buffer feeds its net 0.96 um right of
-the axis, so the IT branch of stage 0 carries 4.80 um of met1 and the IB
-branch 2.88 um.
+The placement step also puts met1 routing blockages in each switch. They
+keep the router off the cell's sides and its crossing wires, and close the
+via pad of one track of each stage pin, so that in an MX row IT is reached
+on track a and OT leaves on b, and in an R0 row the other way round. In the
+routed block every one of the 16 stage pairs is then a mirrored pair of
+straight met2 wires with four vias each (build/block/stage_nets.md).
+doc/reports/block.md gives each stage's two extracted net capacitances
+against the wire budget of section 7.2 (28 aF), with a hand calculation of
+one net from the technology LEF, and make block prints the stages over
+budget. The two branches of the launch net, from fev_buf_4 to IT and IB of
+stage 0, are not steered.
 
 9. Rules for parts not built yet
 ================================

@@ -25,7 +25,9 @@ reference in doc/reports/techtable.md. The OpenROAD platform
 platform/fevrin/ routes the test block fev_shuttle (the switch chain, the
 gated rings and the bit array, every row cell used), and
 doc/reports/block.md gives the extracted stage-net capacitances of its
-chain.
+chain. checks/tappitch.tcl computes the largest tap pitch from the kit's
+latch-up rules (62 sites), which signoff judges on the five-row test
+structure fev_taprows, with two planted tap faults.
 The balance, skew and arbiter testbenches hold the cells to the rise/fall
 band, the switch skew and the arbiter bias, and doc/reports/balance.md gives
 their figures. What is not built or not met yet is listed, a row each, in
@@ -82,13 +84,13 @@ The folders are listed below.
 
 | Folder | Contents |
 |--------|----------|
-| layout/ | template, generator procedures, template rule check, one Tcl file per cell |
+| layout/ | template, generator procedures, template rule check, one Tcl file per cell, test structures |
 | cells/ | hand-written SPICE and Verilog per cell; the Verilog specify blocks are generated |
 | char/ | characteriser, Liberty writer and specify writer |
 | benches/ | ngspice testbenches |
 | platform/fevrin/ | OpenROAD-flow-scripts platform |
 | block/fev_shuttle/ | RTL, constraints, flow settings and placement of the test block |
-| checks/ | the project's own checks and reports (column pins, balance report, tech table, block report) |
+| checks/ | the project's own checks and reports (column pins, balance report, tech table, block report, tap pitch) |
 | lef/, lib/ | committed LEF and Liberty, generated |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | specification, design review and reports |
