@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 
 package require json
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] char corners.tcl]
 
 namespace eval fev::report {
@@ -452,19 +453,7 @@ proc fev::report::misses {rows} {
 
 proc fev::report::commit {} {
     variable root
-    if {[auto_execok git] eq ""} {
-        return "an unknown commit (git is not available)"
-    }
-    if {[catch {exec -ignorestderr git -C $root rev-parse --short HEAD} hash]} {
-        return "an unknown commit (git finds no work tree at $root)"
-    }
-    if {[catch {exec -ignorestderr git -C $root status --porcelain --untracked-files=no} changes]} {
-        return "commit $hash (git status failed)"
-    }
-    if {$changes ne ""} {
-        append hash -dirty
-    }
-    return "commit $hash"
+    fev::common::commit $root
 }
 
 #------------------------------------------------------------------------------
@@ -708,11 +697,4 @@ proc fev::report::main {arguments} {
     }
 }
 
-if {[catch {fev::report::main $argv} message options]} {
-    set message [string map {\n " "} $message]
-    if {[dict get $options -errorcode] ne {FEV REPORT}} {
-        set message "internal error: $message"
-    }
-    puts stderr "balance_report: $message"
-    exit 1
-}
+fev::common::run balance_report {FEV REPORT} fev::report::main $argv

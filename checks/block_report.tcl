@@ -2,6 +2,8 @@
 # block_report.tcl  Stage-net capacitances of the fev_shuttle switch chain
 #------------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval fev::block {
     variable root         [file dirname [file dirname [file normalize [info script]]]]
     variable generator    checks/block_report.tcl
@@ -435,19 +437,7 @@ proc fev::block::hand_capacitance {layers lengths path} {
 
 proc fev::block::commit {} {
     variable root
-    if {[auto_execok git] eq ""} {
-        return "an unknown commit (git is not available)"
-    }
-    if {[catch {exec -ignorestderr git -C $root rev-parse --short HEAD} hash]} {
-        return "an unknown commit (git finds no work tree at $root)"
-    }
-    if {[catch {exec -ignorestderr git -C $root status --porcelain --untracked-files=no} changes]} {
-        return "commit $hash (git status failed)"
-    }
-    if {$changes ne ""} {
-        append hash -dirty
-    }
-    return "commit $hash"
+    fev::common::commit $root
 }
 
 #------------------------------------------------------------------------------
@@ -706,11 +696,4 @@ proc fev::block::main {arguments} {
     }
 }
 
-if {[catch {fev::block::main $argv} message options]} {
-    set message [string map {\n " "} $message]
-    if {[dict get $options -errorcode] ne {FEV BLOCK}} {
-        set message "internal error: $message"
-    }
-    puts stderr "block_report: $message"
-    exit 1
-}
+fev::common::run block_report {FEV BLOCK} fev::block::main $argv

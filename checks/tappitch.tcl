@@ -2,6 +2,8 @@
 # tappitch.tcl  Largest tap pitch and tapcell distance
 #------------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval fev::tappitch {
     # Latch-up rules and the diffusion band each one covers
     variable rules {LU.3 LU.2}
@@ -40,28 +42,13 @@ proc fev::tappitch::um {nm} {
 
 # Lines as {number words}, with comments dropped and continuations joined
 proc fev::tappitch::tech_lines {path} {
-    set lines {}
-    set pending ""
-    set start 0
-    set number 0
-    foreach line [split [read_text $path "tech file"] \n] {
-        incr number
-        set trimmed [string trim $line]
-        if {$pending eq "" && ($trimmed eq "" || [string index $trimmed 0] eq "#")} {
-            continue
-        }
-        if {$pending eq ""} {
-            set start $number
-        }
-        if {[regexp {^(.*)\\$} $trimmed -> head]} {
-            append pending "$head "
-            continue
-        }
-        append pending $trimmed
-        lappend lines [list $start [regexp -all -inline {\S+} $pending]]
-        set pending ""
+    if {[catch {fev::common::tech_lines [read_text $path "tech file"]} lines]} {
+        fail "$path $lines"
     }
-    return $lines
+    lmap entry $lines {
+        lassign $entry number text
+        list $number [split $text " "]
+    }
 }
 
 # Sections of the tech file by name, each a list of {number words}
@@ -594,11 +581,4 @@ proc fev::tappitch::main {arguments} {
     puts "tappitch: pitch $pitch sites [um $pitch_um] um, tapcell distance [um $distance] um"
 }
 
-if {[catch {fev::tappitch::main $argv} message options]} {
-    set message [string map {\n " "} $message]
-    if {[dict get $options -errorcode] ne {FEV TAPPITCH}} {
-        set message "internal error: $message"
-    }
-    puts stderr "tappitch: $message"
-    exit 1
-}
+fev::common::run tappitch {FEV TAPPITCH} fev::tappitch::main $argv

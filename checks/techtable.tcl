@@ -2,6 +2,8 @@
 # techtable.tcl  GDS layers and MV devices against the S8 table
 #------------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval fev::techtable {
     variable generator checks/techtable.tcl
 
@@ -52,29 +54,8 @@ proc fev::techtable::read_lines {path} {
     set text [read $handle]
     close $handle
 
-    set lines {}
-    set pending ""
-    set start 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set trimmed [string trim $line]
-        if {$pending eq "" && ($trimmed eq "" || [string index $trimmed 0] eq "#")} {
-            continue
-        }
-        if {$pending eq ""} {
-            set start $number
-        }
-        if {[regexp {^(.*)\\$} $trimmed -> head]} {
-            append pending "$head "
-            continue
-        }
-        append pending $trimmed
-        lappend lines [list $start [regsub -all {\s+} [string trim $pending] " "]]
-        set pending ""
-    }
-    if {$pending ne ""} {
-        fail "$path line $start: continued line runs past the end of the file"
+    if {[catch {fev::common::tech_lines $text} lines]} {
+        fail "$path $lines"
     }
     return $lines
 }
@@ -732,11 +713,4 @@ proc fev::techtable::main {arguments} {
     puts "techtable: [llength $findings] differences, report written to $output"
 }
 
-if {[catch {fev::techtable::main $argv} message options]} {
-    set message [string map {\n " "} $message]
-    if {[dict get $options -errorcode] ne {FEV TECHTABLE}} {
-        set message "internal error: $message"
-    }
-    puts stderr "techtable: $message"
-    exit 1
-}
+fev::common::run techtable {FEV TECHTABLE} fev::techtable::main $argv

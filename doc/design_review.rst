@@ -10,7 +10,8 @@ simulated. Rows 17 to 19 were found while building the library. Rows 20 to
 24 are the findings of a review of the block plan, held after the central
 cells were built, that the balance benches and the redrawn switch answer.
 Rows 25 to 28 were found while building the platform and the routed block,
-and row 29 is the review's finding on the tap-pitch test rows. A
+row 29 is the review's finding on the tap-pitch test rows, and row 30 was
+found in the routed block. A
 row whose cover belongs to a part not built yet says so and stays open,
 with its row in signoff/pending.
 
@@ -252,8 +253,8 @@ The findings are listed below.
        stage pin, so that every stage net changes track at every stage;
        all 16 pairs are then straight mirrored met2
      - build/block/stage_nets.md and doc/reports/block.md from make block;
-       the four stages whose nets still differ by more than 28 aF through
-       their surroundings stand in signoff/pending (block:stage_N)
+       the four stages whose nets still differ by more than 28 aF stand in
+       signoff/pending (block:stage_N, row 30)
    * - 27
      - the router prefers access points off tracks a and b: the outer li1
        bar of OT and OB at x 0.24 um, and the met1 crossing wires that the
@@ -287,3 +288,14 @@ The findings are listed below.
        MX, R0, at the computed pitch of 62 sites
      - signoff drc on fev_taprows (pass) and signoff faults: tap_pitch_wide
        and tap_removed each fail drc:fev_taprows/LU.3
+   * - 30
+     - the challenge wires reach the C pin at the centre of each switch from
+       the left, across the OT tracks only (ten of the 16 in the routed
+       block), so four OT stage nets carry 45 to 56 aF more than their OB
+       mirrors, above the 28 aF budget
+     - high
+     - open: the challenge bits must reach C without crossing one side
+       only, for example from a challenge register placed on the column's
+       axis, which comes with fev_dfrtp_1
+     - doc/reports/block.md from make block lists the four stages (pending
+       block:stage_4, block:stage_7, block:stage_8, block:stage_12)

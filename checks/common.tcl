@@ -1,0 +1,65 @@
+#------------------------------------------------------------------------------
+# common.tcl  Procedures shared by the project's checks
+#------------------------------------------------------------------------------
+
+namespace eval fev::common {}
+
+# Lines of a Magic tech file as {number text}, comments dropped, continued
+# lines joined and white space folded
+proc fev::common::tech_lines {text} {
+    set lines {}
+    set pending ""
+    set start 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set trimmed [string trim $line]
+        if {$pending eq "" && ($trimmed eq "" || [string index $trimmed 0] eq "#")} {
+            continue
+        }
+        if {$pending eq ""} {
+            set start $number
+        }
+        if {[regexp {^(.*)\\$} $trimmed -> head]} {
+            append pending "$head "
+            continue
+        }
+        append pending $trimmed
+        lappend lines [list $start [regsub -all {\s+} [string trim $pending] " "]]
+        set pending ""
+    }
+    if {$pending ne ""} {
+        error "line $start: continued line runs past the end of the file"
+    }
+    return $lines
+}
+
+# The commit a report was made at, with -dirty for a changed work tree
+proc fev::common::commit {root} {
+    if {[auto_execok git] eq ""} {
+        return "an unknown commit (git is not available)"
+    }
+    if {[catch {exec -ignorestderr git -C $root rev-parse --short HEAD} hash]} {
+        return "an unknown commit (git finds no work tree at $root)"
+    }
+    if {[catch {exec -ignorestderr git -C $root status --porcelain --untracked-files=no} changes]} {
+        return "commit $hash (git status failed)"
+    }
+    if {$changes ne ""} {
+        append hash -dirty
+    }
+    return "commit $hash"
+}
+
+# Run a check's main procedure: an error it raises with its own error code
+# is the check's message, any other is an internal error. Either exits 1.
+proc fev::common::run {tag errorcode main arguments} {
+    if {[catch {$main $arguments} message options]} {
+        set message [string map {\n " "} $message]
+        if {[dict get $options -errorcode] ne $errorcode} {
+            set message "internal error: $message"
+        }
+        puts stderr "$tag: $message"
+        exit 1
+    }
+}
