@@ -79,7 +79,7 @@ The findings are listed below.
        reported per switch
      - the skew bench holds skew_fev_pufsw_1 with the next switch as load
        (signoff spec); doc/reports/block.md from make block gives each
-       stage's two extracted net capacitances, and four stages over budget
+       stage's two extracted net capacitances, and three stages over budget
        stand in signoff/pending; the as-placed skew simulation is open
        (pending report:skew)
    * - 7
@@ -253,7 +253,7 @@ The findings are listed below.
        stage pin, so that every stage net changes track at every stage;
        all 16 pairs are then straight mirrored met2
      - build/block/stage_nets.md and doc/reports/block.md from make block;
-       the four stages whose nets still differ by more than 28 aF stand in
+       the three stages whose nets still differ by more than 28 aF stand in
        signoff/pending (block:stage_N, row 30)
    * - 27
      - the router prefers access points off tracks a and b: the outer li1
@@ -291,11 +291,11 @@ The findings are listed below.
    * - 30
      - the challenge wires reach the C pin at the centre of each switch from
        the left, across the OT tracks only (ten of the 16 in the routed
-       block), so four OT stage nets carry 45 to 56 aF more than their OB
+       block), so three OT stage nets carry 45 to 56 aF more than their OB
        mirrors, above the 28 aF budget
      - high
      - open: the challenge bits must reach C without crossing one side
        only, for example from a challenge register placed on the column's
        axis, which comes with fev_dfrtp_1
-     - doc/reports/block.md from make block lists the four stages (pending
-       block:stage_4, block:stage_7, block:stage_8, block:stage_12)
+     - doc/reports/block.md from make block lists the three stages (pending
+       block:stage_4, block:stage_8, block:stage_12)

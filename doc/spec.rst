@@ -377,8 +377,9 @@ straight met2 wires with four vias each (build/block/stage_nets.md).
 doc/reports/block.md gives each stage's two extracted net capacitances
 against the wire budget of section 7.2 (28 aF), with a hand calculation of
 one net from the technology LEF, and make block prints the stages over
-budget. The two branches of the launch net, from fev_buf_4 to IT and IB of
-stage 0, are not steered.
+budget. The launch buffer is placed with the one access point of its
+output on the axis, so the launch net splits there into two mirrored
+branches to IT and IB of stage 0.
 
 9. Rules for parts not built yet
 ================================

@@ -126,10 +126,11 @@ proc shuttle::place_groups {} {
   }
 
   # Chain column
-  # The launch buffer sits below stage 0 with its output bar across the
-  # column's axis, 10.5 sites from the switch's left edge.
+  # The launch buffer sits below stage 0 with the one access point of its
+  # output X (3.60 um into the buffer) on the column's axis, 10.5 sites from
+  # the switch's left edge, so that the feed splits into mirrored branches.
   place_tap 0 [expr {$chain_x - 0.96}]
-  place [find_instance chain_launch] 0 [expr {$chain_x + 2.40}]
+  place [find_instance chain_launch] 0 [expr {$chain_x + 1.44}]
   place_tap 0 [expr {$chain_x + 10.08}]
 
   # met1 tracks 6 and 4 of the switch's IT and OT pins
