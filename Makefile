@@ -151,8 +151,8 @@ doc/reports/block.md: $(BLOCK_DIR)/6_final.gds checks/block_extract.tcl checks/b
 	FEV_ODB=$(BLOCK_DIR)/6_final.odb FEV_OUTPUT=$(BLOCK_DIR)/extract \
 	    openroad -exit -no_init -no_splash checks/block_extract.tcl > $(BUILD)/block_extract.log 2>&1 \
 	    || { tail -20 $(BUILD)/block_extract.log; exit 1; }
-	tclsh checks/block_report.tcl $(BLOCK_DIR)/extract/connectivity.txt \
-	    $(BLOCK_DIR)/extract/fev_shuttle.spef $(TECH_LEF) $(STAGE_BUDGET_AF) $@ \
+	tclsh checks/block_report.tcl $(BUILD)/block/extract/connectivity.txt \
+	    $(BUILD)/block/extract/fev_shuttle.spef $(TECH_LEF) $(STAGE_BUDGET_AF) $@ \
 	    > $(BUILD)/stage_misses.txt
 
 #------------------------------------------------------------------------------

@@ -461,42 +461,6 @@ proc fev::report::commit {} {
 #------------------------------------------------------------------------------
 
 # A table with padded columns. Columns named in numeric are right-aligned.
-proc fev::report::table {header rows {numeric {}}} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set lines {}
-    set rule {}
-    set index 0
-    foreach cell $header width $widths {
-        if {$index in $numeric} {
-            lappend rule "[string repeat - [expr {$width - 1}]]:"
-        } else {
-            lappend rule [string repeat - $width]
-        }
-        incr index
-    }
-    foreach row [list $header {} {*}$rows] {
-        if {![llength $row]} {
-            lappend lines "| [join $rule { | }] |"
-            continue
-        }
-        set cells {}
-        set index 0
-        foreach cell $row width $widths {
-            lappend cells [format [expr {$index in $numeric ? "%*s" : "%-*s"}] $width $cell]
-            incr index
-        }
-        lappend lines "| [join $cells { | }] |"
-    }
-    return [join $lines \n]
-}
-
 proc fev::report::document {folder report limits balance skew bias rows} {
     variable generator
     variable skew_cell
@@ -541,7 +505,7 @@ proc fev::report::document {folder report limits balance skew bias rows} {
             lappend lines [list $cell $worst [delay [dict get $arc rise]] [delay [dict get $arc fall]] \
                 [number $imbalance] $limit [verdict $imbalance [dict get $limits balance $cell]]]
         }
-        lappend text "" [table {Cell "Worst arc" "Rise (ps)" "Fall (ps)" Imbalance Limit Verdict} $lines {2 3 4 5}]
+        lappend text "" [fev::common::table {Cell "Worst arc" "Rise (ps)" "Fall (ps)" Imbalance Limit Verdict} $lines {2 3 4 5}]
 
         set lines {}
         foreach cell $cells {
@@ -557,7 +521,7 @@ proc fev::report::document {folder report limits balance skew bias rows} {
         if {[llength $lines]} {
             lappend text "" "Every measured arc is listed below, with the input slew at the cell under\
                 test and the output edge that is slower."
-            lappend text "" [table {Cell Arc "Input slew (ps)" "Rise (ps)" "Fall (ps)" Ratio "Slower edge"} \
+            lappend text "" [fev::common::table {Cell Arc "Input slew (ps)" "Rise (ps)" "Fall (ps)" Ratio "Slower edge"} \
                 $lines {2 3 4 5}]
         } else {
             lappend text "" "No arc was measured at $corner."
@@ -582,7 +546,7 @@ proc fev::report::document {folder report limits balance skew bias rows} {
                 [verdict [dict get $figures skew] [dict get $limits skew $skew_cell]]
             lappend lines $line
         }
-        lappend text "" [table {Corner "C = 0 rise" "C = 0 fall" "C = 1 rise" "C = 1 fall" "Largest" \
+        lappend text "" [fev::common::table {Corner "C = 0 rise" "C = 0 fall" "C = 1 rise" "C = 1 fall" "Largest" \
             "Largest at" Limit Verdict} $lines {1 2 3 4 5 7}]
 
         lappend text "" "The testbench also measures how the skew moves with extra load on one\
@@ -595,7 +559,7 @@ proc fev::report::document {folder report limits balance skew bias rows} {
             lappend lines [list $corner [number [dict get $figures extra]] [number $sensitivity] \
                 [format %.1f [expr {[dict get $limits skew $skew_cell] / abs($sensitivity)}]]]
         }
-        lappend text "" [table {Corner "Extra load (aF)" "Sensitivity (ps/aF)" "Wire budget (aF)"} \
+        lappend text "" [fev::common::table {Corner "Extra load (aF)" "Sensitivity (ps/aF)" "Wire budget (aF)"} \
             $lines {1 2 3}]
     } else {
         lappend text "The skew of $skew_cell was not measured ([row_reason $report skew_$skew_cell])."
@@ -613,7 +577,7 @@ proc fev::report::document {folder report limits balance skew bias rows} {
             lappend lines [list $corner [number [dict get $figures bias]] [number [dict get $figures magnitude]] \
                 $bias_limit [verdict [dict get $figures magnitude] [dict get $limits bias $bias_cell]]]
         }
-        lappend text "" [table {Corner "Bias (ps)" "Magnitude (ps)" Limit Verdict} $lines {1 2 3}]
+        lappend text "" [fev::common::table {Corner "Bias (ps)" "Magnitude (ps)" Limit Verdict} $lines {1 2 3}]
     } else {
         lappend text "The bias of $bias_cell was not measured ([row_reason $report bias_$bias_cell])."
     }
@@ -634,7 +598,7 @@ proc fev::report::document {folder report limits balance skew bias rows} {
                 }
             }
         }
-        lappend text "" [table {Row Corner Value Limit} $lines {2 3}]
+        lappend text "" [fev::common::table {Row Corner Value Limit} $lines {2 3}]
     } else {
         lappend text "No measured cell, switch or arbiter misses its limit."
     }
@@ -648,7 +612,7 @@ proc fev::report::document {folder report limits balance skew bias rows} {
     if {[llength $lines]} {
         lappend text "" "The rows below were not measured at any corner. The reason is signoff's\
             own for each row."
-        lappend text "" [table {Row Reason} $lines]
+        lappend text "" [fev::common::table {Row Reason} $lines]
     }
     return "[join $text \n]\n"
 }

@@ -449,39 +449,6 @@ proc fev::block::attofarads {value} {
 }
 
 # A table with padded columns. Columns named in numeric are right-aligned.
-proc fev::block::table {header rows {numeric {}}} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule {}
-    set index 0
-    foreach width $widths {
-        lappend rule [expr {$index in $numeric
-            ? "[string repeat - [expr {$width - 1}]]:" : [string repeat - $width]}]
-        incr index
-    }
-    set lines {}
-    foreach row [list $header {} {*}$rows] {
-        if {![llength $row]} {
-            lappend lines "| [join $rule { | }] |"
-            continue
-        }
-        set cells {}
-        set index 0
-        foreach cell $row width $widths {
-            lappend cells [format [expr {$index in $numeric ? "%*s" : "%-*s"}] $width $cell]
-            incr index
-        }
-        lappend lines "| [join $cells { | }] |"
-    }
-    return [join $lines \n]
-}
-
 proc fev::block::area_rows {dump} {
     lassign [dict get $dump die] x0 y0 x1 y1
     set die [expr {($x1 - $x0) * ($y1 - $y0)}]
@@ -557,7 +524,7 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
     lappend text "" "## 1. Stage nets" ""
     lappend text "The stages are listed below in chain order, from the launch to the arbiter.\
         Stage 0 is the switch whose IT net no switch drives. Capacitances are in aF."
-    lappend text "" [table {Stage Instance {OT net} {C OT} {OB net} {C OB} Difference Heavier \
+    lappend text "" [fev::common::table {Stage Instance {OT net} {C OT} {OB net} {C OB} Difference Heavier \
         Budget Verdict} $rows {0 3 5 6 8}]
 
     # Misses
@@ -569,7 +536,7 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
             lassign $entry index instance side difference
             lappend lines [list $index $instance $side $difference]
         }
-        lappend text "" [table {Stage Instance Heavier Difference} $lines {0 3}]
+        lappend text "" [fev::common::table {Stage Instance Heavier Difference} $lines {0 3}]
     } else {
         lappend text "Every stage is within the budget of $budget_text aF."
     }
@@ -582,7 +549,7 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
     lappend text "The launch buffer drives IT and IB of stage 0. Its two nets are listed below\
         for reference and are not judged, because the sensitivity behind the budget was\
         measured at the outputs of $switch."
-    lappend text "" [table {Instance {IT net} {C IT} {IB net} {C IB} Difference} [list [list \
+    lappend text "" [fev::common::table {Instance {IT net} {C IT} {IB net} {C IB} Difference} [list [list \
         [dict get $launch instance] [dict get $launch top] [attofarads $top] \
         [dict get $launch bottom] [attofarads $bottom] \
         [format %.1f [expr {abs($top - $bottom) * 1e18}]]]] {2 4 5}]
@@ -607,10 +574,10 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
         lassign $part layer length width area edge value
         lappend lines [list $layer [format %.3f $length] $width $area $edge [attofarads $value]]
     }
-    lappend text "" [table {Layer {Length (um)} {Width (um)} {Area (pF/um2)} {Edge (pF/um)} \
+    lappend text "" [fev::common::table {Layer {Length (um)} {Width (um)} {Area (pF/um2)} {Edge (pF/um)} \
         {C (aF)}} $lines {1 2 3 4 5}]
     lappend text "" "The estimate is compared with the extracted total below."
-    lappend text "" [table {Net {Estimate (aF)} {Extracted (aF)} {Extracted / estimate}} \
+    lappend text "" [fev::common::table {Net {Estimate (aF)} {Extracted (aF)} {Extracted / estimate}} \
         [list [list $net [attofarads $estimate] [attofarads $extracted] [format %.2f $ratio]]] \
         {1 2 3}]
     if {$agrees} {
@@ -626,14 +593,14 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
     lappend text "" "## 5. Area and cells" ""
     lappend text "The block's area is listed below. Utilisation is the area of every instance\
         except fill cells (class CORE_SPACER) over the core area."
-    lappend text "" [table {Figure Value} [list \
+    lappend text "" [fev::common::table {Figure Value} [list \
         [list "Die area (um2)" [format %.3f $die]] \
         [list "Core area (um2)" [format %.3f $core]] \
         [list "Cell area without fill (um2)" [format %.3f $cells]] \
         [list "Fill area (um2)" [format %.3f $fill]] \
         [list "Utilisation" [format "%.1f %%" [expr {100.0 * $cells / $core}]]]] {1}]
     lappend text "" "The instances are counted below by master."
-    lappend text "" [table {Master Class Count {Area (um2)}} $rows {2 3}]
+    lappend text "" [fev::common::table {Master Class Count {Area (um2)}} $rows {2 3}]
 
     return [list "[join $text \n]\n" $over $agrees $ratio]
 }

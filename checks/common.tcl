@@ -63,3 +63,38 @@ proc fev::common::run {tag errorcode main arguments} {
         exit 1
     }
 }
+
+# A markdown table with padded columns, right-aligned where numeric lists
+# the column's index
+proc fev::common::table {header rows {numeric {}}} {
+    set widths [lmap cell $header {string length $cell}]
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule {}
+    set index 0
+    foreach width $widths {
+        lappend rule [expr {$index in $numeric
+            ? "[string repeat - [expr {$width - 1}]]:" : [string repeat - $width]}]
+        incr index
+    }
+    set lines {}
+    foreach row [list $header {} {*}$rows] {
+        if {![llength $row]} {
+            lappend lines "| [join $rule { | }] |"
+            continue
+        }
+        set cells {}
+        set index 0
+        foreach cell $row width $widths {
+            lappend cells [format [expr {$index in $numeric ? "%*s" : "%-*s"}] $width $cell]
+            incr index
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return [join $lines \n]
+}

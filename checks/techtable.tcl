@@ -546,24 +546,6 @@ proc fev::techtable::compare_devices {reference installed} {
 #------------------------------------------------------------------------------
 
 # A table with padded columns
-proc fev::techtable::table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set lines {}
-    lappend lines "| [join [lmap cell $header width $widths {format %-*s $width $cell}] { | }] |"
-    lappend lines "| [join [lmap width $widths {string repeat - $width}] { | }] |"
-    foreach row $rows {
-        lappend lines "| [join [lmap cell $row width $widths {format %-*s $width $cell}] { | }] |"
-    }
-    return [join $lines \n]
-}
-
 proc fev::techtable::document {reference installed ref_output inst_output layer_rows apart
                                pair_rows present device_lines device_rows others} {
     variable generator
@@ -605,14 +587,14 @@ proc fev::techtable::document {reference installed ref_output inst_output layer_
         ([phrase $aliases]). The match is confirmed by the Magic types that both files draw the layer\
         from, with templayers resolved to their own sources. The pairs are listed below."
     lappend text ""
-    lappend text [table {Layer Required {Reference name} Reference {Installed name} Installed \
+    lappend text [fev::common::table {Layer Required {Reference name} Reference {Installed name} Installed \
         {Drawn from in both} Finding} $layer_rows]
     lappend text ""
     if {[llength $apart]} {
         lappend text "The source types below are found in one file only. They change which shapes\
             are written on a layer, not its pair, and are not counted as differences."
         lappend text ""
-        lappend text [table {Layer {Reference only} {Installed only}} $apart]
+        lappend text [fev::common::table {Layer {Reference only} {Installed only}} $apart]
         lappend text ""
     }
 
@@ -621,7 +603,7 @@ proc fev::techtable::document {reference installed ref_output inst_output layer_
     lappend text "Every layer that either file writes on a pair used for the cell boundary is listed\
         below, with its source types and the line of its calma statement."
     lappend text ""
-    lappend text [table {{GDS pair} Reference Installed} $pair_rows]
+    lappend text [fev::common::table {{GDS pair} Reference Installed} $pair_rows]
     lappend text ""
     lassign $present ref_marker inst_marker
     lappend text "The layer $marker is [expr {$inst_marker ? "present" : "absent"}] in the installed\
@@ -634,11 +616,11 @@ proc fev::techtable::document {reference installed ref_output inst_output layer_
         listed when it carries the legacy name or is extracted from the same Magic type as the\
         installed device."
     lappend text ""
-    lappend text [table {Device File Line Style Variants Class Name {Magic type}} $device_lines]
+    lappend text [fev::common::table {Device File Line Style Variants Class Name {Magic type}} $device_lines]
     lappend text ""
     lappend text "The names map as follows."
     lappend text ""
-    lappend text [table {Device {Legacy name} {Reference names} {Installed name} \
+    lappend text [fev::common::table {Device {Legacy name} {Reference names} {Installed name} \
         {Magic type (reference / installed)} Finding} $device_rows]
     lappend text ""
     dict for {types names} $others {
