@@ -22,15 +22,7 @@ proc fev::block::fail {message} {
 }
 
 proc fev::block::read_file {path what} {
-    if {![file isfile $path]} {
-        fail "no $what $path"
-    }
-    if {[catch {open $path} handle]} {
-        fail "cannot read $what $path: $handle"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
+    fev::common::read_file $path $what {FEV BLOCK}
 }
 
 proc fev::block::is_number {value} {

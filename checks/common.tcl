@@ -34,6 +34,19 @@ proc fev::common::tech_lines {text} {
     return $lines
 }
 
+# A file's text; a missing or unreadable file raises errorcode
+proc fev::common::read_file {path what errorcode} {
+    if {![file isfile $path]} {
+        return -code error -errorcode $errorcode "no $what $path"
+    }
+    if {[catch {open $path} handle]} {
+        return -code error -errorcode $errorcode "cannot read $what $path: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # The commit a report was made at, with -dirty for a changed work tree
 proc fev::common::commit {root} {
     if {[auto_execok git] eq ""} {

@@ -17,15 +17,7 @@ proc fev::tappitch::fail {message} {
 }
 
 proc fev::tappitch::read_text {path what} {
-    if {![file isfile $path]} {
-        fail "no $what $path"
-    }
-    if {[catch {open $path} handle]} {
-        fail "cannot read $what $path"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
+    fev::common::read_file $path $what {FEV TAPPITCH}
 }
 
 proc fev::tappitch::nm {um} {

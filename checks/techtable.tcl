@@ -45,14 +45,7 @@ proc fev::techtable::finding {text} {
 
 # Lines as {number words}, with comments dropped and continuations joined
 proc fev::techtable::read_lines {path} {
-    if {![file isfile $path]} {
-        fail "no tech file $path"
-    }
-    if {[catch {open $path} handle]} {
-        fail "cannot read $path"
-    }
-    set text [read $handle]
-    close $handle
+    set text [fev::common::read_file $path "tech file" {FEV TECHTABLE}]
 
     if {[catch {fev::common::tech_lines $text} lines]} {
         fail "$path $lines"
