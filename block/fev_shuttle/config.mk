@@ -21,4 +21,9 @@ export CORE_AREA = 4.8 4.07 100.8 85.47
 export PRE_FLOORPLAN_TCL = $(FEVRIN_BLOCK)/keep.tcl
 export POST_TAPCELL_TCL  = $(FEVRIN_BLOCK)/place_groups.tcl
 
+# Power straps
+# The capture row is wider than the 24 um between straps at the platform's
+# pitch, so the straps of each rail are 96 um apart here.
+export FEVRIN_STRAP_PITCH = 96.0
+
 export PLACE_DENSITY = 0.60

@@ -1,15 +1,14 @@
 #------------------------------------------------------------------------------
-# fev_shuttle.sdc  I/O constraints of fev_shuttle
+# fev_shuttle.sdc  Timing constraints of fev_shuttle
 #------------------------------------------------------------------------------
 
-# The block has no flip-flop yet, so a virtual clock times the I/O only.
-create_clock -name io_clock -period 50.0
+create_clock -name clock -period 20.0 [get_ports clock]
 
-set inputs  [all_inputs]
+set inputs  [delete_from_list [all_inputs] [get_ports clock]]
 set outputs [all_outputs]
 
-set_input_delay  10.0 -clock io_clock $inputs
-set_output_delay 10.0 -clock io_clock $outputs
+set_input_delay  4.0 -clock clock $inputs
+set_output_delay 4.0 -clock clock $outputs
 set_driving_cell -lib_cell fev_buf_4 -pin X $inputs
 set_load 0.005 $outputs
 
@@ -18,3 +17,11 @@ set_load 0.005 $outputs
 # fev_nand2_1 (A to Y) is disabled, so the ring times as a path from its
 # enable to the mux and STA does not break the loop at a place of its own.
 set_disable_timing -from A -to Y [get_cells -hierarchical {rings*gate}]
+
+# Arbiter race
+# The launch edge runs down both paths of the chain into the arbiter, which
+# decides by a few picoseconds and may stay undecided for an unbounded time.
+# The capture flops sample the result on a later clock, and the response
+# flag marks an undecided capture, so the race is no timing path.
+set_false_path -from [get_pins chain_launch_flop/CLK] \
+               -to [get_pins {chain_capture_q/D chain_capture_qn/D}]

@@ -5,10 +5,15 @@
 `timescale 1ns / 1ps
 
 module fev_shuttle (
+    input  wire        clock,
+    input  wire        reset_n,
+
     input  wire        launch,
     input  wire [15:0] challenge,
+    input  wire        challenge_load,
     output wire        response_q,
     output wire        response_qn,
+    output wire        response_valid,
 
     input  wire [7:0]  ring_enable,
     input  wire [2:0]  ring_select,
@@ -23,18 +28,40 @@ module fev_shuttle (
 );
 
     //-------------------------------------------------------------------------
+    // Challenge register
+    //-------------------------------------------------------------------------
+
+    // The register holds the inverted challenge, so that its reset value of
+    // zero crosses every stage. With every stage crossed, the systematic skews
+    // of the switches cancel in pairs.
+    reg  [15:0] challenge_straight;
+    wire [15:0] stage_cross = ~challenge_straight;
+
+    always @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            challenge_straight <= 16'b0;
+        end else if (challenge_load) begin
+            challenge_straight <= ~challenge;
+        end
+    end
+
+    //-------------------------------------------------------------------------
     // Arbiter PUF chain
     //-------------------------------------------------------------------------
 
     // The launch buffer drives both inputs of stage 0 through one net, which
     // the placement splits into two mirrored branches.
+    wire        launch_q;
     wire        start;
     wire [16:0] top;
     wire [16:0] bottom;
     wire        arbiter_q;
     wire        arbiter_qn;
 
-    fev_buf_4 chain_launch (.A(launch), .X(start));
+    fev_dfrtp_1 chain_launch_flop (
+        .CLK(clock), .D(launch), .RESET_B(reset_n), .Q(launch_q)
+    );
+    fev_buf_4 chain_launch (.A(launch_q), .X(start));
 
     assign top[0]    = start;
     assign bottom[0] = start;
@@ -43,7 +70,7 @@ module fev_shuttle (
     generate
         for (stage = 0; stage < 16; stage = stage + 1) begin : chain
             fev_pufsw_1 switch (
-                .IT(top[stage]),     .IB(bottom[stage]), .C(challenge[stage]),
+                .IT(top[stage]),     .IB(bottom[stage]), .C(stage_cross[stage]),
                 .OT(top[stage + 1]), .OB(bottom[stage + 1])
             );
         end
@@ -53,9 +80,17 @@ module fev_shuttle (
         .T(top[16]), .B(bottom[16]), .Q(arbiter_q), .QN(arbiter_qn)
     );
 
-    // Q and QN see identical loads
-    fev_inv_2 chain_load_q  (.A(arbiter_q),  .Y(response_qn));
-    fev_inv_2 chain_load_qn (.A(arbiter_qn), .Y(response_q));
+    // Q and QN are captured by identical flops, placed as mirror images, so
+    // that both see the same load. A resolved race leaves them apart, while
+    // an idle or undecided arbiter leaves them equal.
+    fev_dfrtp_1 chain_capture_q (
+        .CLK(clock), .D(arbiter_q), .RESET_B(reset_n), .Q(response_q)
+    );
+    fev_dfrtp_1 chain_capture_qn (
+        .CLK(clock), .D(arbiter_qn), .RESET_B(reset_n), .Q(response_qn)
+    );
+
+    assign response_valid = response_q ^ response_qn;
 
     //-------------------------------------------------------------------------
     // Gated rings
@@ -103,10 +138,23 @@ module fev_shuttle (
         end
     endgenerate
 
+    // Addressed bit, captured on both sides
     wire [7:0] bit_decoded = 8'b1 << bit_address;
+    reg        bit_q_captured;
+    reg        bit_qn_captured;
 
-    assign bit_q  = |(bit_decoded & bit_true);
-    assign bit_qn = |(bit_decoded & bit_false);
+    always @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            bit_q_captured  <= 1'b0;
+            bit_qn_captured <= 1'b0;
+        end else begin
+            bit_q_captured  <= |(bit_decoded & bit_true);
+            bit_qn_captured <= |(bit_decoded & bit_false);
+        end
+    end
+
+    assign bit_q  = bit_q_captured;
+    assign bit_qn = bit_qn_captured;
 
     assign revision = 4'b0001;
 

@@ -12,13 +12,18 @@ add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPWR$} -power
 add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VGND$} -ground
 global_connect
 
+# The chain, rings and bits are the only hand-instantiated groups, and their
+# names start with the group's name. Yosys names inferred registers after
+# their RTL signals, so no other name pattern marks them apart.
 proc is_hand_placed {inst} {
-  return [expr {![regexp {^_[0-9]+_$} [$inst getName]]}]
+  return [regexp {^(chain|rings|bits)[_\\\[]} [$inst getName]]
 }
 
+# Clock tree synthesis must reconnect the clock pins of every flop, so the
+# hand-placed flops are kept by their FIRM placement and their nets only.
 set kept_cells 0
 foreach inst [$block getInsts] {
-  if {[is_hand_placed $inst]} {
+  if {[is_hand_placed $inst] && [[$inst getMaster] getName] ne "fev_dfrtp_1"} {
     $inst setDoNotTouch 1
     incr kept_cells
   }

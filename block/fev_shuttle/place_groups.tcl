@@ -9,7 +9,7 @@ namespace eval shuttle {
   variable row_height 4.07
 
   # Column origins, in um from the core's left edge
-  variable chain_x 18.72
+  variable chain_x 27.36
   variable ring_x  41.28
   variable bit_x   66.24
 
@@ -110,6 +110,15 @@ proc shuttle::place_groups {} {
   variable bit_x
   variable placed
 
+  # Capture row
+  # The two capture flops sit in the row above the arbiter, mirrored about
+  # the column's axis, with a pair of taps and one empty site between them.
+  set axis [expr {$chain_x + 5.04}]
+  set flop_width [expr {[[[ord::get_db] findMaster fev_dfrtp_1] getWidth] / \
+                        double([[ord::get_db_block] getDbUnitsPerMicron])}]
+  set capture_left  [expr {$axis - 2.16 - $flop_width}]
+  set capture_right [expr {$axis + 2.16 + $flop_width}]
+
   # Every group keeps 1.5 um clear of the met4 straps, which are 1.6 um wide
   # and alternate VGND and VPWR every half pitch from the offset
   set half_pitch [expr {$::env(FEVRIN_STRAP_PITCH) / 2.0}]
@@ -117,8 +126,9 @@ proc shuttle::place_groups {} {
                         double([[ord::get_db_block] getDbUnitsPerMicron])}]
   for {set strap $::env(FEVRIN_STRAP_OFFSET)} {$strap < $core_width} \
       {set strap [expr {$strap + $half_pitch}]} {
-    foreach {left right} [list [expr {$chain_x - 3.36}] [expr {$chain_x + 13.44}] \
-        $ring_x [expr {$ring_x + 11.52}] $bit_x [expr {$bit_x + 12.00}]] {
+    foreach {left right} [list [expr {$chain_x - 0.96}] [expr {$chain_x + 11.04}] \
+        $capture_left $capture_right $ring_x [expr {$ring_x + 11.52}] \
+        $bit_x [expr {$bit_x + 12.00}]] {
       if {$left < $strap + 2.3 && $right > $strap - 2.3} {
         utl::error FLW 801 "place_groups.tcl: the group at x $left um meets the strap at $strap um"
       }
@@ -167,12 +177,16 @@ proc shuttle::place_groups {} {
     place_tap $row [expr {$chain_x + 10.08}]
   }
 
-  # The arbiter's loads are mirror images about its axis
-  place_tap 17 [expr {$chain_x - 3.36}]
-  place [find_instance chain_load_q] 17 [expr {$chain_x - 2.40}] 1
+  place_tap 17 [expr {$chain_x - 0.96}]
   place [find_instance chain_arbiter] 17 $chain_x
-  place [find_instance chain_load_qn] 17 [expr {$chain_x + 10.08}]
-  place_tap 17 [expr {$chain_x + 12.48}]
+  place_tap 17 [expr {$chain_x + 10.08}]
+
+  place_tap 18 $capture_left
+  place [find_instance chain_capture_q] 18 [expr {$axis - 1.20 - $flop_width}] 1
+  place_tap 18 [expr {$axis - 1.20}]
+  place_tap 18 [expr {$axis + 0.24}]
+  place [find_instance chain_capture_qn] 18 [expr {$axis + 1.20}]
+  place_tap 18 [expr {$axis + 1.20 + $flop_width}]
 
   # Rings
   for {set ring 0} {$ring < 8} {incr ring} {
