@@ -120,6 +120,7 @@ foreach name [lsort [dict keys $counts]] {
 
 # Chain instances and their nets
 set chain_nets {}
+set capture_nets {}
 foreach instance [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} \
         [$block getInsts]] {
     set master [[$instance getMaster] getName]
@@ -141,8 +142,23 @@ foreach instance [lsort -command {apply {{a b} {string compare [$a getName] [$b 
         if {$pin in $fev::extract::wire_pins} {
             dict set chain_nets [$net getName] $net
         }
+        if {$master eq "fev_arb_1" && $pin in {Q QN}} {
+            lappend capture_nets $net
+        }
     }
     lappend lines [list instance [$instance getName] $master $pins]
+}
+
+# Loads of the arbiter's outputs, each with the pin it is reached on
+foreach net $capture_nets {
+    foreach iterm [$net getITerms] {
+        set instance [$iterm getInst]
+        set master [[$instance getMaster] getName]
+        if {$master ne "fev_arb_1"} {
+            lappend lines [list instance [$instance getName] $master \
+                [list [[$iterm getMTerm] getName] [$net getName]]]
+        }
+    }
 }
 if {![dict size $chain_nets]} {
     fev::extract::fail "$design holds no fev_pufsw_1 or fev_arb_1"

@@ -215,7 +215,25 @@ proc fev::block::chain {dump} {
     set launch [lindex $launches 0]
     return [dict create stages $stages arbiter [plain $next] \
         launch [dict create instance [plain $launch] top [pin $dump $launch IT] \
-            bottom [pin $dump $launch IB]]]
+            bottom [pin $dump $launch IB]] \
+        capture [list [capture $dump $next Q] [capture $dump $next QN]]]
+}
+
+# An arbiter output's net and the instance pins that it drives
+proc fev::block::capture {dump arbiter output} {
+    set net [pin $dump $arbiter $output]
+    set loads {}
+    dict for {name record} [dict get $dump instances] {
+        dict for {pin_name pin_net} [dict get $record pins] {
+            if {$name ne $arbiter && [plain $pin_net] eq $net} {
+                lappend loads "[plain $name]/$pin_name"
+            }
+        }
+    }
+    if {![llength $loads]} {
+        fail "capture: $output net $net of $arbiter drives no instance"
+    }
+    return [dict create output $output net $net loads [lsort $loads]]
 }
 
 #------------------------------------------------------------------------------
@@ -341,7 +359,7 @@ proc fev::block::body_line {section words} {
 
 proc fev::block::capacitance {totals net} {
     if {![dict exists $totals $net]} {
-        fail "the SPEF has no *D_NET for stage net $net"
+        fail "the SPEF has no *D_NET for net $net"
     }
     return [dict get $totals $net]
 }
@@ -551,12 +569,30 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
             branches are mirror images, so this table does not judge them."
     }
 
+    # Capture pair
+    lappend text "" "## 4. Capture pair" ""
+    lappend text "The arbiter's Q and QN nets are listed below with the pins they drive. They\
+        are not judged, because the effect of a load on the arbiter's buffered outputs on its\
+        decision has not been measured here."
+    set lines {}
+    set values {}
+    foreach capture [dict get $chain capture] {
+        set value [capacitance $totals [dict get $capture net]]
+        lappend values $value
+        lappend lines [list [dict get $capture output] [dict get $capture net] \
+            [join [dict get $capture loads] {, }] [attofarads $value]]
+    }
+    lassign $values q qn
+    lappend text "" [fev::common::table {Output Net Loads {C (aF)}} $lines {3}]
+    lappend text "" "The two nets differ by [format %.1f [expr {abs($q - $qn) * 1e18}]] aF, and\
+        [expr {$q > $qn ? "Q" : $q < $qn ? "QN" : "neither"}] is the heavier."
+
     # Hand calculation
     lassign $hand net extracted estimate parts
     set ratio [expr {$extracted / $estimate}]
     lassign $agreement low high
     set agrees [expr {$ratio >= $low && $ratio <= $high}]
-    lappend text "" "## 4. Hand calculation" ""
+    lappend text "" "## 5. Hand calculation" ""
     lappend text "The capacitance of stage net $net is estimated below from its routed length\
         on each layer and the per-micron values of $lef_path, as the area term over the wire\
         width plus two edges. Vias, pins and coupling to neighbours are left out, so the\
@@ -582,7 +618,7 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
 
     # Area
     lassign [area_rows $dump] die core cells fill rows
-    lappend text "" "## 5. Area and cells" ""
+    lappend text "" "## 6. Area and cells" ""
     lappend text "The block's area is listed below. Utilisation is the area of every instance\
         except fill cells (class CORE_SPACER) over the core area."
     lappend text "" [fev::common::table {Figure Value} [list \

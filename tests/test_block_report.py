@@ -247,7 +247,7 @@ def test_area_and_cells(case):
     assert figures["Die area (um2)"] == "3000.000"
     core = (57.12 - 2.88) * (45.78 - 4.07)
     assert float(figures["Core area (um2)"]) == pytest.approx(core, abs=1e-3)
-    cells = 41.0256 + 19.536 + 164.1024
+    cells = 41.0256 + 19.536 + 2 * 60.5616 + 164.1024
     assert float(figures["Cell area without fill (um2)"]) == pytest.approx(cells, abs=1e-3)
     assert figures["Utilisation"] == f"{100 * cells / core:.1f} %"
     assert "| fev_pufsw_1 | CORE        |     4 |    164.102 |" in result.text
@@ -285,7 +285,7 @@ def test_spef_cut_inside_a_net(case):
     path = case / "chain.spef"
     text = path.read_text()
     path.write_text(text[:text.rindex("*END")])
-    failed(case, "ends inside the *D_NET of n3b")
+    failed(case, "ends inside the *D_NET of qn")
 
 
 def test_stage_net_missing_from_spef(case):
@@ -293,7 +293,43 @@ def test_stage_net_missing_from_spef(case):
     text, count = re.subn(r"^\*D_NET \*6 .*?^\*END\n", "", path.read_text(), flags=re.M | re.S)
     assert count == 1
     path.write_text(text)
-    failed(case, "no *D_NET for stage net n1b")
+    failed(case, "no *D_NET for net n1b")
+
+
+#------------------------------------------------------------------------------
+# Capture pair
+#------------------------------------------------------------------------------
+
+def capture_pair(text):
+    return {row[0]: row for row in table(text, "Capture pair")}
+
+
+def test_capture_pair_lists_both_outputs(case):
+    rows = capture_pair(written(case).text)
+    assert rows["Q"][1:] == ["q", "capture_q/D", "500.0"]
+    assert rows["QN"][1:] == ["qn", "capture_qn/D", "500.0"]
+    assert "differ by 0.0 aF, and neither is the heavier" in written(case).text
+
+
+@pytest.mark.parametrize("q,qn,heavier", [(530, 500, "Q"), (500, 530, "QN")])
+def test_capture_pair_names_the_heavier_output(case, q, qn, heavier):
+    set_capacitance(case, "q", q)
+    set_capacitance(case, "qn", qn)
+    text = written(case).text
+    assert f"differ by 30.0 aF, and {heavier} is the heavier" in text
+
+
+def test_capture_net_missing_from_spef(case):
+    path = case / "chain.spef"
+    text, count = re.subn(r"^\*D_NET \*12 .*?^\*END\n", "", path.read_text(), flags=re.M | re.S)
+    assert count == 1
+    path.write_text(text)
+    failed(case, "no *D_NET for net qn")
+
+
+def test_capture_net_with_no_load(case):
+    edit(case / "dump.txt", "D qn RESET_B", "D open RESET_B")
+    failed(case, "QN net qn of arbiter drives no instance")
 
 
 def test_garbled_dump(case):
@@ -332,7 +368,7 @@ def test_extract_routed_column(tmp_path):
     assert shutil.which("openroad"), "openroad is not installed"
     shutil.copy(CASES / "column_def.txt", tmp_path / "column.def")
     lefs = [TECH_LEF, ROOT / "lef" / "fev_site.lef"] + [
-        ROOT / "lef" / f"{cell}.lef" for cell in ("fev_pufsw_1", "fev_arb_1", "fev_fill_1", "fev_fill_2")]
+        ROOT / "lef" / f"{cell}.lef" for cell in ("fev_pufsw_1", "fev_arb_1", "fev_inv_1", "fev_fill_1", "fev_fill_2")]
     script = tmp_path / "load.tcl"
     script.write_text("".join(f"read_lef {{{path}}}\n" for path in lefs)
                       + "read_def column.def\nwrite_db column.odb\n")
@@ -358,6 +394,9 @@ def test_extract_routed_column(tmp_path):
     assert rows[0][6] == "0.0" and rows[0][-1] == "within"
     assert rows[1][7] == "OB" and rows[1][-1] == "over budget"
     assert "The ratio lies between 0.5 and 2.0" in result.text
+    captures = capture_pair(result.text)
+    assert captures["Q"][2] == "load_q/A" and captures["QN"][2] == "load_qn/A"
+    assert float(captures["Q"][3]) == pytest.approx(float(captures["QN"][3]), abs=0.05)
 
 
 def test_extract_without_odb(tmp_path):
