@@ -355,18 +355,74 @@ group row. OpenROAD places and routes the rest.
 Group        Cells                                                 Placement
 ===========  ====================================================  =========================
 Chain        fev_buf_4 launch, 16 fev_pufsw_1, fev_arb_1, and one  one column on the common
-             fev_inv_2 on each of Q and QN                         axis, one cell per row,
-                                                                   loads mirrored
+             fev_dfrtp_1 capturing each of Q and QN                axis, one cell per row,
+                                                                   capture flops mirrored
+                                                                   in the row above
 Rings        8 of fev_nand2_1 and four fev_inv_1, with an 8:1      one column
              multiplexer in RTL, mapped by Yosys
 Bits         8 fev_xcbit_1 on a shared EQ, one fev_inv_1 on each   one column, loads
              of Q and QN, with a 3-bit decoder in RTL              mirrored
 ===========  ====================================================  =========================
 
-The block has no flip-flop yet, so a virtual clock (io_clock, 50 ns) times
-the I/O only. Each ring is a loop by design, and the A to Y arc of its
-fev_nand2_1 is disabled for timing, so that a ring times as a path from its
-enable to the multiplexer.
+The launch flop (chain_launch_flop) drives the launch buffer and is placed
+by OpenROAD. The two capture flops (chain_capture_q and chain_capture_qn)
+sit in the row above the arbiter as mirror images about the column's axis,
+with two taps and one empty site between them, so that the router draws the
+Q and QN nets as mirror images. The power straps of each rail are 96 um
+apart in this block, because the capture row does not fit between straps
+24 um apart.
+
+The registers of the block are listed below. Every flip-flop is a
+fev_dfrtp_1 on the rising edge of clock and is cleared by reset_n.
+
+=====================  =====  ==============================================
+Register               Bits   Function
+=====================  =====  ==============================================
+challenge_straight     16     inverted challenge, loaded in parallel from
+                              challenge while challenge_load is high
+chain_launch_flop      1      launch, registered before the launch buffer
+chain_capture_q        1      Q of fev_arb_1, read as response_q
+chain_capture_qn       1      QN of fev_arb_1, read as response_qn
+bit_q_captured         1      Q side of the addressed bit, read as bit_q
+bit_qn_captured        1      QN side of the addressed bit, read as bit_qn
+=====================  =====  ==============================================
+
+The challenge register holds the inverted challenge, so its reset value of
+zero sets C = 1 on every switch. With every stage crossed, the systematic
+skews of the switches cancel in pairs (design review, row 7). A response is
+read as follows: with launch low, challenge_load is pulsed for one clock,
+launch is raised for at least one clock, and response_q, response_qn and
+response_valid are read on the next clock. response_valid is high when the
+two captured outputs differ. When they are equal the arbiter was idle or
+undecided at the capture edge and the response must be discarded. Launch
+returns low before the next challenge, which takes every stage net and the
+arbiter back to their idle state (T = B = 0, so Q = QN = 0).
+
+The addressed bit is captured on both sides through the RTL decoder, so Q
+and QN of every fev_xcbit_1 still drive one fev_inv_1 each. bit_q and bit_qn
+differ once the bit has resolved.
+
+The block is timed with clock at a period of 20 ns, and inputs and outputs
+at 4 ns from the clock. The paths below are cut, each with a comment in
+block/fev_shuttle/fev_shuttle.sdc.
+
+=================  ==========================================================
+Path               Reason
+=================  ==========================================================
+Ring loops         Each ring is a loop by design. The A to Y arc of its
+                   fev_nand2_1 is disabled, so that a ring times as a path
+                   from its enable to the multiplexer.
+Arbiter race       Every path into the D pins of the two capture flops ends
+                   in the arbiter's decision, which is made by a few
+                   picoseconds and can stay open for an unbounded time. The
+                   response flag marks an undecided capture instead.
+=================  ==========================================================
+
+fev_xcbit_1 has no timing arcs, so nothing from the bit array to the bit
+capture flops is timed either. The bit resolves within the xcbit_resolve
+row of section 4 after bit_equalise falls, and the read sequence waits
+longer than that. The slow-corner timing of the routed block is given in
+doc/reports/block_timing.md.
 
 The placement step also puts met1 routing blockages in each switch. They
 keep the router off the cell's sides and its crossing wires, and close the
@@ -389,8 +445,6 @@ The rules below bind parts that are still to be drawn or written.
 - The 16 switches and fev_arb_1 are stacked in one column of the block, one
   per row, so that each stage-to-stage pair is a mirrored pair of straight
   met2 wires about the common axis, on tracks a and b in turn (section 5).
-- An arbiter response is valid when the captured Q and QN of fev_arb_1
-  differ, and unresolved when they are equal (at idle T = B = 0 both read 0).
 - The mismatch study adds each instance's arbiter offset, found by bisection
   with the same mismatch draw as its chain, to the stage delay sum before the
   sign of a response is taken.
