@@ -2,9 +2,20 @@
 
 vpwr vpwr 0 {vdd}
 
-* Every driver takes this ramp, so each DUT input rises at 0.5 ns and falls
-* at 5.5 ns.
+* Every combinational driver takes this ramp, so each DUT input rises at
+* 0.5 ns and falls at 5.5 ns.
 vramp ramp 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 5.5n 0 5.6n {vdd})
+
+* The flop's driver takes ramp_clock instead, so CLK rises at 0.5 ns and
+* 5.5 ns and falls at 3 ns and 8 ns. D falls between the edges, so Q rises
+* at the first and falls at the second.
+vramp_clock ramp_clock 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 3n 0 3.1n {vdd} 5.5n {vdd} 5.6n 0 8n 0 8.1n {vdd})
+vdata       data       0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
+
+* RESET_B holds Q low for the operating point and is released at once. The
+* master then needs about 0.5 ns at ss to take D, and a later release would
+* lengthen the first clock to Q delay.
+vreset      reset_b    0 pwl(0 0 10p {vdd})
 
 *------------------------------------------------------------------------------
 * Fanout-4 loads
@@ -64,6 +75,13 @@ x1 0 0 pin ot1 ob1 0 vpwr fev_pufsw_1
 x2 0 0 pin ot2 ob2 0 vpwr fev_pufsw_1
 x3 0 0 pin ot3 ob3 0 vpwr fev_pufsw_1
 x4 0 0 pin ot4 ob4 0 vpwr fev_pufsw_1
+.ends
+
+.subckt fo4_fev_dfrtp_1_clk pin vpwr
+x1 pin 0 0 q1 0 vpwr fev_dfrtp_1
+x2 pin 0 0 q2 0 vpwr fev_dfrtp_1
+x3 pin 0 0 q3 0 vpwr fev_dfrtp_1
+x4 pin 0 0 q4 0 vpwr fev_dfrtp_1
 .ends
 
 *------------------------------------------------------------------------------
@@ -147,6 +165,11 @@ xdriver_fev_pufsw_1_c_ob_it1_ib0  ramp in_fev_pufsw_1_c_ob_it1_ib0 0 vpwr fev_in
 xdut_fev_pufsw_1_c_ob_it1_ib0     vpwr 0 in_fev_pufsw_1_c_ob_it1_ib0 ot_c_ob_it1_ib0 out_fev_pufsw_1_c_ob_it1_ib0 0 vpwr fev_pufsw_1
 xload_fev_pufsw_1_c_ob_it1_ib0    out_fev_pufsw_1_c_ob_it1_ib0 vpwr fo4_fev_pufsw_1_c
 
+* fev_dfrtp_1 (CLK D RESET_B Q)
+xdriver_fev_dfrtp_1_clk_q  ramp_clock in_fev_dfrtp_1_clk_q 0 vpwr fev_inv_2
+xdut_fev_dfrtp_1_clk_q     in_fev_dfrtp_1_clk_q data reset_b out_fev_dfrtp_1_clk_q 0 vpwr fev_dfrtp_1
+xload_fev_dfrtp_1_clk_q    out_fev_dfrtp_1_clk_q vpwr fo4_fev_dfrtp_1_clk
+
 *------------------------------------------------------------------------------
 * Measurement
 *------------------------------------------------------------------------------
@@ -157,7 +180,7 @@ option noinit
 tran 10p 10.5n
 
 * Cell and arc pairs
-set cells = ( fev_inv_1 fev_inv_2 fev_buf_4 fev_nand2_1 fev_pufsw_1 )
+set cells = ( fev_inv_1 fev_inv_2 fev_buf_4 fev_nand2_1 fev_pufsw_1 fev_dfrtp_1 )
 set arcs  = ( fev_inv_1   a_y
 +             fev_inv_2   a_y
 +             fev_buf_4   a_x
@@ -167,7 +190,8 @@ set arcs  = ( fev_inv_1   a_y
 +             fev_pufsw_1 ib_ob_c0_it0  fev_pufsw_1 ib_ob_c0_it1
 +             fev_pufsw_1 ib_ot_c1_it0  fev_pufsw_1 ib_ot_c1_it1
 +             fev_pufsw_1 c_ot_it0_ib1  fev_pufsw_1 c_ot_it1_ib0
-+             fev_pufsw_1 c_ob_it0_ib1  fev_pufsw_1 c_ob_it1_ib0 )
++             fev_pufsw_1 c_ob_it0_ib1  fev_pufsw_1 c_ob_it1_ib0
++             fev_dfrtp_1 clk_q )
 
 let vdd_now = v(vpwr)[0]
 let half    = vdd_now * 0.5
