@@ -16,7 +16,7 @@ from conftest import ROOT
 BALANCE  = ROOT / "benches" / "balance.sp"
 SKEW     = ROOT / "benches" / "skew.sp"
 STANDINS = ROOT / "tests" / "cases" / "bench_picks" / "standins.spice"
-CELLS    = ("fev_inv_1", "fev_inv_2", "fev_buf_4", "fev_nand2_1", "fev_pufsw_1")
+CELLS    = ("fev_inv_1", "fev_inv_2", "fev_buf_4", "fev_nand2_1", "fev_pufsw_1", "fev_dfrtp_1")
 SKEWS    = ("c0_rise", "c0_fall", "c1_rise", "c1_fall")
 MARGIN   = 1.02   # worst over runner-up, so the order of the arcs matters
 
@@ -26,6 +26,7 @@ BASE = {
     "nand_pin_a":  20, "nand_pin_en": 20, "nand_rise":   30, "nand_fall":  30, "nand_stuck": 0,
     "sw_pin_it":   20, "sw_pin_ib":   20, "sw_pin_c":    20, "sw_ib_lag":   0,
     "sw_ot_rise":  30, "sw_ot_fall":  30, "sw_ob_rise":  30, "sw_ob_fall": 30, "sw_ob_stuck": 0,
+    "ff_pin":      20, "ff_rise":     30, "ff_fall":     30, "ff_stuck":   0, "ff_clock_dead": 0,
 }
 
 
@@ -92,22 +93,26 @@ BALANCE_CASES = {
         "inv_rise":   90,  "inv_fall":    30,
         "nand_pin_a": 20,  "nand_pin_en": 150, "nand_rise": 150, "nand_fall": 50,
         "sw_pin_it":  20,  "sw_pin_ib":   200, "sw_pin_c":  200, "sw_ib_lag": 1,
-        "sw_ot_rise": 150, "sw_ot_fall":  50}),
+        "sw_ot_rise": 150, "sw_ot_fall":  50,
+        "ff_rise":    90,  "ff_fall":     30}),
     "fall_first": ("first", "fall", {
         "inv_rise":   30,  "inv_fall":    90,
         "nand_pin_a": 20,  "nand_pin_en": 150, "nand_rise": 50,  "nand_fall": 150,
         "sw_pin_it":  20,  "sw_pin_ib":   200, "sw_pin_c":  200, "sw_ib_lag": 1,
-        "sw_ot_rise": 50,  "sw_ot_fall":  150}),
+        "sw_ot_rise": 50,  "sw_ot_fall":  150,
+        "ff_rise":    30,  "ff_fall":     90}),
     "rise_last": ("last", "rise", {
         "inv_rise":   90,  "inv_fall":    30,
         "nand_pin_a": 150, "nand_pin_en": 20,  "nand_rise": 150, "nand_fall": 50,
         "sw_pin_it":  200, "sw_pin_ib":   200, "sw_pin_c":  20,  "sw_ib_lag": 1,
-        "sw_ob_rise": 150, "sw_ob_fall":  50}),
+        "sw_ob_rise": 150, "sw_ob_fall":  50,
+        "ff_rise":    90,  "ff_fall":     30}),
     "fall_last": ("last", "fall", {
         "inv_rise":   30,  "inv_fall":    90,
         "nand_pin_a": 150, "nand_pin_en": 20,  "nand_rise": 50,  "nand_fall": 150,
         "sw_pin_it":  200, "sw_pin_ib":   200, "sw_pin_c":  20,  "sw_ib_lag": 1,
-        "sw_ob_rise": 50,  "sw_ob_fall":  150}),
+        "sw_ob_rise": 50,  "sw_ob_fall":  150,
+        "ff_rise":    30,  "ff_fall":     90}),
 }
 
 
@@ -135,7 +140,9 @@ def test_imbalance_is_worst_arc(case):
 @pytest.mark.parametrize("cell, changes", [
     ("fev_nand2_1", {"nand_stuck": 1}),
     ("fev_pufsw_1", {"sw_ob_stuck": 1}),
-], ids=["fev_nand2_1", "fev_pufsw_1"])
+    ("fev_dfrtp_1", {"ff_stuck": 1}),
+    ("fev_dfrtp_1", {"ff_clock_dead": 1}),
+], ids=["fev_nand2_1", "fev_pufsw_1", "fev_dfrtp_1_stuck_high", "fev_dfrtp_1_clock_dead"])
 def test_stuck_output_gives_no_imbalance(cell, changes):
     output = simulate(BALANCE, tuple(changes.items()))
     printed = figures(output)
@@ -144,6 +151,38 @@ def test_stuck_output_gives_no_imbalance(cell, changes):
     for other in CELLS:
         if other != cell:
             assert f"{other}_imbalance" in printed, other
+
+
+# Clock to Q of the flop with one edge three times slower than the other.
+# Each edge adds about ln 2 times its time constant to its delay, so the two
+# delays differ by about ln 2 times 60 ps whichever edge is slower.
+FLOP_CASES = {
+    "rise_slower": ("rise", {"ff_rise": 90, "ff_fall": 30}),
+    "fall_slower": ("fall", {"ff_rise": 30, "ff_fall": 90}),
+}
+
+
+def flop_delays(case):
+    printed = figures(simulate(BALANCE, tuple(FLOP_CASES[case][1].items())))
+    assert deck_arcs("fev_dfrtp_1") == ["clk_q"]
+    return (printed["fev_dfrtp_1_clk_q_rise_ps"], printed["fev_dfrtp_1_clk_q_fall_ps"],
+            printed["fev_dfrtp_1_imbalance"])
+
+
+@pytest.mark.parametrize("case", FLOP_CASES)
+def test_flop_imbalance_is_slower_over_faster(case):
+    slower, _ = FLOP_CASES[case]
+    rise, fall, imbalance = flop_delays(case)
+    assert (rise > fall) == (slower == "rise"), (rise, fall)
+    assert imbalance == pytest.approx(max(rise, fall) / min(rise, fall), rel=1e-4), (rise, fall)
+    assert imbalance > 1.5, (rise, fall)
+    assert abs(rise - fall) == pytest.approx(math.log(2) * 60, rel=0.05), (rise, fall)
+
+
+def test_flop_imbalance_ignores_which_edge_is_slower():
+    rise_slower = flop_delays("rise_slower")
+    fall_slower = flop_delays("fall_slower")
+    assert rise_slower[2] == pytest.approx(fall_slower[2], rel=0.01), (rise_slower, fall_slower)
 
 
 #------------------------------------------------------------------------------

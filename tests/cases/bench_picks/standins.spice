@@ -88,3 +88,34 @@ Bot        VGND OT I = 1e-3 * (v(ot_up, VGND) * v(VPWR, OT) / {sw_ot_rise} - (1 
 Cob        OB VGND 1f
 Bob        VGND OB I = 1e-3 * (v(ob_up, VGND) * v(VPWR, OB) / {sw_ob_rise} - (1 - v(ob_up, VGND)) * v(OB, VGND) / {sw_ob_fall})
 .ends
+
+*------------------------------------------------------------------------------
+* Flip-flop with active-low reset
+*------------------------------------------------------------------------------
+
+* The master follows D while CLK is low and the slave follows the master
+* while CLK is high, each on a 0 to 1 V node with a 1 ps time constant.
+* RESET_B low clears both. A dead clock flag of 1 keeps the slave shut, so
+* Q stays at its reset level. The 1 TOhm leaks give a shut latch node a DC
+* path, which the operating point needs, and take 1 ms to discharge it.
+.subckt fev_dfrtp_1 CLK D RESET_B Q VGND VPWR
+Cpin_clk  clk_late VGND 1f
+Bpin_clk  VGND clk_late I = 1e-3 * v(CLK, clk_late) / {ff_pin}
+
+Bclk_on   clk_on VGND V = (1 - {ff_clock_dead}) * high(v(clk_late, VGND), v(VPWR, VGND))
+Bd_on     d_on   VGND V = high(v(D, VGND), v(VPWR, VGND))
+Breset    reset  VGND V = 1 - high(v(RESET_B, VGND), v(VPWR, VGND))
+
+Cmaster   master VGND 1f
+Rmaster   master VGND 1T
+Bmaster   VGND master I = 1e-3 * ((1 - v(reset, VGND)) * (1 - v(clk_on, VGND)) * (v(d_on, VGND) - v(master, VGND))
++                                 - v(reset, VGND) * v(master, VGND))
+Cslave    slave VGND 1f
+Rslave    slave VGND 1T
+Bslave    VGND slave I = 1e-3 * ((1 - v(reset, VGND)) * v(clk_on, VGND) * (v(master, VGND) - v(slave, VGND))
++                                - v(reset, VGND) * v(slave, VGND))
+
+Bup       up VGND V = {ff_stuck} + (1 - {ff_stuck}) * v(slave, VGND)
+Cout      Q VGND 1f
+Bout      VGND Q I = 1e-3 * (v(up, VGND) * v(VPWR, Q) / {ff_rise} - (1 - v(up, VGND)) * v(Q, VGND) / {ff_fall})
+.ends
