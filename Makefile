@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 
 CELLS      := fev_inv_2 fev_tap_1 fev_nand2_1 fev_xcbit_1 fev_arb_1 fev_pufsw_1 \
-              fev_inv_1 fev_buf_4 fev_conb_1 fev_fill_1 fev_fill_2
+              fev_inv_1 fev_buf_4 fev_conb_1 fev_fill_1 fev_fill_2 fev_dfrtp_1
 CHAR_CELLS := $(filter-out fev_tap_1 fev_fill_1 fev_fill_2,$(CELLS))
 CORNERS    := tt_025C_3v30 ss_100C_3v00
 BUILD      := build

@@ -1,0 +1,275 @@
+#------------------------------------------------------------------------------
+# fev_dfrtp_1.tcl  D flip-flop with active-low reset, drive 1
+#------------------------------------------------------------------------------
+
+fev::start_cell fev_dfrtp_1 31
+
+set l      0.5
+set wn     0.42
+set wp     1.07
+set wn_out 0.6
+set wp_out 1.6
+
+# End column to end column across a diffusion break
+set break_step [expr {0.29 + $fev::rule_mv_diff_spacing}]
+
+set ntop     [expr {$fev::ndiff_bottom + $wn}]
+set pbot     [expr {$fev::pdiff_top - $wp}]
+set n_li     [expr {$ntop + $fev::rule_li1_overhang}]
+set p_li     [expr {$pbot - $fev::rule_li1_overhang}]
+set ntop_out [expr {$fev::ndiff_bottom + $wn_out}]
+set pbot_out [expr {$fev::pdiff_top - $wp_out}]
+
+# Gate contact heights. The low contact keeps the poly-contact space to
+# the n band, the high one the wider space to the p band, which puts it on
+# met1 track 6.
+set low  [expr {$ntop + 0.19 + 0.085}]
+set high [expr {$pbot - 0.235 - 0.085}]
+
+# met1 tracks
+set r_track     [fev::track 2]
+set clkn_low    [fev::track 3]
+set clkp_low    [fev::track 4]
+set pin_track   [fev::track 5]
+set clkn_high   [fev::track 6]
+set clkp_high   [fev::track 7]
+set y_track     [fev::track 8]
+set x_track     [fev::track 9]
+
+# m_r runs on li1 between the VGND rail and the n band
+set mr_lane 0.34
+
+# Vertical li1 strip, 0.17 um wide, centred on x
+proc fev_dfrtp_1_strip {x y1 y2} {
+    fev::paint li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+# Horizontal li1 lane, 0.17 um tall, centred on y
+proc fev_dfrtp_1_lane {x1 x2 y} {
+    fev::paint li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+
+# Horizontal met1 wire, 0.14 um tall, centred on y
+proc fev_dfrtp_1_wire {x1 x2 y} {
+    fev::paint metal1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]
+}
+
+# Place an n and p device pair whose first column is at x0; return the
+# centre and the first column of the next diffusion
+proc fev_dfrtp_1_pair {x0 fingers wn wp l step} {
+    set pitch [fev::finger_pitch $l]
+    set xc [expr {$x0 + $fingers * $pitch / 2.0}]
+    fev::nfet $xc $wn $l $fingers
+    fev::pfet $xc $wp $l $fingers
+    list $xc [expr {$x0 + $fingers * $pitch + $step}]
+}
+
+#------------------------------------------------------------------------------
+# Devices
+#------------------------------------------------------------------------------
+
+# Five diffusions per band, left to right:
+#   master  x | RESET_B | VPWR | D | m_p1 | clkp | x | clkn | m_p2 | y | VPWR
+#           VGND      | m_r  |   | m_n1 | clkn | x | clkp | m_n2 | y | m_r
+#   clock   clkn | CLK | rail | clkn | clkp
+#   slave   y | x | rail | y | s_1 | clkn | u | clkp | s_2 | v | VPWR | RESET_B | u
+#                                 clkp       clkn             s_r            VGND
+#   v       v | u | rail
+#   output  rail | u | Q
+set x0 [expr {$fev::keepout_diff + 0.145}]
+lassign [fev_dfrtp_1_pair $x0 5 $wn $wp $l $break_step] master_xc x0
+lassign [fev_dfrtp_1_pair $x0 2 $wn $wp $l $break_step] clock_xc x0
+lassign [fev_dfrtp_1_pair $x0 6 $wn $wp $l $break_step] slave_xc x0
+lassign [fev_dfrtp_1_pair $x0 1 $wn $wp $l $break_step] v_xc x0
+lassign [fev_dfrtp_1_pair $x0 1 $wn_out $wp_out $l $break_step] out_xc x0
+fev::flatten_devices
+
+lassign [fev::columns $master_xc $l 5] m_x_outer m_rail m_1 m_x m_2 m_rail_inner
+lassign [fev::gates $master_xc $l 5] gate_mreset gate_d gate_min gate_mkeep gate_my
+lassign [fev::columns $clock_xc $l 2] col_clkn clock_rail col_clkp
+lassign [fev::gates $clock_xc $l 2] gate_clk gate_clkn
+lassign [fev::columns $slave_xc $l 6] col_y s_rail s_1 col_u s_2 s_r s_u_outer
+lassign [fev::gates $slave_xc $l 6] gate_x gate_sy gate_sin gate_skeep gate_v gate_sreset
+lassign [fev::columns $v_xc $l 1] col_v v_rail
+lassign [fev::gates $v_xc $l 1] gate_vu
+lassign [fev::columns $out_xc $l 1] out_rail col_q
+lassign [fev::gates $out_xc $l 1] gate_qu
+
+#------------------------------------------------------------------------------
+# Rails
+#------------------------------------------------------------------------------
+
+foreach x [list $m_x_outer $clock_rail $s_rail $s_u_outer $v_rail $out_rail] {
+    fev_dfrtp_1_strip $x 0 $fev::ndiff_bottom
+}
+foreach x [list $m_rail $m_rail_inner $clock_rail $s_rail $s_r $v_rail $out_rail] {
+    fev_dfrtp_1_strip $x $fev::pdiff_top $fev::row_height
+}
+
+#------------------------------------------------------------------------------
+# Gates
+#------------------------------------------------------------------------------
+
+# Straight gates
+foreach x [list $gate_mreset $gate_d $gate_my $gate_clk $gate_clkn \
+               $gate_x $gate_sy $gate_v $gate_sreset $gate_vu] {
+    fev::gate_poly $x $l $ntop $pbot
+}
+fev::gate_poly $gate_qu $l $ntop_out $pbot_out
+
+# Split enable gates: the n gate has its contact low, the p gate high.
+# Each n contact reaches its clock on track 3 or 4, each p contact on
+# track 6 or 7, so both phases run on both sides of the gap.
+foreach x [list $gate_min $gate_mkeep $gate_sin $gate_skeep] {
+    fev::gate_poly $x $l [expr {$high - 0.165}] $pbot
+    fev::poly_contact $x $high
+}
+foreach x [list $gate_min $gate_skeep] {
+    fev::gate_poly $x $l $ntop [expr {$low + 0.165}]
+    fev::poly_contact $x $low
+    fev_dfrtp_1_strip $x [expr {$clkn_low - 0.085}] $low
+    fev::mcon $x $clkn_low
+    fev_dfrtp_1_strip $x $high [expr {$clkp_high + 0.085}]
+    fev::mcon $x $clkp_high
+}
+foreach x [list $gate_mkeep $gate_sin] {
+    fev::gate_poly $x $l $ntop [expr {$clkp_low + 0.165}]
+    fev::poly_contact $x $clkp_low
+    fev::mcon $x $clkp_low
+    fev::mcon $x $clkn_high
+}
+
+#------------------------------------------------------------------------------
+# Clock phases
+#------------------------------------------------------------------------------
+
+# clkn on tracks 3 and 6, clkp on tracks 4 and 7
+fev_dfrtp_1_strip $col_clkn $n_li $p_li
+fev_dfrtp_1_strip $col_clkp $n_li $p_li
+fev::mcon $col_clkn $clkn_low
+fev::mcon $col_clkn $clkn_high
+fev::mcon $col_clkp $clkp_low
+fev::mcon $col_clkp $clkp_high
+
+fev::poly_contact $gate_clkn $high
+fev::mcon $gate_clkn $clkn_high
+
+set outer_left  [expr {$gate_min - 0.145}]
+set outer_right [expr {$gate_skeep + 0.145}]
+set inner_left  [expr {$gate_mkeep - 0.145}]
+set inner_right [expr {$gate_sin + 0.145}]
+fev_dfrtp_1_wire $outer_left $outer_right $clkn_low
+fev_dfrtp_1_wire $outer_left $outer_right $clkp_high
+fev_dfrtp_1_wire $inner_left $inner_right $clkp_low
+fev_dfrtp_1_wire $inner_left $inner_right $clkn_high
+
+#------------------------------------------------------------------------------
+# Master
+#------------------------------------------------------------------------------
+
+# x: centre column through the gap, outer p column and the x inverter gate
+# on track 9
+fev_dfrtp_1_strip $m_x $n_li $p_li
+fev::mcon $m_x_outer $x_track
+fev::mcon $m_x $x_track
+fev::poly_contact $gate_x $high
+fev_dfrtp_1_strip $gate_x $high [expr {$x_track + 0.085}]
+fev::mcon $gate_x $x_track
+fev_dfrtp_1_wire [expr {$m_x_outer - 0.145}] [expr {$gate_x + 0.145}] $x_track
+
+# m_r: both end n columns down to the lane
+foreach x [list $m_rail $m_rail_inner] {
+    fev_dfrtp_1_strip $x [expr {$mr_lane - 0.085}] $fev::ndiff_bottom
+}
+fev_dfrtp_1_lane [expr {$m_rail - 0.085}] [expr {$m_rail_inner + 0.085}] $mr_lane
+
+#------------------------------------------------------------------------------
+# y
+#------------------------------------------------------------------------------
+
+# Slave end column through the gap; track 8 to the keeper gate of the
+# master and the input gate of the slave
+fev_dfrtp_1_strip $col_y $n_li $p_li
+fev::mcon $col_y $y_track
+foreach x [list $gate_my $gate_sy] {
+    fev::poly_contact $x $high
+    fev_dfrtp_1_strip $x $high [expr {$y_track + 0.085}]
+    fev::mcon $x $y_track
+}
+fev_dfrtp_1_wire [expr {$gate_my - 0.145}] [expr {$gate_sy + 0.145}] $y_track
+
+#------------------------------------------------------------------------------
+# u and v
+#------------------------------------------------------------------------------
+
+# u: centre column through the gap, outer p column and both inverter gates
+# on track 9
+fev_dfrtp_1_strip $col_u $n_li $p_li
+fev::mcon $col_u $x_track
+fev::mcon $s_u_outer $x_track
+fev::poly_contact $gate_vu $high
+fev_dfrtp_1_strip $gate_vu $high [expr {$x_track + 0.085}]
+fev::mcon $gate_vu $x_track
+set out_contact [expr {($ntop_out + $pbot_out) / 2.0}]
+fev::poly_contact $gate_qu $out_contact
+fev_dfrtp_1_strip $gate_qu $out_contact [expr {$x_track + 0.085}]
+fev::mcon $gate_qu $x_track
+fev_dfrtp_1_wire [expr {$col_u - 0.145}] [expr {$gate_qu + 0.145}] $x_track
+
+# v: column through the gap, lane back to the keeper gate
+fev_dfrtp_1_strip $col_v $n_li $p_li
+fev::poly_contact $gate_v $pin_track
+fev_dfrtp_1_lane $gate_v [expr {$col_v + 0.085}] $pin_track
+
+#------------------------------------------------------------------------------
+# RESET_B
+#------------------------------------------------------------------------------
+
+# Both reset gates reach track 2 through strips over their n gates
+fev::poly_contact $gate_mreset $pin_track
+fev_dfrtp_1_strip $gate_mreset [expr {$r_track - 0.085}] $pin_track
+fev::poly_contact $gate_sreset $low
+fev_dfrtp_1_strip $gate_sreset [expr {$r_track - 0.085}] $low
+foreach x [list $gate_mreset $gate_sreset] {
+    fev::mcon $x $r_track
+}
+fev_dfrtp_1_wire [expr {$gate_mreset - 0.145}] [expr {$gate_sreset + 0.145}] $r_track
+
+#------------------------------------------------------------------------------
+# Pins
+#------------------------------------------------------------------------------
+
+# Each pin box reaches a site centre on track 5, which no met1 of the cell
+# crosses.
+proc fev_dfrtp_1_site {x} {
+    set site $fev::site_width
+    expr {(floor($x / $site) + 0.5) * $site}
+}
+
+set reset_box [list [expr {$gate_mreset - 0.085}] [expr {$pin_track - 0.165}] \
+    [expr {$gate_mreset + 0.085}] [expr {$pin_track + 0.165}]]
+
+fev::poly_contact $gate_d $pin_track
+set d_site [fev_dfrtp_1_site [expr {$gate_d + 0.2}]]
+set d_box [list [expr {$gate_d - 0.085}] [expr {$pin_track - 0.085}] \
+    [expr {$d_site + 0.085}] [expr {$pin_track + 0.085}]]
+fev::paint li {*}$d_box
+
+fev::poly_contact $gate_clk $pin_track
+set clk_site [fev_dfrtp_1_site [expr {$gate_clk + 0.3}]]
+set clk_box [list [expr {$gate_clk - 0.085}] [expr {$pin_track - 0.085}] \
+    [expr {$clk_site + 0.085}] [expr {$pin_track + 0.085}]]
+fev::paint li {*}$clk_box
+
+set q_site [fev_dfrtp_1_site [expr {$col_q + 0.2}]]
+set q_box [list [expr {$col_q - 0.085}] [expr {$fev::ndiff_bottom - 0.02}] \
+    [expr {$q_site + 0.085}] [expr {$fev::pdiff_top + 0.02}]]
+fev::paint li {*}$q_box
+
+fev::pin CLK     li {*}$clk_box input
+fev::pin D       li {*}$d_box input
+fev::pin RESET_B li {*}$reset_box input
+fev::pin Q       li {*}$q_box output
+
+fev::rails
+fev::template_layers
