@@ -26,8 +26,8 @@ set pbot_out [expr {$fev::pdiff_top - $wp_out}]
 set low  [expr {$ntop + 0.19 + 0.085}]
 set high [expr {$pbot - 0.235 - 0.085}]
 
-# met1 tracks
-set r_track     [fev::track 2]
+# met1 tracks. x and u share track 9, on either side of the slave input.
+set reset_track [fev::track 2]
 set clkn_low    [fev::track 3]
 set clkp_low    [fev::track 4]
 set pin_track   [fev::track 5]
@@ -35,6 +35,7 @@ set clkn_high   [fev::track 6]
 set clkp_high   [fev::track 7]
 set y_track     [fev::track 8]
 set x_track     [fev::track 9]
+set u_track     [fev::track 9]
 
 # m_r runs on li1 between the VGND rail and the n band
 set mr_lane 0.34
@@ -54,6 +55,12 @@ proc fev_dfrtp_1_wire {x1 x2 y} {
     fev::paint metal1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]
 }
 
+# First site centre at or right of x
+proc fev_dfrtp_1_site {x} {
+    set site $fev::site_width
+    expr {(ceil(($x - $site / 2.0) / $site - 1e-6) + 0.5) * $site}
+}
+
 # Place an n and p device pair whose first column is at x0; return the
 # centre and the first column of the next diffusion
 proc fev_dfrtp_1_pair {x0 fingers wn wp l step} {
@@ -68,14 +75,16 @@ proc fev_dfrtp_1_pair {x0 fingers wn wp l step} {
 # Devices
 #------------------------------------------------------------------------------
 
-# Five diffusions per band, left to right:
-#   master  x | RESET_B | VPWR | D | m_p1 | clkp | x | clkn | m_p2 | y | VPWR
-#           VGND      | m_r  |   | m_n1 | clkn | x | clkp | m_n2 | y | m_r
-#   clock   clkn | CLK | rail | clkn | clkp
-#   slave   y | x | rail | y | s_1 | clkn | u | clkp | s_2 | v | VPWR | RESET_B | u
-#                                 clkp       clkn             s_r            VGND
-#   v       v | u | rail
-#   output  rail | u | Q
+# Five diffusions, left to right. Each column is given as its p node over
+# its n node, and each gate as its p signal over its n signal where they
+# differ.
+#   master  x     RESET_B  VPWR  D  m_p1  clkp  x  clkn  m_p2  y  VPWR
+#           VGND           m_r      m_n1  clkn     clkp  m_n2     m_r
+#   clock   clkn  CLK  rail  clkn  clkp
+#   slave   y  x  rail  y  s_p1  clkn  u  clkp  s_p2  v  VPWR  RESET_B  u
+#                          s_n1  clkp     clkn  s_n2     s_r            VGND
+#   v       v     u  rail
+#   output  rail  u  Q
 set x0 [expr {$fev::keepout_diff + 0.145}]
 lassign [fev_dfrtp_1_pair $x0 5 $wn $wp $l $break_step] master_xc x0
 lassign [fev_dfrtp_1_pair $x0 2 $wn $wp $l $break_step] clock_xc x0
@@ -84,25 +93,31 @@ lassign [fev_dfrtp_1_pair $x0 1 $wn $wp $l $break_step] v_xc x0
 lassign [fev_dfrtp_1_pair $x0 1 $wn_out $wp_out $l $break_step] out_xc x0
 fev::flatten_devices
 
-lassign [fev::columns $master_xc $l 5] m_x_outer m_rail m_1 m_x m_2 m_rail_inner
-lassign [fev::gates $master_xc $l 5] gate_mreset gate_d gate_min gate_mkeep gate_my
-lassign [fev::columns $clock_xc $l 2] col_clkn clock_rail col_clkp
+lassign [fev::columns $master_xc $l 5] \
+    col_x_outer col_mr_outer col_master_1 col_x col_master_2 col_mr_inner
+lassign [fev::gates $master_xc $l 5] \
+    gate_master_reset gate_d gate_master_input gate_master_keeper gate_master_y
+lassign [fev::columns $clock_xc $l 2] col_clkn col_clock_rail col_clkp
 lassign [fev::gates $clock_xc $l 2] gate_clk gate_clkn
-lassign [fev::columns $slave_xc $l 6] col_y s_rail s_1 col_u s_2 s_r s_u_outer
-lassign [fev::gates $slave_xc $l 6] gate_x gate_sy gate_sin gate_skeep gate_v gate_sreset
-lassign [fev::columns $v_xc $l 1] col_v v_rail
-lassign [fev::gates $v_xc $l 1] gate_vu
-lassign [fev::columns $out_xc $l 1] out_rail col_q
-lassign [fev::gates $out_xc $l 1] gate_qu
+lassign [fev::columns $slave_xc $l 6] \
+    col_y col_slave_rail col_slave_1 col_u col_slave_2 col_sr col_u_outer
+lassign [fev::gates $slave_xc $l 6] \
+    gate_x gate_slave_y gate_slave_input gate_slave_keeper gate_v gate_slave_reset
+lassign [fev::columns $v_xc $l 1] col_v col_v_rail
+lassign [fev::gates $v_xc $l 1] gate_v_inverter
+lassign [fev::columns $out_xc $l 1] col_output_rail col_q
+lassign [fev::gates $out_xc $l 1] gate_output
 
 #------------------------------------------------------------------------------
 # Rails
 #------------------------------------------------------------------------------
 
-foreach x [list $m_x_outer $clock_rail $s_rail $s_u_outer $v_rail $out_rail] {
+foreach x [list $col_x_outer $col_clock_rail $col_slave_rail $col_u_outer \
+               $col_v_rail $col_output_rail] {
     fev_dfrtp_1_strip $x 0 $fev::ndiff_bottom
 }
-foreach x [list $m_rail $m_rail_inner $clock_rail $s_rail $s_r $v_rail $out_rail] {
+foreach x [list $col_mr_outer $col_mr_inner $col_clock_rail $col_slave_rail $col_sr \
+               $col_v_rail $col_output_rail] {
     fev_dfrtp_1_strip $x $fev::pdiff_top $fev::row_height
 }
 
@@ -111,20 +126,21 @@ foreach x [list $m_rail $m_rail_inner $clock_rail $s_rail $s_r $v_rail $out_rail
 #------------------------------------------------------------------------------
 
 # Straight gates
-foreach x [list $gate_mreset $gate_d $gate_my $gate_clk $gate_clkn \
-               $gate_x $gate_sy $gate_v $gate_sreset $gate_vu] {
+foreach x [list $gate_master_reset $gate_d $gate_master_y $gate_clk $gate_clkn \
+               $gate_x $gate_slave_y $gate_v $gate_slave_reset $gate_v_inverter] {
     fev::gate_poly $x $l $ntop $pbot
 }
-fev::gate_poly $gate_qu $l $ntop_out $pbot_out
+fev::gate_poly $gate_output $l $ntop_out $pbot_out
 
 # Split enable gates: the n gate has its contact low, the p gate high.
 # Each n contact reaches its clock on track 3 or 4, each p contact on
 # track 6 or 7, so both phases run on both sides of the gap.
-foreach x [list $gate_min $gate_mkeep $gate_sin $gate_skeep] {
+foreach x [list $gate_master_input $gate_master_keeper $gate_slave_input \
+               $gate_slave_keeper] {
     fev::gate_poly $x $l [expr {$high - 0.165}] $pbot
     fev::poly_contact $x $high
 }
-foreach x [list $gate_min $gate_skeep] {
+foreach x [list $gate_master_input $gate_slave_keeper] {
     fev::gate_poly $x $l $ntop [expr {$low + 0.165}]
     fev::poly_contact $x $low
     fev_dfrtp_1_strip $x [expr {$clkn_low - 0.085}] $low
@@ -132,7 +148,7 @@ foreach x [list $gate_min $gate_skeep] {
     fev_dfrtp_1_strip $x $high [expr {$clkp_high + 0.085}]
     fev::mcon $x $clkp_high
 }
-foreach x [list $gate_mkeep $gate_sin] {
+foreach x [list $gate_master_keeper $gate_slave_input] {
     fev::gate_poly $x $l $ntop [expr {$clkp_low + 0.165}]
     fev::poly_contact $x $clkp_low
     fev::mcon $x $clkp_low
@@ -154,10 +170,10 @@ fev::mcon $col_clkp $clkp_high
 fev::poly_contact $gate_clkn $high
 fev::mcon $gate_clkn $clkn_high
 
-set outer_left  [expr {$gate_min - 0.145}]
-set outer_right [expr {$gate_skeep + 0.145}]
-set inner_left  [expr {$gate_mkeep - 0.145}]
-set inner_right [expr {$gate_sin + 0.145}]
+set outer_left  [expr {$gate_master_input - 0.145}]
+set outer_right [expr {$gate_slave_keeper + 0.145}]
+set inner_left  [expr {$gate_master_keeper - 0.145}]
+set inner_right [expr {$gate_slave_input + 0.145}]
 fev_dfrtp_1_wire $outer_left $outer_right $clkn_low
 fev_dfrtp_1_wire $outer_left $outer_right $clkp_high
 fev_dfrtp_1_wire $inner_left $inner_right $clkp_low
@@ -169,19 +185,19 @@ fev_dfrtp_1_wire $inner_left $inner_right $clkn_high
 
 # x: centre column through the gap, outer p column and the x inverter gate
 # on track 9
-fev_dfrtp_1_strip $m_x $n_li $p_li
-fev::mcon $m_x_outer $x_track
-fev::mcon $m_x $x_track
+fev_dfrtp_1_strip $col_x $n_li $p_li
+fev::mcon $col_x_outer $x_track
+fev::mcon $col_x $x_track
 fev::poly_contact $gate_x $high
 fev_dfrtp_1_strip $gate_x $high [expr {$x_track + 0.085}]
 fev::mcon $gate_x $x_track
-fev_dfrtp_1_wire [expr {$m_x_outer - 0.145}] [expr {$gate_x + 0.145}] $x_track
+fev_dfrtp_1_wire [expr {$col_x_outer - 0.145}] [expr {$gate_x + 0.145}] $x_track
 
 # m_r: both end n columns down to the lane
-foreach x [list $m_rail $m_rail_inner] {
+foreach x [list $col_mr_outer $col_mr_inner] {
     fev_dfrtp_1_strip $x [expr {$mr_lane - 0.085}] $fev::ndiff_bottom
 }
-fev_dfrtp_1_lane [expr {$m_rail - 0.085}] [expr {$m_rail_inner + 0.085}] $mr_lane
+fev_dfrtp_1_lane [expr {$col_mr_outer - 0.085}] [expr {$col_mr_inner + 0.085}] $mr_lane
 
 #------------------------------------------------------------------------------
 # y
@@ -191,12 +207,12 @@ fev_dfrtp_1_lane [expr {$m_rail - 0.085}] [expr {$m_rail_inner + 0.085}] $mr_lan
 # master and the input gate of the slave
 fev_dfrtp_1_strip $col_y $n_li $p_li
 fev::mcon $col_y $y_track
-foreach x [list $gate_my $gate_sy] {
+foreach x [list $gate_master_y $gate_slave_y] {
     fev::poly_contact $x $high
     fev_dfrtp_1_strip $x $high [expr {$y_track + 0.085}]
     fev::mcon $x $y_track
 }
-fev_dfrtp_1_wire [expr {$gate_my - 0.145}] [expr {$gate_sy + 0.145}] $y_track
+fev_dfrtp_1_wire [expr {$gate_master_y - 0.145}] [expr {$gate_slave_y + 0.145}] $y_track
 
 #------------------------------------------------------------------------------
 # u and v
@@ -205,16 +221,16 @@ fev_dfrtp_1_wire [expr {$gate_my - 0.145}] [expr {$gate_sy + 0.145}] $y_track
 # u: centre column through the gap, outer p column and both inverter gates
 # on track 9
 fev_dfrtp_1_strip $col_u $n_li $p_li
-fev::mcon $col_u $x_track
-fev::mcon $s_u_outer $x_track
-fev::poly_contact $gate_vu $high
-fev_dfrtp_1_strip $gate_vu $high [expr {$x_track + 0.085}]
-fev::mcon $gate_vu $x_track
+fev::mcon $col_u $u_track
+fev::mcon $col_u_outer $u_track
+fev::poly_contact $gate_v_inverter $high
+fev_dfrtp_1_strip $gate_v_inverter $high [expr {$u_track + 0.085}]
+fev::mcon $gate_v_inverter $u_track
 set out_contact [expr {($ntop_out + $pbot_out) / 2.0}]
-fev::poly_contact $gate_qu $out_contact
-fev_dfrtp_1_strip $gate_qu $out_contact [expr {$x_track + 0.085}]
-fev::mcon $gate_qu $x_track
-fev_dfrtp_1_wire [expr {$col_u - 0.145}] [expr {$gate_qu + 0.145}] $x_track
+fev::poly_contact $gate_output $out_contact
+fev_dfrtp_1_strip $gate_output $out_contact [expr {$u_track + 0.085}]
+fev::mcon $gate_output $u_track
+fev_dfrtp_1_wire [expr {$col_u - 0.145}] [expr {$gate_output + 0.145}] $u_track
 
 # v: column through the gap, lane back to the keeper gate
 fev_dfrtp_1_strip $col_v $n_li $p_li
@@ -226,42 +242,41 @@ fev_dfrtp_1_lane $gate_v [expr {$col_v + 0.085}] $pin_track
 #------------------------------------------------------------------------------
 
 # Both reset gates reach track 2 through strips over their n gates
-fev::poly_contact $gate_mreset $pin_track
-fev_dfrtp_1_strip $gate_mreset [expr {$r_track - 0.085}] $pin_track
-fev::poly_contact $gate_sreset $low
-fev_dfrtp_1_strip $gate_sreset [expr {$r_track - 0.085}] $low
-foreach x [list $gate_mreset $gate_sreset] {
-    fev::mcon $x $r_track
+fev::poly_contact $gate_master_reset $pin_track
+fev_dfrtp_1_strip $gate_master_reset [expr {$reset_track - 0.085}] $pin_track
+fev::poly_contact $gate_slave_reset $low
+fev_dfrtp_1_strip $gate_slave_reset [expr {$reset_track - 0.085}] $low
+foreach x [list $gate_master_reset $gate_slave_reset] {
+    fev::mcon $x $reset_track
 }
-fev_dfrtp_1_wire [expr {$gate_mreset - 0.145}] [expr {$gate_sreset + 0.145}] $r_track
+fev_dfrtp_1_wire [expr {$gate_master_reset - 0.145}] [expr {$gate_slave_reset + 0.145}] \
+    $reset_track
 
 #------------------------------------------------------------------------------
 # Pins
 #------------------------------------------------------------------------------
 
-# Each pin box reaches a site centre on track 5, which no met1 of the cell
-# crosses.
-proc fev_dfrtp_1_site {x} {
-    set site $fev::site_width
-    expr {(floor($x / $site) + 0.5) * $site}
-}
-
-set reset_box [list [expr {$gate_mreset - 0.085}] [expr {$pin_track - 0.165}] \
-    [expr {$gate_mreset + 0.085}] [expr {$pin_track + 0.165}]]
+# Each pin box covers a site centre on track 5, which no met1 of the cell
+# crosses. D and RESET_B cover the site centres either side of their gates;
+# the clkn column leaves CLK only the one to its right.
+set reset_box [list [expr {[fev_dfrtp_1_site [expr {$gate_master_reset - 0.48}]] - 0.085}] \
+    [expr {$pin_track - 0.085}] \
+    [expr {[fev_dfrtp_1_site $gate_master_reset] + 0.085}] [expr {$pin_track + 0.085}]]
+fev::paint li {*}$reset_box
 
 fev::poly_contact $gate_d $pin_track
-set d_site [fev_dfrtp_1_site [expr {$gate_d + 0.2}]]
-set d_box [list [expr {$gate_d - 0.085}] [expr {$pin_track - 0.085}] \
-    [expr {$d_site + 0.085}] [expr {$pin_track + 0.085}]]
+set d_box [list [expr {[fev_dfrtp_1_site [expr {$gate_d - 0.48}]] - 0.085}] \
+    [expr {$pin_track - 0.085}] \
+    [expr {[fev_dfrtp_1_site $gate_d] + 0.085}] [expr {$pin_track + 0.085}]]
 fev::paint li {*}$d_box
 
 fev::poly_contact $gate_clk $pin_track
-set clk_site [fev_dfrtp_1_site [expr {$gate_clk + 0.3}]]
+set clk_site [fev_dfrtp_1_site $gate_clk]
 set clk_box [list [expr {$gate_clk - 0.085}] [expr {$pin_track - 0.085}] \
     [expr {$clk_site + 0.085}] [expr {$pin_track + 0.085}]]
 fev::paint li {*}$clk_box
 
-set q_site [fev_dfrtp_1_site [expr {$col_q + 0.2}]]
+set q_site [fev_dfrtp_1_site $col_q]
 set q_box [list [expr {$col_q - 0.085}] [expr {$fev::ndiff_bottom - 0.02}] \
     [expr {$q_site + 0.085}] [expr {$fev::pdiff_top + 0.02}]]
 fev::paint li {*}$q_box
