@@ -4,27 +4,36 @@
 
 fev::start_cell fev_dfrtp_1 31
 
-set l      0.5
-set wn     0.42
-set wp     1.07
-set wn_out 0.6
-set wp_out 1.6
+set l        0.5
+set wn       0.42
+set wp       1.07
+set wn_wide  0.65
+set wp_clock 1.6
+set wn_out   0.6
+set wp_out   1.6
 
 # End column to end column across a diffusion break
 set break_step [expr {0.29 + $fev::rule_mv_diff_spacing}]
 
-set ntop     [expr {$fev::ndiff_bottom + $wn}]
-set pbot     [expr {$fev::pdiff_top - $wp}]
-set n_li     [expr {$ntop + $fev::rule_li1_overhang}]
-set p_li     [expr {$pbot - $fev::rule_li1_overhang}]
-set ntop_out [expr {$fev::ndiff_bottom + $wn_out}]
-set pbot_out [expr {$fev::pdiff_top - $wp_out}]
+# Band edges and li1 strip ends
+set ntop       [expr {$fev::ndiff_bottom + $wn}]
+set ntop_wide  [expr {$fev::ndiff_bottom + $wn_wide}]
+set ntop_out   [expr {$fev::ndiff_bottom + $wn_out}]
+set pbot       [expr {$fev::pdiff_top - $wp}]
+set pbot_clock [expr {$fev::pdiff_top - $wp_clock}]
+set pbot_out   [expr {$fev::pdiff_top - $wp_out}]
+set n_li       [expr {$ntop + $fev::rule_li1_overhang}]
+set n_li_wide  [expr {$ntop_wide + $fev::rule_li1_overhang}]
+set p_li       [expr {$pbot - $fev::rule_li1_overhang}]
+set p_li_clock [expr {$pbot_clock - $fev::rule_li1_overhang}]
 
 # Gate contact heights. The low contact keeps the poly-contact space to
-# the n band, the high one the wider space to the p band, which puts it on
-# met1 track 6.
-set low  [expr {$ntop + 0.19 + 0.085}]
-set high [expr {$pbot - 0.235 - 0.085}]
+# the wide n band, the high one the wider space to the p band, which puts
+# it on met1 track 6. The clock gates have their contacts the same space
+# below the taller clock p band.
+set low           [expr {$ntop_wide + 0.19 + 0.085}]
+set high          [expr {$pbot - 0.235 - 0.085}]
+set clock_contact [expr {$pbot_clock - 0.235 - 0.085}]
 
 # met1 tracks. x and u share track 9, on either side of the slave input.
 set reset_track [fev::track 2]
@@ -87,8 +96,8 @@ proc fev_dfrtp_1_pair {x0 fingers wn wp l step} {
 #   output  rail  u  Q
 set x0 [expr {$fev::keepout_diff + 0.145}]
 lassign [fev_dfrtp_1_pair $x0 5 $wn $wp $l $break_step] master_xc x0
-lassign [fev_dfrtp_1_pair $x0 2 $wn $wp $l $break_step] clock_xc x0
-lassign [fev_dfrtp_1_pair $x0 6 $wn $wp $l $break_step] slave_xc x0
+lassign [fev_dfrtp_1_pair $x0 2 $wn_wide $wp_clock $l $break_step] clock_xc x0
+lassign [fev_dfrtp_1_pair $x0 6 $wn_wide $wp $l $break_step] slave_xc x0
 lassign [fev_dfrtp_1_pair $x0 1 $wn $wp $l $break_step] v_xc x0
 lassign [fev_dfrtp_1_pair $x0 1 $wn_out $wp_out $l $break_step] out_xc x0
 fev::flatten_devices
@@ -126,31 +135,35 @@ foreach x [list $col_mr_outer $col_mr_inner $col_clock_rail $col_slave_rail $col
 #------------------------------------------------------------------------------
 
 # Straight gates
-foreach x [list $gate_master_reset $gate_d $gate_master_y $gate_clk $gate_clkn \
-               $gate_x $gate_slave_y $gate_v $gate_slave_reset $gate_v_inverter] {
+foreach x [list $gate_master_reset $gate_d $gate_master_y $gate_v_inverter] {
     fev::gate_poly $x $l $ntop $pbot
+}
+foreach x [list $gate_clk $gate_clkn] {
+    fev::gate_poly $x $l $ntop_wide $pbot_clock
+}
+foreach x [list $gate_x $gate_slave_y $gate_v $gate_slave_reset] {
+    fev::gate_poly $x $l $ntop_wide $pbot
 }
 fev::gate_poly $gate_output $l $ntop_out $pbot_out
 
 # Split enable gates: the n gate has its contact low, the p gate high.
 # Each n contact reaches its clock on track 3 or 4, each p contact on
-# track 6 or 7, so both phases run on both sides of the gap.
-foreach x [list $gate_master_input $gate_master_keeper $gate_slave_input \
-               $gate_slave_keeper] {
+# track 6 or 7, so both phases run on both sides of the gap. Track 4 lies
+# just below the low contact, inside its li1.
+foreach {x bottom} [list $gate_master_input $ntop $gate_master_keeper $ntop \
+                        $gate_slave_input $ntop_wide $gate_slave_keeper $ntop_wide] {
+    fev::gate_poly $x $l $bottom [expr {$low + 0.165}]
+    fev::poly_contact $x $low
     fev::gate_poly $x $l [expr {$high - 0.165}] $pbot
     fev::poly_contact $x $high
 }
 foreach x [list $gate_master_input $gate_slave_keeper] {
-    fev::gate_poly $x $l $ntop [expr {$low + 0.165}]
-    fev::poly_contact $x $low
     fev_dfrtp_1_strip $x [expr {$clkn_low - 0.085}] $low
     fev::mcon $x $clkn_low
     fev_dfrtp_1_strip $x $high [expr {$clkp_high + 0.085}]
     fev::mcon $x $clkp_high
 }
 foreach x [list $gate_master_keeper $gate_slave_input] {
-    fev::gate_poly $x $l $ntop [expr {$clkp_low + 0.165}]
-    fev::poly_contact $x $clkp_low
     fev::mcon $x $clkp_low
     fev::mcon $x $clkn_high
 }
@@ -160,14 +173,15 @@ foreach x [list $gate_master_keeper $gate_slave_input] {
 #------------------------------------------------------------------------------
 
 # clkn on tracks 3 and 6, clkp on tracks 4 and 7
-fev_dfrtp_1_strip $col_clkn $n_li $p_li
-fev_dfrtp_1_strip $col_clkp $n_li $p_li
+fev_dfrtp_1_strip $col_clkn $n_li_wide $p_li_clock
+fev_dfrtp_1_strip $col_clkp $n_li_wide $p_li_clock
 fev::mcon $col_clkn $clkn_low
 fev::mcon $col_clkn $clkn_high
 fev::mcon $col_clkp $clkp_low
 fev::mcon $col_clkp $clkp_high
 
-fev::poly_contact $gate_clkn $high
+fev::poly_contact $gate_clkn $clock_contact
+fev_dfrtp_1_strip $gate_clkn $clock_contact [expr {$clkn_high + 0.085}]
 fev::mcon $gate_clkn $clkn_high
 
 set outer_left  [expr {$gate_master_input - 0.145}]
@@ -205,7 +219,7 @@ fev_dfrtp_1_lane [expr {$col_mr_outer - 0.085}] [expr {$col_mr_inner + 0.085}] $
 
 # Slave end column through the gap; track 8 to the keeper gate of the
 # master and the input gate of the slave
-fev_dfrtp_1_strip $col_y $n_li $p_li
+fev_dfrtp_1_strip $col_y $n_li_wide $p_li
 fev::mcon $col_y $y_track
 foreach x [list $gate_master_y $gate_slave_y] {
     fev::poly_contact $x $high
@@ -220,7 +234,7 @@ fev_dfrtp_1_wire [expr {$gate_master_y - 0.145}] [expr {$gate_slave_y + 0.145}] 
 
 # u: centre column through the gap, outer p column and both inverter gates
 # on track 9
-fev_dfrtp_1_strip $col_u $n_li $p_li
+fev_dfrtp_1_strip $col_u $n_li_wide $p_li
 fev::mcon $col_u $u_track
 fev::mcon $col_u_outer $u_track
 fev::poly_contact $gate_v_inverter $high
@@ -232,10 +246,12 @@ fev_dfrtp_1_strip $gate_output $out_contact [expr {$u_track + 0.085}]
 fev::mcon $gate_output $u_track
 fev_dfrtp_1_wire [expr {$col_u - 0.145}] [expr {$gate_output + 0.145}] $u_track
 
-# v: column through the gap, lane back to the keeper gate
+# v: column through the gap, lane back to the keeper gate. The lane runs
+# above track 5 to keep li1 spacing from the slave reset contact.
+set v_lane [expr {$low + 0.165 + $fev::rule_li1_spacing + 0.085}]
 fev_dfrtp_1_strip $col_v $n_li $p_li
-fev::poly_contact $gate_v $pin_track
-fev_dfrtp_1_lane $gate_v [expr {$col_v + 0.085}] $pin_track
+fev::poly_contact $gate_v $v_lane
+fev_dfrtp_1_lane $gate_v [expr {$col_v + 0.085}] $v_lane
 
 #------------------------------------------------------------------------------
 # RESET_B
@@ -270,7 +286,11 @@ set d_box [list [expr {[fev_dfrtp_1_site [expr {$gate_d - 0.48}]] - 0.085}] \
     [expr {[fev_dfrtp_1_site $gate_d] + 0.085}] [expr {$pin_track + 0.085}]]
 fev::paint li {*}$d_box
 
-fev::poly_contact $gate_clk $pin_track
+# The clock contact reaches the CLK box. The VPWR column of the tall clock
+# pfets is cut back to li1 spacing above the box, and keeps all four cuts.
+fev::poly_contact $gate_clk $clock_contact
+fev::erase li [expr {$col_clock_rail - 0.085}] $p_li_clock \
+    [expr {$col_clock_rail + 0.085}] [expr {$pin_track + 0.085 + $fev::rule_li1_spacing}]
 set clk_site [fev_dfrtp_1_site $gate_clk]
 set clk_box [list [expr {$gate_clk - 0.085}] [expr {$pin_track - 0.085}] \
     [expr {$clk_site + 0.085}] [expr {$pin_track + 0.085}]]
