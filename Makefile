@@ -130,7 +130,7 @@ BLOCK_SOURCES := $(wildcard platform/fevrin/*.mk platform/fevrin/*.tcl platform/
                             block/fev_shuttle/*.sdc block/fev_shuttle/*.tcl) \
                  block/fev_shuttle/stage_nets.py lef/*.lef lib/fevrin__tt_025C_3v30.lib
 
-block: doc/reports/block.md
+block: doc/reports/block.md doc/reports/block_timing.md
 
 $(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(CELLS:%=$(BUILD)/gds/%.gds)
 	rm -rf $(BLOCK_DIR)
@@ -154,6 +154,17 @@ doc/reports/block.md: $(BLOCK_DIR)/6_final.gds checks/block_extract.tcl checks/b
 	tclsh checks/block_report.tcl $(BUILD)/block/extract/connectivity.txt \
 	    $(BUILD)/block/extract/fev_shuttle.spef $(TECH_LEF) $(STAGE_BUDGET_AF) $@ \
 	    > $(BUILD)/stage_misses.txt
+
+# The routed block is timed at the slow corner on its extracted parasitics.
+doc/reports/block_timing.md: doc/reports/block.md checks/block_sta.tcl checks/timing_report.tcl \
+        lib/fevrin__ss_100C_3v00.lib
+	rm -rf $(BLOCK_DIR)/sta_ss
+	FEV_ODB=$(BLOCK_DIR)/6_final.odb FEV_LIB=lib/fevrin__ss_100C_3v00.lib \
+	    FEV_SDC=$(BLOCK_DIR)/6_final.sdc FEV_SPEF=$(BLOCK_DIR)/extract/fev_shuttle.spef \
+	    FEV_OUTPUT=$(BLOCK_DIR)/sta_ss \
+	    openroad -exit -no_init -no_splash checks/block_sta.tcl > $(BUILD)/block_sta.log 2>&1 \
+	    || { tail -20 $(BUILD)/block_sta.log; exit 1; }
+	tclsh checks/timing_report.tcl $(BLOCK_DIR)/sta_ss ss_100C_3v00 $@
 
 #------------------------------------------------------------------------------
 # Tests

@@ -124,6 +124,10 @@ fev_tap_1     2      3.907       none           N-tap to VPWR, P-tap to VGND
 fev_fill_1    1      1.954       none           rails, wells, HVI, implants and HVNTM only
                                                 (CORE SPACER)
 fev_fill_2    2      3.907       none           as fev_fill_1
+fev_dfrtp_1   31     60.562      CLK D RESET_B  D flip-flop on the rising edge of CLK,
+                                 Q              RESET_B = 0 clears Q whatever the clock;
+                                                clocked-inverter master and slave, the
+                                                master forced by RESET_B directly
 ============  =====  ==========  =============  ==============================================
 
 fev_pufsw_1, fev_arb_1 and fev_xcbit_1 are drawn as one half and its mirror

@@ -23,5 +23,4 @@ set_disable_timing -from A -to Y [get_cells -hierarchical {rings*gate}]
 # decides by a few picoseconds and may stay undecided for an unbounded time.
 # The capture flops sample the result on a later clock, and the response
 # flag marks an undecided capture, so the race is no timing path.
-set_false_path -from [get_pins chain_launch_flop/CLK] \
-               -to [get_pins {chain_capture_q/D chain_capture_qn/D}]
+set_false_path -to [get_pins {chain_capture_q/D chain_capture_qn/D}]

@@ -93,6 +93,16 @@ proc shuttle::block_met1 {inst left bottom right top} {
       [expr {$x + round($right * $dbu)}] [expr {$y + round($top * $dbu)}]
 }
 
+# Blocks a layer over a rectangle given in um from the core's lower left
+proc shuttle::block_core {layer_name left bottom right top} {
+  set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+  lassign [row_origin 0] x y
+  set layer [[[ord::get_db] getTech] findLayer $layer_name]
+  odb::dbObstruction_create [ord::get_db_block] $layer \
+      [expr {$x + round($left * $dbu)}] [expr {$y + round($bottom * $dbu)}] \
+      [expr {$x + round($right * $dbu)}] [expr {$y + round($top * $dbu)}]
+}
+
 proc shuttle::overlaps {first second} {
   set a [$first getBBox]
   set b [$second getBBox]
@@ -105,6 +115,7 @@ proc shuttle::overlaps {first second} {
 #------------------------------------------------------------------------------
 
 proc shuttle::place_groups {} {
+  variable row_height
   variable chain_x
   variable ring_x
   variable bit_x
@@ -187,6 +198,20 @@ proc shuttle::place_groups {} {
   place_tap 18 [expr {$axis + 0.24}]
   place [find_instance chain_capture_qn] 18 [expr {$axis + 1.20}]
   place_tap 18 [expr {$axis + 1.20 + $flop_width}]
+
+  # Capture routes
+  # The router drew Q and QN to different met2 tracks. Between the arbiter's
+  # output track and the flops' pin track only the met2 tracks 2.40 um either
+  # side of the axis stay open, under both D pins, so that each net is one
+  # met1 stub and one met2 riser, the two mirror images of each other.
+  if {[row_orient 17] ne "MX"} {
+    utl::error FLW 806 "place_groups.tcl: the capture routes expect the arbiter's row flipped"
+  }
+  set bottom [expr {17 * $row_height + 2.60}]
+  set top    [expr {18 * $row_height + 1.45}]
+  foreach {left right} {-4.20 -2.61 -2.19 2.19 2.61 4.20} {
+    block_core met2 [expr {$axis + $left}] $bottom [expr {$axis + $right}] $top
+  }
 
   # Rings
   for {set ring 0} {$ring < 8} {incr ring} {

@@ -17,13 +17,15 @@ doc/spec.rst and the design review's findings in doc/design_review.rst.
 
 The six central cells exist (fev_inv_2, fev_nand2_1, fev_pufsw_1, fev_arb_1,
 fev_xcbit_1 and fev_tap_1), and so do fev_inv_1, fev_buf_4, fev_conb_1,
-fev_fill_1 and fev_fill_2. Every cell has LEF, and every cell with an output
-has Liberty at tt_025C_3v30 and ss_100C_3v00 and Verilog whose specify delays
-come from the tt Liberty. The capture flop fev_dfrtp_1 is not drawn yet.
+fev_fill_1, fev_fill_2 and the capture flop fev_dfrtp_1. Every cell has LEF,
+and every cell with an output has Liberty at tt_025C_3v30 and ss_100C_3v00
+and Verilog whose specify delays come from the tt Liberty. The flop's
+Liberty holds its setup, hold, recovery, removal and pulse-width limits.
 checks/techtable.tcl compares the installed tech file with the 2019 S8
 reference in doc/reports/techtable.md. The OpenROAD platform
-platform/fevrin/ routes the test block fev_shuttle (the switch chain, the
-gated rings and the bit array, every row cell used), and
+platform/fevrin/ routes the test block fev_shuttle (the switch chain with
+its challenge register, launch flop and capture flops, the gated rings and
+the bit array with its capture flops, every row cell used), and
 doc/reports/block.md gives the extracted stage-net capacitances of its
 chain. checks/tappitch.tcl computes the largest tap pitch from the kit's
 latch-up rules (62 sites), which signoff judges on the five-row test
