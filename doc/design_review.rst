@@ -153,9 +153,11 @@ The findings are listed below.
      - high
      - a response is valid when captured Q and QN differ, unresolved when
        equal; tested with T first, B first and no launch
-     - tests/test_arbiter_flag.py simulates the extracted fev_arb_1 in the
-       three cases and confirms the sense; the block's flag is open (pending
-       case:flag_sense, block:fev_shuttle)
+     - tests/test_arbiter_flag.py simulates the extracted fev_arb_1 with
+       its Q and QN captured by two extracted fev_dfrtp_1 on one clock, with
+       T first, B first and no launch, and reads the flag from the two
+       captured outputs; fev_shuttle's response_valid is the exclusive OR
+       of the two capture flops
    * - 16
      - the mismatch model sums stage delays only and leaves out each
        arbiter's own offset, so uniformity and Hamming distance look better
@@ -295,7 +297,7 @@ The findings are listed below.
        mirrors, above the 28 aF budget
      - high
      - open: the challenge bits must reach C without crossing one side
-       only, for example from a challenge register placed on the column's
-       axis, which comes with fev_dfrtp_1
+       only; the challenge register now exists, but OpenROAD places its
+       flops and their drivers, so the wires still arrive from one side
      - doc/reports/block.md from make block lists the three stages (pending
        block:stage_4, block:stage_8, block:stage_12)
