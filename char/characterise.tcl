@@ -328,7 +328,7 @@ proc fev::char::figures {cell corner runs results} {
     foreach {state watts} $leakage {
         set total [expr {$total + $watts}]
     }
-    set leakage_mean [expr {$total / [llength $states] / $vdd}]
+    set leakage_mean [expr {$total / [llength $states]}]
 
     set arcs {}
     if {[cell_arcs $setup] ne {}} {
