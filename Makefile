@@ -59,7 +59,7 @@ $(BUILD)/gds/fev_taprows.gds: layout/structures/fev_taprows.tcl $(BUILD)/tappitc
 #------------------------------------------------------------------------------
 
 CHAR_SOURCES := char/characterise.tcl char/logic.tcl char/corners.tcl char/cells.tcl \
-                signoff/fevrin.limits.toml
+                char/sequential.tcl signoff/fevrin.limits.toml
 
 extract: $(BUILD)/extracted/cells.stamp
 

@@ -8,6 +8,10 @@ namespace eval fev::char {
     # Input slews (ns, 20 to 80 %) and load fractions of max_capacitance
     variable slews          {0.02 0.05 0.1 0.2 0.4 0.8 1.5}
     variable load_fractions {0.004 0.015 0.04 0.1 0.25 0.5 1.0}
+
+    # Slews (ns) of the clock and of the constrained pin in constraint and
+    # pulse-width tables
+    variable constraint_slews {0.02 0.4 1.5}
 }
 
 proc fev::char::cell {name body} {
@@ -85,6 +89,20 @@ fev::char::cell fev_xcbit_1 {
     arcs            {}
     leakage_states  {{EQ 1}}
     max_capacitance 0.08
+}
+
+# A flip-flop: Q follows the state IQ. Clear is taken with the clock at
+# each level and D high, since D moves only a stack node of the master in
+# either phase and so no more than 2 % of the delay. Each leakage state
+# gives the level of every input and of Q.
+fev::char::cell fev_dfrtp_1 {
+    inputs          {CLK D RESET_B}
+    outputs         {Q "IQ"}
+    ff              {IQ IQN next_state D clocked_on CLK clear !RESET_B}
+    clear_states    {{CLK 0 D 1} {CLK 1 D 1}}
+    leakage_states  {{CLK 0 D 0 RESET_B 0 Q 0} {CLK 0 D 0 RESET_B 1 Q 0} {CLK 0 D 1 RESET_B 1 Q 1}
+                     {CLK 1 D 0 RESET_B 1 Q 0} {CLK 1 D 1 RESET_B 1 Q 1}}
+    max_capacitance 0.075
 }
 
 # A tie cell: constant outputs, one leakage state, and no table, so no

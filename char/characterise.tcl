@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here logic.tcl]
 source [file join $here corners.tcl]
 source [file join $here cells.tcl]
+source [file join $here sequential.tcl]
 
 namespace eval fev::char {
     # A step that grew with the input slew (up to 20 ps) put the fast output
@@ -33,6 +34,11 @@ proc fev::char::netlist_ports {path cell} {
 #------------------------------------------------------------------------------
 # Simulation list
 #------------------------------------------------------------------------------
+
+# The ss corner is about 1.5 times slower; give its edges room to settle.
+proc fev::char::slowdown {corner} {
+    expr {[dict get $corner process] eq "tt" ? 1.0 : 1.6}
+}
 
 # Time for an edge to finish: slew in s, load in pF.
 proc fev::char::settle {slew load slowdown} {
@@ -113,8 +119,7 @@ proc fev::char::deck {cell corner netlist models} {
     set half [expr {$vdd / 2.0}]
     set low [expr {$vdd * 0.2}]
     set high [expr {$vdd * 0.8}]
-    # The ss corner is about 1.5 times slower; give its edges room to settle.
-    set slowdown [expr {[dict get $corner process] eq "tt" ? 1.0 : 1.6}]
+    set slowdown [slowdown $corner]
 
     set lines {}
     lappend lines "* $cell [dict get $corner name], written by char/characterise.tcl"
@@ -410,7 +415,9 @@ proc fev::char::main {argv} {
     set library [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice]
     set models [model_lines $library [dict get $corner process]]
 
-    lassign [deck $cell $corner [file normalize $netlist] $models] text runs
+    set sequential [dict exists [cell_setup $cell] ff]
+    set writer [expr {$sequential ? "flop_deck" : "deck"}]
+    lassign [$writer $cell $corner [file normalize $netlist] $models] text runs
     file mkdir $outdir
     set deck_path [file join $outdir $cell.sp]
     set handle [open $deck_path w]
@@ -425,8 +432,13 @@ proc fev::char::main {argv} {
     set log [read $handle]
     close $handle
 
-    set results [read_results $log [expected $cell $runs]]
-    set figures [figures $cell $corner $runs $results]
+    if {$sequential} {
+        set results [read_results $log [flop_expected $runs]]
+        set figures [flop_figures $cell $corner $runs $results]
+    } else {
+        set results [read_results $log [expected $cell $runs]]
+        set figures [figures $cell $corner $runs $results]
+    }
 
     set handle [open [file join $outdir $cell.result] w]
     puts $handle $figures
