@@ -150,6 +150,21 @@ proc fev::char::lookup {table slew load} {
     expr {(1 - $u) * (1 - $v) * $v00 + (1 - $u) * $v * $v01 + $u * (1 - $v) * $v10 + $u * $v * $v11}
 }
 
+# Linear interpolation of a table over one index.
+proc fev::char::lookup_line {table slew} {
+    set body [lindex $table 3]
+    set slews [numbers [attribute $body index_1]]
+    set values [numbers [attribute $body values]]
+    if {[llength $values] != [llength $slews]} {
+        error "liberty: table has [llength $values] values for [llength $slews] slews"
+    }
+    set i [bracket $slews $slew slew]
+    set s0 [lindex $slews $i]
+    set s1 [lindex $slews $i+1]
+    set u [expr {($slew - $s0) / ($s1 - $s0)}]
+    expr {(1 - $u) * [lindex $values $i] + $u * [lindex $values $i+1]}
+}
+
 proc fev::char::bracket {index value name} {
     set count [llength $index]
     if {$count < 2} {
@@ -170,10 +185,36 @@ proc fev::char::bracket {index value name} {
 # Verilog
 #------------------------------------------------------------------------------
 
-# Specify lines of one cell: one path per timing arc, rise and fall delay.
-proc fev::char::specify_lines {library cell} {
+# The one table of a kind in a timing group, looked up at the specify slew
+# (and load), in ns.
+proc fev::char::table_value {body kind what} {
     variable specify_slew
     variable specify_load
+    set tables [groups $body $kind]
+    if {[llength $tables] != 1} {
+        error "liberty: $what has [llength $tables] $kind tables"
+    }
+    set table [lindex $tables 0]
+    if {[catch {attribute [lindex $table 3] index_2}]} {
+        set value [lookup_line $table $specify_slew]
+    } elseif {[string match *_constraint $kind]} {
+        set value [lookup $table $specify_slew $specify_slew]
+    } else {
+        set value [lookup $table $specify_slew $specify_load]
+    }
+    format %.4f $value
+}
+
+proc fev::char::timing_type {body} {
+    if {[catch {attribute $body timing_type} type]} {
+        return combinational
+    }
+    return $type
+}
+
+# Specify lines of one cell: a path per delay arc with its rise and fall
+# delay, and the timing checks of a flip-flop's inputs.
+proc fev::char::specify_lines {library cell} {
     set found {}
     foreach group [groups [lindex $library 0 3] cell] {
         if {[lindex $group 2] eq $cell} {
@@ -183,24 +224,90 @@ proc fev::char::specify_lines {library cell} {
     if {$found eq {}} {
         return -code error -errorcode {FEV NOCELL} "specify: no cell $cell in the Liberty"
     }
+    set data {}
+    foreach ff [groups [lindex $found 3] ff] {
+        set data [attribute [lindex $ff 3] next_state]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $data]} {
+            error "specify: $cell stores '$data', which is not one pin"
+        }
+    }
     set lines {}
+    set checks {}
     foreach pin [groups [lindex $found 3] pin] {
-        set output [lindex $pin 2]
+        set name [lindex $pin 2]
+        set limits [dict create]
         foreach timing [groups [lindex $pin 3] timing] {
             set body [lindex $timing 3]
             set related [attribute $body related_pin]
-            set delays {}
-            foreach edge {cell_rise cell_fall} {
-                set tables [groups $body $edge]
-                if {[llength $tables] != 1} {
-                    error "liberty: $cell $related to $output has [llength $tables] $edge tables"
+            set type [timing_type $body]
+            set what "$cell $related to $name"
+            switch -- $type {
+                combinational {
+                    set delays [lmap edge {cell_rise cell_fall} {table_value $body $edge $what}]
+                    lappend lines "        ($related => $name) = ([join $delays ", "]);"
                 }
-                lappend delays [format %.4f [lookup [lindex $tables 0] $specify_slew $specify_load]]
+                rising_edge - falling_edge {
+                    if {$data eq ""} {
+                        error "specify: $cell has a $type arc and no ff group"
+                    }
+                    set edge [expr {$type eq "rising_edge" ? "posedge" : "negedge"}]
+                    set delays [lmap kind {cell_rise cell_fall} {table_value $body $kind $what}]
+                    lappend lines "        ($edge $related => ($name +: $data)) = ([join $delays ", "]);"
+                }
+                clear - preset {
+                    set out [expr {$type eq "clear" ? "cell_fall" : "cell_rise"}]
+                    set sense [attribute $body timing_sense]
+                    if {$sense ni {positive_unate negative_unate}} {
+                        error "specify: $what is $type with timing_sense '$sense'"
+                    }
+                    set edge [expr {($type eq "clear") == ($sense eq "positive_unate") ? "negedge" : "posedge"}]
+                    set polarity [expr {$sense eq "positive_unate" ? "+" : "-"}]
+                    lappend lines "        ($edge $related => ($name $polarity: $related)) = [table_value $body $out $what];"
+                }
+                setup_rising - hold_rising - recovery_rising - removal_rising {
+                    set kind [lindex [split $type _] 0]
+                    foreach edge {rise fall} {
+                        if {[groups $body ${edge}_constraint] ne {}} {
+                            dict set limits [list $related $edge] $kind \
+                                [table_value $body ${edge}_constraint "$what $kind"]
+                        }
+                    }
+                }
+                min_pulse_width {
+                    foreach edge {rise fall} word {posedge negedge} {
+                        if {[groups $body ${edge}_constraint] ne {}} {
+                            lappend checks "        \$width ($word $name, [table_value $body ${edge}_constraint "$what width"]);"
+                        }
+                    }
+                }
+                default {
+                    error "specify: $what has timing_type $type, which is not written"
+                }
             }
-            lappend lines "        ($related => $output) = ([join $delays ", "]);"
+        }
+        dict for {key kinds} $limits {
+            lassign $key related edge
+            set word [expr {$edge eq "rise" ? "posedge" : "negedge"}]
+            foreach {pair call} {{setup hold} setuphold {recovery removal} recrem} {
+                lassign $pair first second
+                set have [lmap kind $pair {dict exists $kinds $kind}]
+                if {$have eq {0 0}} {
+                    continue
+                }
+                if {$have ne {1 1}} {
+                    error "specify: $cell $name has [lindex $pair [lsearch $have 1]] and no\
+                        [lindex $pair [lsearch $have 0]] against $related"
+                }
+                set values [list [dict get $kinds $first] [dict get $kinds $second]]
+                if {$call eq "setuphold"} {
+                    lappend checks "        \$setuphold (posedge $related, $word $name, [join $values ", "]);"
+                } else {
+                    lappend checks "        \$recrem ($word $name, posedge $related, [join $values ", "]);"
+                }
+            }
         }
     }
-    return $lines
+    return [concat $lines $checks]
 }
 
 # A Verilog model with its specify block replaced by the given lines.
