@@ -2,7 +2,6 @@
 # test_sequential.py  Flip-flop characterisation, Liberty and specify
 #------------------------------------------------------------------------------
 
-import math
 import os
 import re
 import subprocess
@@ -69,7 +68,7 @@ puts $text
 
 
 def results(log):
-    return {int(index): (float(status), int(high), int(low))
+    return {int(index): (float(status), int(float(high)), int(float(low)))
             for index, status, high, low in re.findall(r"^RESULT search (\d+) (\S+) (\S+) (\S+)", log, re.M)}
 
 
@@ -92,6 +91,30 @@ def test_probe_setup_matches_its_parts(tmp_path, band, push):
     (status, high, low), = results(ngspice(deck, tmp_path)).values()
     assert status == 1 and high - low == 1
     assert high == pytest.approx(probe_setup(band, push), abs=2)
+
+
+def test_probe_hold_matches_its_parts(tmp_path):
+    """D falling after the clock: the master's lag now helps, and the runs end
+    after the deadline early in the bracket and after D's edge late in it."""
+    deck = search_deck("fev_probe_ff", CASES / "fev_probe_ff.spice", "{hold_d_fall_q1_c0 {0 1}}",
+                       "set fev::char::constraint_slews {0.02 0.4}\n")
+    (status, high, low), = results(ngspice(deck, tmp_path)).values()
+    assert status == 1 and high - low == 1
+    assert high == pytest.approx(probe_setup(0.1, 1.1) - 2, abs=2)
+
+
+@pytest.mark.parametrize("settings,status", [
+    ("set fev::char::search_limit 4", -4),
+    # Q reaches 90 % 232 ps after the clock, inside a run that ends 247 ps
+    # after it, so the deadline at 255 ps lies past the end.
+    ("set fev::char::search_window 0.23e-9", -3),
+    ("set fev::char::time_step 0", -5),
+])
+def test_probe_search_stops_with_its_reason(tmp_path, settings, status):
+    deck = search_deck("fev_probe_ff", CASES / "fev_probe_ff.spice", "{setup_d_rise_q1_c0 {0 0}}",
+                       f"set fev::char::constraint_slews {{0.02}}\n{settings}\n")
+    (found, high, low), = results(ngspice(deck, tmp_path)).values()
+    assert found == status
 
 
 def test_probe_second_point_reuses_the_deadline(tmp_path):
