@@ -135,12 +135,14 @@ proc fev::char::final_level {initial edges} {
 # the levels asked for, and the time by which they have settled. Q = 0 is
 # reached from clear, which is released unless the run stays in clear. Q =
 # 1 is captured by the first clock edge from the operating point with the
-# data high, whatever the slave latch held there.
-proc fev::char::preamble {pins q clock_level data_level released slowdown} {
+# data high, whatever the slave latch held there, and a load (pF) on Q
+# holds the next run back until Q has risen.
+proc fev::char::preamble {pins q clock_level data_level released slowdown {load 0}} {
     variable quick_slew
     variable release
     variable capture
     variable lead
+    variable settle_per_pf
     set clock [dict get $pins clock]
     set data [dict get $pins data]
     set clear [dict get $pins clear]
@@ -162,7 +164,8 @@ proc fev::char::preamble {pins q clock_level data_level released slowdown} {
         if {!$data_level} {
             lappend events [list $data $time 0 $quick_slew]
         }
-        set time [expr {$time + $slowdown * $lead}]
+        set time [expr {max($time + $slowdown * $lead,
+                            $release + $slowdown * ($capture + $settle_per_pf * $load))}]
     } else {
         set initial [dict create $clock $clock_level $data $data_level $clear $active]
         if {$released} {
@@ -256,7 +259,8 @@ proc fev::char::flop_clear_runs {cell slowdown} {
                 if {[lsort [dict keys $side]] ne [lsort [list $clock $data]]} {
                     error "char: clear state '$side' does not give $clock and $data"
                 }
-                set pre [preamble $pins 1 [dict get $side $clock] [dict get $side $data] 1 $slowdown]
+                set pre [preamble $pins 1 [dict get $side $clock] [dict get $side $data] 1 \
+                    $slowdown $load]
                 set ramp [ramp $slew]
                 set t1 [expr {[dict get $pre done] + $ramp / 2}]
                 set stop [expr {$t1 - $ramp / 2 + [settle [expr {$slew * 1e-9}] $load $slowdown]}]
