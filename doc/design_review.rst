@@ -291,10 +291,10 @@ The findings are listed below.
      - signoff drc on fev_taprows (pass) and signoff faults: tap_pitch_wide
        and tap_removed each fail drc:fev_taprows/LU.3
    * - 30
-     - the challenge wires reach the C pin at the centre of each switch from
-       the left, across the OT tracks only (ten of the 16 in the routed
-       block), so three OT stage nets carry 45 to 56 aF more than their OB
-       mirrors, above the 28 aF budget
+     - the challenge wires reach the C pin at the centre of each switch on
+       met1 through one half of the switch, so in the routed block with the
+       challenge register seven stages carry 36 to 59 aF more on one net
+       than on its mirror, above the 28 aF budget
      - high
      - open: the challenge bits must reach C without crossing one side
        only; the challenge register now exists, but OpenROAD places its
