@@ -4,12 +4,13 @@
 
 namespace eval fev::char {
     # Edges that only bring the cell to a state, and the times around them
-    # (s). A race that starts less than 0.8 ns after the last of them still
-    # sees its stack nodes move, which shifts a hold by up to 40 ps.
+    # (s). A race that starts 0.8 ns after the last of them still sees the
+    # master's stack nodes move, which shifted a hold of the extracted flop
+    # by 42 ps; after 1.2 ns it is within 2 ps of one started 3.2 ns after.
     variable quick_slew     0.05
     variable release        0.1e-9
     variable capture        0.5e-9
-    variable lead           0.8e-9
+    variable lead           1.2e-9
 
     # A constraint holds where Q is within 10 % of its new rail no later
     # than 10 % past its clock-to-90 % time with the data long settled, and
