@@ -188,7 +188,22 @@ fev_nand2_1   0.10 pF
 fev_pufsw_1   0.05 pF
 fev_arb_1     0.08 pF
 fev_xcbit_1   0.08 pF
+fev_dfrtp_1   0.075 pF
 ============  ================
+
+fev_dfrtp_1 has an ff group, clock-to-Q tables on the grid above, and
+RESET_B-to-Q tables of the clear arc (Q falling only). Setup and hold of D
+and recovery and removal of RESET_B are tables of 3 CLK slews by 3 slews of
+the constrained pin (0.02, 0.4 and 1.5 ns), and the minimum pulse widths of
+CLK high, CLK low and RESET_B low are tables over the same slews of the pin
+itself. Each of these figures is found by bisection to 1 ps on the
+extracted netlist, as the spacing at which the delay of Q to 90 % of its
+swing is pushed out by 10 %. char/sequential.rst describes the runs, the
+pass and fail criterion and the tables. tests/test_sequential.py searches
+each constraint at the first grid point on the schematic at tt and
+simulates it again in a separately written deck, 3 ps long, 3 ps short and
+30 % short. signoff's arcs check simulates every constraint of both Liberty
+files again on the extracted netlist.
 
 fev_arb_1 is a latch with no combinational function, so its Liberty gives
 the arcs T to Q with B low and B to QN with T low. fev_xcbit_1 has pins,
