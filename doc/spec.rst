@@ -202,8 +202,8 @@ swing is pushed out by 10 %. char/sequential.rst describes the runs, the
 pass and fail criterion and the tables. tests/test_sequential.py searches
 each constraint at the first grid point on the schematic at tt and
 simulates it again in a separately written deck, 3 ps long, 3 ps short and
-30 % short. signoff's arcs check simulates every constraint of both Liberty
-files again on the extracted netlist.
+30 % short. signoff's arcs check simulates each constraint again at one
+grid point of both Liberty files on the extracted netlist.
 
 fev_arb_1 is a latch with no combinational function, so its Liberty gives
 the arcs T to Q with B low and B to QN with T low. fev_xcbit_1 has pins,
