@@ -32,14 +32,14 @@ module fev_dfrtp_1 (
 
     // Timing from the tt Liberty, written by char/specify.tcl
     specify
-        (posedge CLK => (Q +: D)) = (0.5081, 0.4671);
-        (negedge RESET_B => (Q +: RESET_B)) = 0.3318;
-        $width (posedge CLK, 0.3082);
-        $width (negedge CLK, 0.3247);
-        $setuphold (posedge CLK, posedge D, 0.1926, -0.1631);
-        $setuphold (posedge CLK, negedge D, 0.1547, -0.0208);
-        $width (negedge RESET_B, 0.2533);
-        $recrem (posedge RESET_B, posedge CLK, 0.1990, -0.1898);
+        (posedge CLK => (Q +: D)) = (0.6474, 0.6465);
+        (negedge RESET_B => (Q +: RESET_B)) = 0.4754;
+        $width (posedge CLK, 0.4597);
+        $width (negedge CLK, 0.5017);
+        $setuphold (posedge CLK, posedge D, 0.3388, -0.2842);
+        $setuphold (posedge CLK, negedge D, 0.2214, -0.0132);
+        $width (negedge RESET_B, 0.3667);
+        $recrem (posedge RESET_B, posedge CLK, 0.3620, -0.3498);
     endspecify
 endmodule
 `endcelldefine
