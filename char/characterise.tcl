@@ -103,30 +103,21 @@ proc fev::char::capacitance_runs {cell slowdown} {
 # Deck
 #------------------------------------------------------------------------------
 
-proc fev::char::deck {cell corner netlist models} {
-    variable start
-    variable time_step
-    set setup [cell_setup $cell]
-    set inputs [dict get $setup inputs]
-    set outputs [dict keys [dict get $setup outputs]]
+# Title, models, netlist, supplies, an idle source on every input and a
+# load on every output, whose values change by alter between runs
+proc fev::char::deck_head {cell corner netlist models inputs outputs} {
     set ports [netlist_ports $netlist $cell]
     foreach port [concat $inputs $outputs VGND VPWR] {
         if {$port ni $ports} {
             error "char: $netlist has no port $port on $cell"
         }
     }
-    set vdd [dict get $corner vdd]
-    set half [expr {$vdd / 2.0}]
-    set low [expr {$vdd * 0.2}]
-    set high [expr {$vdd * 0.8}]
-    set slowdown [slowdown $corner]
-
     set lines {}
     lappend lines "* $cell [dict get $corner name], written by char/characterise.tcl"
     lappend lines {*}$models
     lappend lines ".include $netlist"
     lappend lines ".temp [dict get $corner temp]"
-    lappend lines "vvpwr vpwr 0 $vdd" "vvgnd vgnd 0 0"
+    lappend lines "vvpwr vpwr 0 [dict get $corner vdd]" "vvgnd vgnd 0 0"
     foreach input $inputs {
         set name [string tolower $input]
         lappend lines "v$name $name 0 pwl(0 0 1n 0)"
@@ -136,6 +127,22 @@ proc fev::char::deck {cell corner netlist models} {
         set name [string tolower $output]
         lappend lines "cload_$name $name 0 1e-18"
     }
+    return $lines
+}
+
+proc fev::char::deck {cell corner netlist models} {
+    variable start
+    variable time_step
+    set setup [cell_setup $cell]
+    set inputs [dict get $setup inputs]
+    set outputs [dict keys [dict get $setup outputs]]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+    set low [expr {$vdd * 0.2}]
+    set high [expr {$vdd * 0.8}]
+    set slowdown [slowdown $corner]
+
+    set lines [deck_head $cell $corner $netlist $models $inputs $outputs]
 
     # Sources and loads change by alter between runs, which needs no reset
     # and so no second parse of the netlist.

@@ -710,29 +710,13 @@ proc fev::char::flop_deck {cell corner netlist models {runs {}}} {
     set pins [flop_pins $setup]
     set inputs [dict get $setup inputs]
     set output [dict get $pins output]
-    set ports [netlist_ports $netlist $cell]
-    foreach port [concat $inputs $output VGND VPWR] {
-        if {$port ni $ports} {
-            error "char: $netlist has no port $port on $cell"
-        }
-    }
     set vdd [dict get $corner vdd]
     set out [string tolower $output]
     set clock [string tolower [dict get $pins clock]]
     set clear [string tolower [dict get $pins clear]]
     set clear_edge [expr {[dict get $pins active] ? "rise" : "fall"}]
 
-    set lines {}
-    lappend lines "* $cell [dict get $corner name], written by char/characterise.tcl"
-    lappend lines {*}$models
-    lappend lines ".include $netlist"
-    lappend lines ".temp [dict get $corner temp]"
-    lappend lines "vvpwr vpwr 0 $vdd" "vvgnd vgnd 0 0"
-    foreach input $inputs {
-        set name [string tolower $input]
-        lappend lines "v$name $name 0 pwl(0 0 1n 0)"
-    }
-    lappend lines "xdut [string tolower $ports] $cell" "cload_$out $out 0 1e-18"
+    set lines [deck_head $cell $corner $netlist $models $inputs [list $output]]
     lappend lines ".control" "set num_threads=1"
 
     if {$runs eq {}} {
