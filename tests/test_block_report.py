@@ -288,12 +288,14 @@ def test_spef_cut_inside_a_net(case):
     failed(case, "ends inside the *D_NET of qn")
 
 
-def test_stage_net_missing_from_spef(case):
+@pytest.mark.parametrize("index,net", [(6, "n1b"), (12, "qn")])
+def test_net_missing_from_spef(case, index, net):
+    """A stage net and an arbiter output net each need their *D_NET."""
     path = case / "chain.spef"
-    text, count = re.subn(r"^\*D_NET \*6 .*?^\*END\n", "", path.read_text(), flags=re.M | re.S)
+    text, count = re.subn(rf"^\*D_NET \*{index} .*?^\*END\n", "", path.read_text(), flags=re.M | re.S)
     assert count == 1
     path.write_text(text)
-    failed(case, "no *D_NET for net n1b")
+    failed(case, f"no *D_NET for net {net}")
 
 
 #------------------------------------------------------------------------------
@@ -317,14 +319,6 @@ def test_capture_pair_names_the_heavier_output(case, q, qn, heavier):
     set_capacitance(case, "qn", qn)
     text = written(case).text
     assert f"differ by 30.0 aF, and {heavier} is the heavier" in text
-
-
-def test_capture_net_missing_from_spef(case):
-    path = case / "chain.spef"
-    text, count = re.subn(r"^\*D_NET \*12 .*?^\*END\n", "", path.read_text(), flags=re.M | re.S)
-    assert count == 1
-    path.write_text(text)
-    failed(case, "no *D_NET for net qn")
 
 
 def test_capture_net_with_no_load(case):
