@@ -64,6 +64,13 @@ proc fev_dfrtp_1_wire {x1 x2 y} {
     fev::paint metal1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]
 }
 
+# Gate contact at y, tied on li1 to an mcon on a met1 track above it
+proc fev_dfrtp_1_gate_up {x y track} {
+    fev::poly_contact $x $y
+    fev_dfrtp_1_strip $x $y [expr {$track + 0.085}]
+    fev::mcon $x $track
+}
+
 # First site centre at or right of x
 proc fev_dfrtp_1_site {x} {
     set site $fev::site_width
@@ -180,9 +187,7 @@ fev::mcon $col_clkn $clkn_high
 fev::mcon $col_clkp $clkp_low
 fev::mcon $col_clkp $clkp_high
 
-fev::poly_contact $gate_clkn $clock_contact
-fev_dfrtp_1_strip $gate_clkn $clock_contact [expr {$clkn_high + 0.085}]
-fev::mcon $gate_clkn $clkn_high
+fev_dfrtp_1_gate_up $gate_clkn $clock_contact $clkn_high
 
 set outer_left  [expr {$gate_master_input - 0.145}]
 set outer_right [expr {$gate_slave_keeper + 0.145}]
@@ -202,9 +207,7 @@ fev_dfrtp_1_wire $inner_left $inner_right $clkn_high
 fev_dfrtp_1_strip $col_x $n_li $p_li
 fev::mcon $col_x_outer $x_track
 fev::mcon $col_x $x_track
-fev::poly_contact $gate_x $high
-fev_dfrtp_1_strip $gate_x $high [expr {$x_track + 0.085}]
-fev::mcon $gate_x $x_track
+fev_dfrtp_1_gate_up $gate_x $high $x_track
 fev_dfrtp_1_wire [expr {$col_x_outer - 0.145}] [expr {$gate_x + 0.145}] $x_track
 
 # m_r: both end n columns down to the lane
@@ -222,9 +225,7 @@ fev_dfrtp_1_lane [expr {$col_mr_outer - 0.085}] [expr {$col_mr_inner + 0.085}] $
 fev_dfrtp_1_strip $col_y $n_li_wide $p_li
 fev::mcon $col_y $y_track
 foreach x [list $gate_master_y $gate_slave_y] {
-    fev::poly_contact $x $high
-    fev_dfrtp_1_strip $x $high [expr {$y_track + 0.085}]
-    fev::mcon $x $y_track
+    fev_dfrtp_1_gate_up $x $high $y_track
 }
 fev_dfrtp_1_wire [expr {$gate_master_y - 0.145}] [expr {$gate_slave_y + 0.145}] $y_track
 
@@ -237,13 +238,9 @@ fev_dfrtp_1_wire [expr {$gate_master_y - 0.145}] [expr {$gate_slave_y + 0.145}] 
 fev_dfrtp_1_strip $col_u $n_li_wide $p_li
 fev::mcon $col_u $u_track
 fev::mcon $col_u_outer $u_track
-fev::poly_contact $gate_v_inverter $high
-fev_dfrtp_1_strip $gate_v_inverter $high [expr {$u_track + 0.085}]
-fev::mcon $gate_v_inverter $u_track
+fev_dfrtp_1_gate_up $gate_v_inverter $high $u_track
 set out_contact [expr {($ntop_out + $pbot_out) / 2.0}]
-fev::poly_contact $gate_output $out_contact
-fev_dfrtp_1_strip $gate_output $out_contact [expr {$u_track + 0.085}]
-fev::mcon $gate_output $u_track
+fev_dfrtp_1_gate_up $gate_output $out_contact $u_track
 fev_dfrtp_1_wire [expr {$col_u - 0.145}] [expr {$gate_output + 0.145}] $u_track
 
 # v: column through the gap, lane back to the keeper gate. The lane runs
