@@ -40,3 +40,10 @@ close $handle
 # Reports the judge reads
 report_checks -path_delay max -format full -digits 4 > [file join $::env(FEV_OUTPUT) setup_path.txt]
 report_check_types -min_pulse_width -format end -digits 4 > [file join $::env(FEV_OUTPUT) pulse_width.txt]
+
+# The race into the capture flops is cut, so its arrival is reported apart
+foreach name {chain_capture_q chain_capture_qn} {
+    sta::redirect_file_begin [file join $::env(FEV_OUTPUT) race_$name.txt]
+    report_arrival [get_pins $name/D]
+    sta::redirect_file_end
+}

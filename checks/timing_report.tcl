@@ -204,6 +204,38 @@ proc fev::timing::read_pulses {path} {
 }
 
 #------------------------------------------------------------------------------
+# Arbiter race
+#------------------------------------------------------------------------------
+
+# Latest arrival (ns) at a capture flop's D pin, from OpenSTA's
+# report_arrival, whose lines give rise and fall arrivals as min:max
+proc fev::timing::read_race {path} {
+    set latest ""
+    set line_number 0
+    foreach line [split [fev::common::read_file $path "race arrival report" {FEV TIMING}] \n] {
+        incr line_number
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^\(\S+ [\^v]\) r (\S+):(\S+) f (\S+):(\S+)$} $trimmed -> rise_min rise_max fall_min fall_max]} {
+            fail "$path line $line_number: unreadable line: $trimmed"
+        }
+        foreach value [list $rise_min $rise_max $fall_min $fall_max] {
+            if {![is_number $value]} {
+                fail "$path line $line_number: '$value' is not a number"
+            }
+        }
+        set worst [expr {max($rise_max, $fall_max)}]
+        set latest [expr {$latest eq "" ? $worst : max($latest, $worst)}]
+    }
+    if {$latest eq ""} {
+        fail "$path gives no arrival"
+    }
+    return $latest
+}
+
+#------------------------------------------------------------------------------
 # Report
 #------------------------------------------------------------------------------
 
@@ -223,11 +255,17 @@ proc fev::timing::main {arguments} {
     set figures [read_figures [file join $folder figures.txt]]
     set worst [worst_path [read_paths [file join $folder setup_path.txt]] $figures]
     lassign [read_pulses [file join $folder pulse_width.txt]] pin level required actual pulse
+    set races {}
+    foreach name {chain_capture_q chain_capture_qn} {
+        lappend races [list $name [read_race [file join $folder race_$name.txt]]]
+    }
+    lassign [lindex [lsort -real -decreasing -index 1 $races] 0] race_pin race
 
     set checks [list \
         [list "Setup and recovery" [dict get $figures setup] [dict get $worst end]] \
         [list "Hold and removal" [dict get $figures hold] ""] \
-        [list "Pulse width" $pulse "$pin ($level)"]]
+        [list "Pulse width" $pulse "$pin ($level)"] \
+        [list "Arbiter race before the next edge" [expr {[dict get $figures period] - $race}] "$race_pin/D"]]
     set rows {}
     set misses {}
     foreach check $checks {
@@ -251,6 +289,11 @@ proc fev::timing::main {arguments} {
         to [format %.4f [dict get $worst arrival_sum]] ns and its required steps to\
         [format %.4f [dict get $worst required_sum]] ns, so its slack is\
         [format %.4f [dict get $worst recomputed]] ns, as OpenSTA reports."
+    lappend text "" "The arbiter race is not timed as a path, because the arbiter can stay\
+        undecided. Its latest arrival at a capture flop, [format %.3f $race] ns after the\
+        clock edge, must still come before the next edge, so that a decided race is captured\
+        one period after launch. The margin leaves out the capture flop's setup time and the\
+        clock's latency at the two flops."
 
     file mkdir [file dirname $output]
     set handle [open $output.part w]

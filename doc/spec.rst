@@ -409,9 +409,12 @@ bit_qn_captured        1      QN side of the addressed bit, read as bit_qn
 The challenge register holds the inverted challenge, so its reset value of
 zero sets C = 1 on every switch. With every stage crossed, the systematic
 skews of the switches cancel in pairs (design review, row 7). A response is
-read as follows: with launch low, challenge_load is pulsed for one clock,
-launch is raised for at least one clock, and response_q, response_qn and
-response_valid are read on the next clock. response_valid is high when the
+read as follows: with launch low, challenge_load is pulsed for one clock
+and launch is raised. The capture flops take the decided race on the edge
+after the one that registers launch, and response_q, response_qn and
+response_valid hold it until the next edge. The race must therefore arrive
+within one period, which doc/reports/block_timing.md shows for the slow
+corner. response_valid is high when the
 two captured outputs differ. When they are equal the arbiter was idle or
 undecided at the capture edge and the response must be discarded. Launch
 returns low before the next challenge, which takes every stage net and the

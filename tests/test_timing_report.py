@@ -18,7 +18,8 @@ PULSE_ROW = "chain_launch_flop/CLK (high)            0.3000    9.9976    9.6976 
 
 @pytest.fixture
 def case(tmp_path):
-    for name in ("figures.txt", "setup_path.txt", "pulse_width.txt"):
+    for name in ("figures.txt", "setup_path.txt", "pulse_width.txt", "race_chain_capture_q.txt",
+                 "race_chain_capture_qn.txt"):
         shutil.copy(CASES / name, tmp_path / name)
     return tmp_path
 
@@ -79,6 +80,7 @@ def test_met_block(case):
     assert table["Setup and recovery"] == ["9.491", "ring_out", "met"]
     assert table["Hold and removal"][0] == "0.821"
     assert table["Pulse width"] == ["9.698", "chain_launch_flop/CLK (high)", "met"]
+    assert table["Arbiter race before the next edge"] == ["7.420", "chain_capture_qn/D", "met"]
     assert "steps add up to 6.5095 ns" in result.text
     assert "required steps to 16.0000 ns" in result.text
 
@@ -104,9 +106,32 @@ def test_worst_pulse_width_in_both_orders(case, first, second, worst):
     assert rows(result.text)["Pulse width"][0] == worst
 
 
+def race(case, name, rise, fall):
+    (case / f"race_{name}.txt").write_text(f"(clock ^) r 3.2:{rise} f 3.2:{fall}\n")
+
+
+@pytest.mark.parametrize("q,qn,worst,pin", [(12.6, 12.5, "7.400", "chain_capture_q/D"),
+                                            (12.5, 12.6, "7.400", "chain_capture_qn/D")])
+def test_latest_race_arrival_in_both_orders(case, q, qn, worst, pin):
+    race(case, "chain_capture_q", q, 1.0)
+    race(case, "chain_capture_qn", 1.0, qn)
+    result = report(case)
+    assert result.returncode == 0, result.stderr
+    assert rows(result.text)["Arbiter race before the next edge"][:2] == [worst, pin]
+
+
 #------------------------------------------------------------------------------
 # Limits
 #------------------------------------------------------------------------------
+
+def test_race_just_before_the_next_edge_is_met(case):
+    race(case, "chain_capture_q", 19.999, 1.0)
+    assert report(case).returncode == 0
+
+
+def test_race_just_past_the_next_edge_fails(case):
+    race(case, "chain_capture_qn", 20.001, 1.0)
+    failed(case, "Arbiter race before the next edge slack -0.001 ns")
 
 def test_zero_setup_slack_is_met(case):
     set_setup(case, 0.0)
@@ -138,7 +163,8 @@ def test_violated_pulse_width_fails(case):
 
 @pytest.mark.parametrize("name,phrase", [("figures.txt", "no STA figures"),
                                          ("setup_path.txt", "no setup path report"),
-                                         ("pulse_width.txt", "no pulse-width report")])
+                                         ("pulse_width.txt", "no pulse-width report"),
+                                         ("race_chain_capture_q.txt", "no race arrival report")])
 def test_missing_input(case, name, phrase):
     (case / name).unlink()
     failed(case, phrase)
@@ -194,3 +220,13 @@ def test_empty_pulse_report(case):
 def test_unreadable_pulse_row(case):
     edit(case / "pulse_width.txt", PULSE_ROW, "chain_launch_flop/CLK (high) 0.3000 wide")
     failed(case, "unreadable line")
+
+
+def test_unreadable_race_arrival(case):
+    (case / "race_chain_capture_qn.txt").write_text("(clock ^) r 3.2 f 3.2:12.0\n")
+    failed(case, "unreadable line")
+
+
+def test_empty_race_arrival(case):
+    (case / "race_chain_capture_q.txt").write_text("\n")
+    failed(case, "gives no arrival")

@@ -22,5 +22,5 @@ set_disable_timing -from A -to Y [get_cells -hierarchical {rings*gate}]
 # The launch edge runs down both paths of the chain into the arbiter, which
 # decides by a few picoseconds and may stay undecided for an unbounded time.
 # The capture flops sample the result on a later clock, and the response
-# flag marks an undecided capture, so the race is no timing path.
+# flag marks an undecided capture, so the race is not timed.
 set_false_path -to [get_pins {chain_capture_q/D chain_capture_qn/D}]
