@@ -25,9 +25,10 @@ checks/techtable.tcl compares the installed tech file with the 2019 S8
 reference in doc/reports/techtable.md. The OpenROAD platform
 platform/fevrin/ routes the test block fev_shuttle (the switch chain with
 its challenge register, launch flop and capture flops, the gated rings and
-the bit array with its capture flops, every row cell used), and
+the bit array with its capture flops, every row cell used).
 doc/reports/block.md gives the extracted stage-net capacitances of its
-chain, and doc/reports/block_timing.md its slack at ss_100C_3v00. checks/tappitch.tcl computes the largest tap pitch from the kit's
+chain, and doc/reports/block_timing.md its slack at ss_100C_3v00.
+checks/tappitch.tcl computes the largest tap pitch from the kit's
 latch-up rules (62 sites), which signoff judges on the five-row test
 structure fev_taprows, with two planted tap faults.
 The balance, skew and arbiter testbenches hold the cells to the rise/fall
@@ -41,7 +42,7 @@ The two set-up commands are listed below.
 
 | Command | What it does |
 |---------|--------------|
-| `make` | builds every cell from source into build/ (GDS, LEF, flat .mag), extracts it with `signoff extract`, characterises it in ngspice and writes Liberty and Verilog, all in parallel on every core, then places and routes fev_shuttle with OpenROAD-flow-scripts into build/block/ and writes doc/reports/block.md |
+| `make` | builds every cell from source into build/ (GDS, LEF, flat .mag), extracts it with `signoff extract`, characterises it in ngspice and writes Liberty and Verilog, all in parallel on every core, then places and routes fev_shuttle with OpenROAD-flow-scripts into build/block/ and writes doc/reports/block.md and doc/reports/block_timing.md |
 | `make test` | runs pytest, then `signoff run signoff/fevrin.toml`, then writes doc/reports/balance.md from that run |
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and
