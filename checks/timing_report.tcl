@@ -24,6 +24,20 @@ proc fev::timing::is_number {value} {
     regexp "^$number\$" $value
 }
 
+# Numbered lines of a report, without blank and comment lines
+proc fev::timing::report_lines {path what} {
+    set lines {}
+    set line_number 0
+    foreach line [split [fev::common::read_file $path $what {FEV TIMING}] \n] {
+        incr line_number
+        set trimmed [string trim $line]
+        if {$trimmed ne "" && [string index $trimmed 0] ne "#"} {
+            lappend lines [list $line_number $line]
+        }
+    }
+    return $lines
+}
+
 #------------------------------------------------------------------------------
 # Figures
 #------------------------------------------------------------------------------
@@ -32,12 +46,8 @@ proc fev::timing::is_number {value} {
 proc fev::timing::read_figures {path} {
     variable untimed
     set figures {}
-    set line_number 0
-    foreach line [split [fev::common::read_file $path "STA figures" {FEV TIMING}] \n] {
-        incr line_number
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach entry [report_lines $path "STA figures"] {
+        lassign $entry line_number line
         if {![regexp {^(\w+) (\S+)$} $line -> key value]} {
             fail "$path line $line_number: unreadable line: $line"
         }
@@ -176,11 +186,10 @@ proc fev::timing::worst_path {paths figures} {
 proc fev::timing::read_pulses {path} {
     variable rounding
     set rows {}
-    set line_number 0
-    foreach line [split [fev::common::read_file $path "pulse-width report" {FEV TIMING}] \n] {
-        incr line_number
+    foreach entry [report_lines $path "pulse-width report"] {
+        lassign $entry line_number line
         set trimmed [string trim $line]
-        if {$trimmed eq "" || [regexp {^(#|Required|Pin|-+$)} $trimmed]} {
+        if {[regexp {^(Required|Pin|-+$)} $trimmed]} {
             continue
         }
         if {![regexp {^(\S+) \((high|low)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$} $trimmed \
@@ -211,13 +220,9 @@ proc fev::timing::read_pulses {path} {
 # report_arrival, whose lines give rise and fall arrivals as min:max
 proc fev::timing::read_race {path} {
     set latest ""
-    set line_number 0
-    foreach line [split [fev::common::read_file $path "race arrival report" {FEV TIMING}] \n] {
-        incr line_number
+    foreach entry [report_lines $path "race arrival report"] {
+        lassign $entry line_number line
         set trimmed [string trim $line]
-        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
-            continue
-        }
         if {![regexp {^\(\S+ [\^v]\) r (\S+):(\S+) f (\S+):(\S+)$} $trimmed -> rise_min rise_max fall_min fall_max]} {
             fail "$path line $line_number: unreadable line: $trimmed"
         }
