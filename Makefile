@@ -146,14 +146,21 @@ $(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(CELLS:%=$(BUILD)/gds/%.gds)
 STAGE_BUDGET_AF := 28
 TECH_LEF        := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
-doc/reports/block.md: $(BLOCK_DIR)/6_final.gds checks/block_extract.tcl checks/block_report.tcl
-	rm -rf $(BLOCK_DIR)/extract
+# OpenRCX gives the figures that are judged, and Magic extracts the same
+# routed wires a second time from the DEF to check them.
+doc/reports/block.md: $(BLOCK_DIR)/6_final.gds checks/block_extract.tcl checks/block_magic.tcl \
+        checks/block_report.tcl
+	rm -rf $(BLOCK_DIR)/extract $(BLOCK_DIR)/magic
 	FEV_ODB=$(BLOCK_DIR)/6_final.odb FEV_OUTPUT=$(BLOCK_DIR)/extract \
 	    openroad -exit -no_init -no_splash checks/block_extract.tcl > $(BUILD)/block_extract.log 2>&1 \
 	    || { tail -20 $(BUILD)/block_extract.log; exit 1; }
+	FEV_DEF=$(BLOCK_DIR)/6_final.def FEV_TECH_LEF=$(TECH_LEF) \
+	    FEV_OUTPUT=$(BLOCK_DIR)/magic magic -dnull -noconsole -T $(TECH) checks/block_magic.tcl \
+	    > $(BUILD)/block_magic.log 2>&1 < /dev/null || { tail -20 $(BUILD)/block_magic.log; exit 1; }
+	test -s $(BLOCK_DIR)/magic/fev_shuttle.ext
 	tclsh checks/block_report.tcl $(BUILD)/block/extract/connectivity.txt \
-	    $(BUILD)/block/extract/fev_shuttle.spef $(TECH_LEF) $(STAGE_BUDGET_AF) $@ \
-	    > $(BUILD)/stage_misses.txt
+	    $(BUILD)/block/extract/fev_shuttle.spef $(BUILD)/block/magic/fev_shuttle.ext \
+	    $(STAGE_BUDGET_AF) $@ > $(BUILD)/stage_misses.txt
 
 # The routed block is timed at the slow corner on its extracted parasitics.
 doc/reports/block_timing.md: doc/reports/block.md checks/block_sta.tcl checks/timing_report.tcl \

@@ -5,7 +5,6 @@
 namespace eval fev::extract {
     variable generator  checks/block_extract.tcl
     variable chain_pins {fev_pufsw_1 {IT IB C OT OB} fev_arb_1 {T B Q QN}}
-    variable wire_pins  {IT IB OT OB T B}
 }
 
 proc fev::extract::fail {message} {
@@ -25,41 +24,6 @@ proc fev::extract::setting {name {default ""}} {
 
 proc fev::extract::microns {value dbu} {
     format %.4f [expr {double($value) / $dbu}]
-}
-
-#------------------------------------------------------------------------------
-# Routed length
-#------------------------------------------------------------------------------
-
-# Centre-line length of a net's wire on each layer, in um. A via shape sits
-# on the point of the segment before it, so it adds no length.
-proc fev::extract::wire_lengths {net dbu} {
-    set lengths {}
-    set wire [$net getWire]
-    if {$wire eq "NULL" || $wire eq ""} {
-        return $lengths
-    }
-    set paths [odb::dbWirePathItr]
-    set path [odb::dbWirePath]
-    set shape [odb::dbWirePathShape]
-    $paths begin $wire
-    while {[$paths getNextPath $path]} {
-        set last [$path cget -point]
-        while {[$paths getNextShape $shape]} {
-            set point [$shape cget -point]
-            set layer [[$shape cget -layer] getName]
-            set step [expr {abs([$point getX] - [$last getX]) + abs([$point getY] - [$last getY])}]
-            if {![[$shape cget -shape] isVia] && $step > 0} {
-                dict incr lengths $layer $step
-            }
-            set last $point
-        }
-    }
-    set result {}
-    dict for {layer length} $lengths {
-        dict set result $layer [microns $length $dbu]
-    }
-    return $result
 }
 
 #------------------------------------------------------------------------------
@@ -119,7 +83,7 @@ foreach name [lsort [dict keys $counts]] {
 }
 
 # Chain instances and their nets
-set chain_nets {}
+set chain_count 0
 set capture_nets {}
 foreach instance [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} \
         [$block getInsts]] {
@@ -139,14 +103,12 @@ foreach instance [lsort -command {apply {{a b} {string compare [$a getName] [$b 
             continue
         }
         lappend pins $pin [$net getName]
-        if {$pin in $fev::extract::wire_pins} {
-            dict set chain_nets [$net getName] $net
-        }
         if {$master eq "fev_arb_1" && $pin in {Q QN}} {
             lappend capture_nets $net
         }
     }
     lappend lines [list instance [$instance getName] $master $pins]
+    incr chain_count
 }
 
 # Loads of the arbiter's outputs, each with the pin it is reached on
@@ -160,15 +122,8 @@ foreach net $capture_nets {
         }
     }
 }
-if {![dict size $chain_nets]} {
+if {!$chain_count} {
     fev::extract::fail "$design holds no fev_pufsw_1 or fev_arb_1"
-}
-
-# Routed length per layer
-foreach name [lsort [dict keys $chain_nets]] {
-    dict for {layer length} [fev::extract::wire_lengths [dict get $chain_nets $name] $dbu] {
-        lappend lines [list wire $name $layer $length]
-    }
 }
 
 set dump_path [file join $output connectivity.txt]

@@ -11,9 +11,11 @@ namespace eval fev::block {
     variable arbiter      fev_arb_1
     variable number       {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable units        {FF 1e-15 PF 1e-12 NF 1e-9 UF 1e-6 F 1.0}
-    # The hand figure leaves out vias and coupling, so only a factor of 2 is
-    # taken as a sign of a unit or layer error.
-    variable agreement    {0.5 2.0}
+    # OpenRCX over Magic for each stage net. The window is a factor of 1.42
+    # either way about 0.81, the middle of the ratios seen on plain met2
+    # wires (1.07) and on the block's stage nets (0.66 to 0.80), so a factor
+    # of 2 on any of them falls outside.
+    variable agreement    {0.57 1.15}
     variable pin_cap_none 0
 }
 
@@ -49,7 +51,7 @@ proc fev::block::plain {name} {
 #------------------------------------------------------------------------------
 
 proc fev::block::read_dump {path} {
-    set dump [dict create die {} core {} masters {} instances {} wires {}]
+    set dump [dict create die {} core {} masters {} instances {}]
     set line_number 0
     foreach line [split [read_file $path "connectivity dump"] \n] {
         incr line_number
@@ -95,14 +97,6 @@ proc fev::block::read_dump {path} {
                     fail "$path line $line_number: instance $name is listed twice"
                 }
                 dict set dump instances $name [dict create master $master pins $pins]
-            }
-            wire {
-                if {[llength $fields] != 3} {
-                    fail "$path line $line_number: wire takes a net, a layer and a length"
-                }
-                lassign $fields net layer length
-                numbers $path $line_number [list $length]
-                dict set dump wires [plain $net] $layer $length
             }
             default {
                 fail "$path line $line_number: unknown record '$keyword'"
@@ -365,80 +359,127 @@ proc fev::block::capacitance {totals net} {
 }
 
 #------------------------------------------------------------------------------
-# Technology LEF
+# Magic extraction
 #------------------------------------------------------------------------------
 
-# Width, area capacitance (pF/um2) and edge capacitance (pF/um) of each
-# routing layer.
-proc fev::block::read_lef {path} {
-    set layers {}
-    set layer ""
-    set routing 0
-    set line_number 0
-    foreach line [split [read_file $path "technology LEF"] \n] {
-        incr line_number
-        set words [regexp -all -inline {\S+} [regsub {#.*$} $line ""]]
-        if {![llength $words]} {
-            continue
-        }
-        # The spacing table repeats WIDTH with two values, so only the
-        # one-value form is the layer's width.
-        switch -regexp -- [join $words] {
-            {^LAYER \S+$} {
-                set layer [lindex $words 1]
-                set routing 0
-                set values {}
-            }
-            {^END \S+$} {
-                if {$layer ne "" && [lindex $words 1] eq $layer} {
-                    if {$routing} {
-                        dict set layers $layer $values
-                    }
-                    set layer ""
-                }
-            }
-            {^TYPE ROUTING ;$} {
-                set routing 1
-            }
-            {^(WIDTH|EDGECAPACITANCE|CAPACITANCE CPERSQDIST) \S+ ;$} {
-                if {$layer eq ""} {
-                    continue
-                }
-                set value [lindex $words end-1]
-                if {![is_number $value]} {
-                    fail "$path line $line_number: '$value' is not a number"
-                }
-                dict set values [lindex $words 0] $value
-            }
-        }
+# Union-find root of a node name
+proc fev::block::root_of {parents name} {
+    while {[dict exists $parents $name] && [dict get $parents $name] ne $name} {
+        set name [dict get $parents $name]
     }
-    if {![dict size $layers]} {
-        fail "$path holds no routing layer"
-    }
-    return $layers
+    return $name
 }
 
-# Area plus two edges along the routed length of each layer, in farads
-proc fev::block::hand_capacitance {layers lengths path} {
-    set rows {}
-    set total 0.0
-    dict for {layer length} $lengths {
-        if {![dict exists $layers $layer]} {
-            fail "$path has no routing layer $layer"
+proc fev::block::accumulate {name key value} {
+    upvar 1 $name sums
+    set sum [expr {[dict exists $sums $key] ? [dict get $sums $key] : 0.0}]
+    dict set sums $key [expr {$sum + $value}]
+}
+
+# Total capacitance in farads of each electrical node of a Magic .ext file,
+# keyed by every plain name that the node goes by. A node's total is its own
+# capacitance, the merge corrections and every coupling to another node.
+proc fev::block::read_ext {path} {
+    set text [read_file $path "Magic extraction"]
+    set scale ""
+    set own {}
+    set merges {}
+    set couplings {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
         }
-        foreach key {WIDTH CAPACITANCE EDGECAPACITANCE} {
-            if {![dict exists $layers $layer $key]} {
-                fail "$path gives no $key for $layer"
+        if {![string is list $line]} {
+            fail "$path line $line_number is garbled: $line"
+        }
+        set fields [lassign $line keyword]
+        switch -- $keyword {
+            timestamp - version - tech - style - resistclasses - use - port - substrate -
+            equiv - attr - killnode - distance - resist - device - fet {
+            }
+            scale {
+                if {[llength $fields] != 3} {
+                    fail "$path line $line_number: garbled scale: $line"
+                }
+                numbers $path $line_number $fields
+                set scale [lindex $fields 1]
+            }
+            node {
+                if {[llength $fields] < 5} {
+                    fail "$path line $line_number: garbled node: $line"
+                }
+                lassign $fields name resistance value
+                numbers $path $line_number [list $resistance $value]
+                dict set own [plain $name] $value
+            }
+            merge {
+                if {[llength $fields] != 2 && [llength $fields] < 3} {
+                    fail "$path line $line_number: garbled merge: $line"
+                }
+                set value [expr {[llength $fields] > 2 ? [lindex $fields 2] : 0}]
+                numbers $path $line_number [list $value]
+                lappend merges [list [plain [lindex $fields 0]] [plain [lindex $fields 1]] $value]
+            }
+            cap {
+                if {[llength $fields] != 3} {
+                    fail "$path line $line_number: garbled cap: $line"
+                }
+                numbers $path $line_number [lrange $fields 2 2]
+                lappend couplings [list [plain [lindex $fields 0]] [plain [lindex $fields 1]] \
+                    [lindex $fields 2]]
+            }
+            default {
+                fail "$path line $line_number: unknown record '$keyword'"
             }
         }
-        set width [dict get $layers $layer WIDTH]
-        set area [dict get $layers $layer CAPACITANCE]
-        set edge [dict get $layers $layer EDGECAPACITANCE]
-        set value [expr {$length * ($width * $area + 2.0 * $edge) * 1e-12}]
-        lappend rows [list $layer $length $width $area $edge $value]
-        set total [expr {$total + $value}]
     }
-    return [list $total $rows]
+    if {$scale eq ""} {
+        fail "$path has no scale record"
+    }
+    if {![dict size $own]} {
+        fail "$path holds no node"
+    }
+
+    # Names joined by merge records are one node
+    set parents {}
+    foreach merge $merges {
+        lassign $merge first second
+        foreach name [list $first $second] {
+            if {![dict exists $parents $name]} {
+                dict set parents $name $name
+            }
+        }
+        dict set parents [root_of $parents $first] [root_of $parents $second]
+    }
+    set sums {}
+    dict for {name value} $own {
+        accumulate sums [root_of $parents $name] $value
+    }
+    foreach merge $merges {
+        lassign $merge first second value
+        accumulate sums [root_of $parents $first] $value
+    }
+    foreach coupling $couplings {
+        lassign $coupling first second value
+        set nodes [list [root_of $parents $first] [root_of $parents $second]]
+        if {[lindex $nodes 0] ne [lindex $nodes 1]} {
+            foreach node $nodes {
+                accumulate sums $node $value
+            }
+        }
+    }
+
+    set totals {}
+    foreach name [lsort -unique [concat [dict keys $own] [dict keys $parents]]] {
+        set node [root_of $parents $name]
+        if {[dict exists $sums $node]} {
+            dict set totals $name [expr {[dict get $sums $node] * $scale * 1e-18}]
+        }
+    }
+    return $totals
 }
 
 #------------------------------------------------------------------------------
@@ -485,14 +526,16 @@ proc fev::block::area_rows {dump} {
     return [list $die $core $cells $fill $rows]
 }
 
-proc fev::block::document {arguments dump chain totals layers budget hand} {
+proc fev::block::document {arguments dump chain totals budget second} {
     variable generator
     variable switch
     variable arbiter
     variable agreement
-    lassign $arguments dump_path spef_path lef_path
+    variable root
+    lassign [lmap argument $arguments {fev::common::display_path $root $argument}] \
+        dump_path spef_path ext_path
 
-    set command "tclsh $generator [join $arguments]"
+    set command "tclsh $generator [fev::common::display_command $root $arguments]"
     set stages [dict get $chain stages]
     set count [llength $stages]
     set budget_text [format %g $budget]
@@ -509,8 +552,7 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
         the *D_NET totals of the SPEF $spef_path, which include coupling capacitance.\
         [expr {$fev::block::pin_cap_none ? "Its header states PIN_CAP NONE, so pin\
         capacitance is not included." : "Its header does not state PIN_CAP NONE, so pin\
-        capacitance may be included."}] Connectivity and routed lengths are read from\
-        $dump_path."
+        capacitance may be included."}] Connectivity is read from $dump_path."
 
     # Stage table
     set rows {}
@@ -587,34 +629,33 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
     lappend text "" "The two nets differ by [format %.1f [expr {abs($q - $qn) * 1e18}]] aF, and\
         [expr {$q > $qn ? "Q" : $q < $qn ? "QN" : "neither"}] is the heavier."
 
-    # Hand calculation
-    lassign $hand net extracted estimate parts
-    set ratio [expr {$extracted / $estimate}]
+    # Second extraction
     lassign $agreement low high
-    set agrees [expr {$ratio >= $low && $ratio <= $high}]
-    lappend text "" "## 5. Hand calculation" ""
-    lappend text "The capacitance of stage net $net is estimated below from its routed length\
-        on each layer and the per-micron values of $lef_path, as the area term over the wire\
-        width plus two edges. Vias, pins and coupling to neighbours are left out, so the\
-        estimate can only agree roughly with the extracted figure."
+    lappend text "" "## 5. Second extraction" ""
+    lappend text "Every stage net was extracted a second time by Magic from the routed DEF,\
+        with the same routed wires, vias and power straps and no cell, and the total of each\
+        net's node in $ext_path (its own capacitance and its couplings to other nodes) is\
+        compared below with OpenRCX's. The two tools use different models, Magic those of the\
+        kit's tech file and OpenRCX the pattern rules of the sky130hs platform, and their\
+        figures differ by the kind of net. On the plain met2 wires of the routed column in\
+        the test suite OpenRCX gives 1.07 times Magic's figure, and on this block's stage\
+        nets, which also hold via stacks down to the cells' pins, 0.66 to 0.80. OpenRCX's\
+        figure must lie between $low and $high times Magic's, a factor of\
+        [format %.2f [expr {sqrt($high / $low)}]] either way about\
+        [format %.2f [expr {sqrt($high * $low)}]], the middle of those ratios. A halved or\
+        doubled extraction falls outside the bound on every net whose true ratio lies between\
+        [format %.3f [expr {$high / 2}]] and [format %.3f [expr {$low * 2}]]."
     set lines {}
-    foreach part $parts {
-        lassign $part layer length width area edge value
-        lappend lines [list $layer [format %.3f $length] $width $area $edge [attofarads $value]]
+    foreach row $second {
+        lassign $row net openrcx magic ratio
+        lappend lines [list $net [attofarads $openrcx] [attofarads $magic] [format %.3f $ratio] \
+            [expr {$ratio > $low && $ratio <= $high ? "within" : "outside"}]]
     }
-    lappend text "" [fev::common::table {Layer {Length (um)} {Width (um)} {Area (pF/um2)} {Edge (pF/um)} \
-        {C (aF)}} $lines {1 2 3 4 5}]
-    lappend text "" "The estimate is compared with the extracted total below."
-    lappend text "" [fev::common::table {Net {Estimate (aF)} {Extracted (aF)} {Extracted / estimate}} \
-        [list [list $net [attofarads $estimate] [attofarads $extracted] [format %.2f $ratio]]] \
-        {1 2 3}]
-    if {$agrees} {
-        lappend text "" "The ratio lies between $low and $high, so no unit or layer error of\
-            a factor of 2 is seen."
-    } else {
-        lappend text "" "The ratio lies outside $low to $high, which points at a unit or layer\
-            error in the extraction or in this report."
-    }
+    set ratios [lmap row $second {lindex $row 3}]
+    lappend text "" [fev::common::table {Net {OpenRCX (aF)} {Magic (aF)} {OpenRCX / Magic} Verdict} \
+        $lines {1 2 3}]
+    lappend text "" "The ratio runs from [format %.3f [tcl::mathfunc::min {*}$ratios]] to\
+        [format %.3f [tcl::mathfunc::max {*}$ratios]] over the [llength $second] stage nets."
 
     # Area
     lassign [area_rows $dump] die core cells fill rows
@@ -630,24 +671,39 @@ proc fev::block::document {arguments dump chain totals layers budget hand} {
     lappend text "" "The instances are counted below by master."
     lappend text "" [fev::common::table {Master Class Count {Area (um2)}} $rows {2 3}]
 
-    return [list "[join $text \n]\n" $over $agrees $ratio]
+    return [list "[join $text \n]\n" $over]
 }
 
-# The first stage net with routed wire, to compare with a hand figure
-proc fev::block::hand_net {dump chain totals layers lef_path} {
+# OpenRCX and Magic totals of every stage net with their ratio. A net whose
+# ratio lies outside the bound fails the report.
+proc fev::block::second_extraction {chain totals magic path} {
+    variable agreement
+    lassign $agreement low high
+    set rows {}
+    set outside {}
     foreach stage [dict get $chain stages] {
         foreach side {top bottom} {
             set net [dict get $stage $side]
-            if {[dict exists $dump wires $net]} {
-                lassign [hand_capacitance $layers [dict get $dump wires $net] $lef_path] \
-                    estimate parts
-                if {$estimate > 0} {
-                    return [list $net [capacitance $totals $net] $estimate $parts]
-                }
+            if {![dict exists $magic $net]} {
+                fail "the Magic extraction $path has no node $net"
+            }
+            set second [dict get $magic $net]
+            if {$second <= 0} {
+                fail "the Magic extraction gives $net no positive capacitance"
+            }
+            set first [capacitance $totals $net]
+            set ratio [expr {$first / $second}]
+            lappend rows [list $net $first $second $ratio]
+            if {!($ratio > $low && $ratio <= $high)} {
+                lappend outside "$net [format %.3f $ratio]"
             }
         }
     }
-    fail "the dump gives no routed length for any stage net, so no hand figure can be made"
+    if {[llength $outside]} {
+        fail "OpenRCX over Magic lies outside $low to $high on [llength $outside] stage nets\
+            ([join $outside {, }]), which points at a unit or scale error in one extraction"
+    }
+    return $rows
 }
 
 #------------------------------------------------------------------------------
@@ -656,21 +712,21 @@ proc fev::block::hand_net {dump chain totals layers lef_path} {
 
 proc fev::block::main {arguments} {
     if {[llength $arguments] != 5} {
-        puts stderr "usage: tclsh checks/block_report.tcl DUMP SPEF TECH_LEF BUDGET_AF OUTPUT_MD"
+        puts stderr "usage: tclsh checks/block_report.tcl DUMP SPEF MAGIC_EXT BUDGET_AF OUTPUT_MD"
         exit 2
     }
-    lassign $arguments dump_path spef_path lef_path budget output
+    lassign $arguments dump_path spef_path ext_path budget output
     if {![is_number $budget] || $budget <= 0} {
         fail "the budget '$budget' is not a positive number of aF"
     }
 
     set dump [read_dump $dump_path]
     set totals [read_spef $spef_path]
-    set layers [read_lef $lef_path]
+    set magic [read_ext $ext_path]
     set chain [chain $dump]
-    set hand [hand_net $dump $chain $totals $layers $lef_path]
+    set second [second_extraction $chain $totals $magic $ext_path]
 
-    lassign [document $arguments $dump $chain $totals $layers $budget $hand] text over agrees ratio
+    lassign [document $arguments $dump $chain $totals $budget $second] text over
     file mkdir [file dirname $output]
     set handle [open $output.part w]
     puts -nonewline $handle $text
@@ -685,9 +741,6 @@ proc fev::block::main {arguments} {
         }
     } else {
         puts "Stages over the $budget aF budget: none"
-    }
-    if {!$agrees} {
-        puts "Hand calculation: extracted over estimate is [format %.2f $ratio]"
     }
 }
 

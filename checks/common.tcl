@@ -64,6 +64,32 @@ proc fev::common::commit {root} {
     return "commit $hash"
 }
 
+# An absolute path as a report names it: kit files from $PDK_ROOT and project
+# files from the project's root, so that a report reads the same on every
+# machine. Relative paths are left as they are.
+proc fev::common::display_path {root path} {
+    if {[file pathtype $path] ne "absolute"} {
+        return $path
+    }
+    set full [file normalize $path]
+    set bases {}
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        lappend bases [file normalize $::env(PDK_ROOT)] {$PDK_ROOT/}
+    }
+    lappend bases [file normalize $root] ""
+    foreach {base prefix} $bases {
+        if {[string first $base/ $full] == 0} {
+            return $prefix[string range $full [string length $base/] end]
+        }
+    }
+    return $path
+}
+
+# Every absolute path of a command line as a report names it
+proc fev::common::display_command {root words} {
+    join [lmap word $words {display_path $root $word}]
+}
+
 # Run a check's main procedure: an error it raises with its own error code
 # is the check's message, any other is an internal error. Either exits 1.
 proc fev::common::run {tag errorcode main arguments} {

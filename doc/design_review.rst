@@ -11,7 +11,8 @@ simulated. Rows 17 to 19 were found while building the library. Rows 20 to
 cells were built, that the balance benches and the redrawn switch answer.
 Rows 25 to 28 were found while building the platform and the routed block,
 row 29 is the review's finding on the tap-pitch test rows, and row 30 was
-found in the routed block. A
+found in the routed block. Row 31 was found at the review of the routed
+block's report. A
 row whose cover belongs to a part not built yet says so and stays open,
 with its row in signoff/pending.
 
@@ -237,8 +238,8 @@ The findings are listed below.
        specification states the wire budget it gives
      - the skew bench (signoff spec) and doc/reports/balance.md; make block
        writes each stage's two extracted net capacitances against 28 aF in
-       doc/reports/block.md, with one net checked by hand from the
-       technology LEF (ratio 1.34)
+       doc/reports/block.md, with every stage net checked against a second
+       extraction (row 31)
    * - 25
      - a block placed and routed without fill cells fails signoff's routed
        check at empty sites (nwell.2a, nwell.1, psdm.1, psdm.2 between cells,
@@ -301,3 +302,18 @@ The findings are listed below.
        flops and their drivers, so the wires still arrive from one side
      - doc/reports/block.md from make block lists the three stages (pending
        block:stage_4, block:stage_8, block:stage_12)
+   * - 31
+     - the block report checked one stage net against a hand figure from
+       the technology LEF that left out vias and coupling, and accepted an
+       extracted figure from 0.5 to 2.0 times it, so an extraction that
+       halved every capacitance (ratio 0.73) would have passed
+     - high
+     - Magic extracts the block's routed wires a second time from the DEF,
+       and every stage net's OpenRCX figure must lie between 0.57 and 1.15
+       times Magic's, a bound that puts a halved or doubled extraction
+       outside it
+     - make block writes the comparison in doc/reports/block.md (stage nets
+       0.66 to 0.80); tests/test_block_report.py:
+       test_scaled_routed_extraction_fails (the routed block's SPEF halved
+       and doubled, both fail), test_scaled_synthetic_extraction_fails,
+       test_just_past_each_bound and test_open_route_fails_the_second_extraction

@@ -453,9 +453,10 @@ on track a and OT leaves on b, and in an R0 row the other way round. In the
 routed block every one of the 16 stage pairs is then a mirrored pair of
 straight met2 wires with four vias each (build/block/stage_nets.md).
 doc/reports/block.md gives each stage's two extracted net capacitances
-against the wire budget of section 7.2 (28 aF), with a hand calculation of
-one net from the technology LEF, and make block prints the stages over
-budget. The launch buffer is placed with the one access point of its
+against the wire budget of section 7.2 (28 aF), and make block prints the
+stages over budget. Magic extracts the routed wires a second time from the
+DEF, and every stage net's OpenRCX figure must lie between 0.57 and 1.15
+times Magic's, or make block fails. The launch buffer is placed with the one access point of its
 output on the axis, so the launch net splits there into two mirrored
 branches to IT and IB of stage 0.
 

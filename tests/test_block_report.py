@@ -14,17 +14,14 @@ from conftest import ROOT
 REPORT = ROOT / "checks" / "block_report.tcl"
 EXTRACT = ROOT / "checks" / "block_extract.tcl"
 CASES = ROOT / "tests" / "cases" / "block_report"
-TECH_LEF = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+ROUTED = CASES / "routed"
+TECH_LEF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
+                        "libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
+MAGIC = ROOT / "checks" / "block_magic.tcl"
+TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
+                    "libs.tech", "magic", f"{os.environ.get('PDK', 'sky130A')}.tech")
 BUDGET = 28.0
 CHAIN = ["sw_d", "sw_b", "sw_a", "sw_c"]
-
-# met2 values of the technology LEF, per um of length
-MET2_WIDTH = 0.14
-MET2_AREA = 16.9423e-6
-MET2_EDGE = 37.759e-6
-MET1_WIDTH = 0.14
-MET1_AREA = 25.7784e-6
-MET1_EDGE = 40.567e-6
 
 
 #------------------------------------------------------------------------------
@@ -35,6 +32,15 @@ MET1_EDGE = 40.567e-6
 def case(tmp_path):
     shutil.copy(CASES / "dump.txt", tmp_path / "dump.txt")
     shutil.copy(CASES / "spef.txt", tmp_path / "chain.spef")
+    shutil.copy(CASES / "ext.txt", tmp_path / "chain.ext")
+    return tmp_path
+
+
+@pytest.fixture
+def routed(tmp_path):
+    shutil.copy(ROUTED / "dump.txt", tmp_path / "dump.txt")
+    shutil.copy(ROUTED / "spef.txt", tmp_path / "chain.spef")
+    shutil.copy(ROUTED / "ext.txt", tmp_path / "chain.ext")
     return tmp_path
 
 
@@ -69,10 +75,27 @@ def femtofarads(case):
     path.write_text("\n".join(lines) + "\n")
 
 
-def report(case, dump=None, spef=None, lef=TECH_LEF, budget=BUDGET):
+def scale_spef(case, factor):
+    """Scale every capacitance of the SPEF, totals and CAP lines alike."""
+    path = case / "chain.spef"
+    lines = []
+    section = ""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("*"):
+            section = words[0]
+        if words and words[0] == "*D_NET":
+            line = f"{words[0]} {words[1]} {float(words[2]) * factor:.9g}"
+        elif section == "*CAP" and len(words) in (3, 4):
+            line = " ".join(words[:-1] + [f"{float(words[-1]) * factor:.9g}"])
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def report(case, dump=None, spef=None, ext=None, budget=BUDGET):
     output = case / "reports" / "block.md"
-    arguments = [str(dump or case / "dump.txt"), str(spef or case / "chain.spef"), str(lef),
-                 f"{budget:g}", str(output)]
+    arguments = [str(dump or case / "dump.txt"), str(spef or case / "chain.spef"),
+                 str(ext or case / "chain.ext"), f"{budget:g}", str(output)]
     result = subprocess.run(["tclsh", str(REPORT), *arguments], text=True, capture_output=True,
                             cwd=ROOT, timeout=60)
     result.text = output.read_text() if output.is_file() else None
@@ -163,6 +186,7 @@ def test_same_difference_in_both_orders(case, tmp_path_factory):
         folder = tmp_path_factory.mktemp("order")
         shutil.copy(case / "dump.txt", folder / "dump.txt")
         shutil.copy(case / "chain.spef", folder / "chain.spef")
+        shutil.copy(case / "chain.ext", folder / "chain.ext")
         set_capacitance(folder, heavy, 797.3)
         set_capacitance(folder, light, 763.1)
         differences.append(stages(written(folder).text)["sw_a"][6])
@@ -196,35 +220,72 @@ def test_picofarads_and_femtofarads_agree(case):
     assert stages(femto)["sw_a"][5] == "801.5"
 
 
-def test_hand_calculation_of_met2(case):
-    expected = 10.0 * (MET2_WIDTH * MET2_AREA + 2 * MET2_EDGE) * 1e6
-    assert expected == pytest.approx(778.899, abs=1e-3)
-    result = written(case)
-    layers = table(result.text, "Hand calculation")
-    assert layers == [["met2", "10.000", "0.14", "16.9423E-6", "37.759E-6", f"{expected:.1f}"]]
-    summary = re.search(r"^\| n0t +\| +(\S+) \| +(\S+) \| +(\S+) \|$", result.text, flags=re.M)
-    assert summary, result.text
-    assert float(summary.group(1)) == pytest.approx(expected, abs=0.05)
-    assert float(summary.group(2)) == 780.0
-    assert float(summary.group(3)) == pytest.approx(780.0 / expected, abs=0.005)
+#------------------------------------------------------------------------------
+# Second extraction
+#------------------------------------------------------------------------------
+
+def second(text):
+    return {row[0]: row for row in table(text, "Second extraction")}
 
 
-def test_hand_calculation_adds_layers(case):
-    edit(case / "dump.txt", "wire n0t met2 10.0000", "wire n0t met2 10.0000\nwire n0t met1 2.5000")
-    met2 = 10.0 * (MET2_WIDTH * MET2_AREA + 2 * MET2_EDGE) * 1e6
-    met1 = 2.5 * (MET1_WIDTH * MET1_AREA + 2 * MET1_EDGE) * 1e6
-    result = written(case)
-    layers = {row[0]: float(row[5]) for row in table(result.text, "Hand calculation")}
-    assert layers == {"met2": pytest.approx(met2, abs=0.05), "met1": pytest.approx(met1, abs=0.05)}
-    summary = re.search(r"^\| n0t +\| +(\S+) \|", result.text, flags=re.M)
-    assert float(summary.group(1)) == pytest.approx(met1 + met2, abs=0.05)
+def test_second_extraction_of_every_stage_net(case):
+    rows = second(written(case).text)
+    assert sorted(rows) == sorted(f"n{index}{side}" for index in range(4) for side in "tb")
+    assert all(row[1:] == ["780.0", "1040.0", "0.750", "within"] for row in rows.values())
 
 
-def test_hand_calculation_off_by_a_factor_of_two(case):
-    edit(case / "dump.txt", "wire n0t met2 10.0000", "wire n0t met2 4.0000")
-    result = written(case)
-    assert "outside 0.5 to 2.0" in result.text
-    assert "Hand calculation: extracted over estimate is 2.50" in result.stdout
+def test_merged_names_are_one_node(case):
+    """n1t is three names joined by merges, one with a correction, and a
+    coupling between two of its own names does not count."""
+    assert second(written(case).text)["n1t"][2] == "1040.0"
+    edit(case / "chain.ext", 'merge "sw_a/IT" "sw_b/OT" -60', 'merge "sw_a/IT" "sw_b/OT" 0')
+    assert second(written(case).text)["n1t"][2] == "1100.0"
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.152, False), (1.148, True), (0.572, True),
+                                            (0.568, False)])
+def test_just_past_each_bound(case, ratio, passes):
+    set_capacitance(case, "n2b", 1040.0 * ratio)
+    result = report(case)
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert second(result.text)["n2b"][3] == f"{ratio:.3f}"
+    else:
+        assert result.returncode == 1 and result.text is None
+        assert f"outside 0.57 to 1.15 on 1 stage nets (n2b {ratio:.3f})" in result.stderr
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_scaled_synthetic_extraction_fails(case, factor):
+    scale_spef(case, factor)
+    failed(case, "outside 0.57 to 1.15 on 8 stage nets")
+
+
+def test_magic_capacitance_scale_is_read(case):
+    edit(case / "chain.ext", "scale 1000 1 1e+06", "scale 1000 2 1e+06")
+    failed(case, "n0t 0.375")
+
+
+def test_routed_block_passes(routed):
+    rows = second(written(routed).text)
+    assert len(rows) == 32
+    ratios = [float(row[3]) for row in rows.values()]
+    assert 0.65 < min(ratios) and max(ratios) < 0.81
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_scaled_routed_extraction_fails(routed, factor):
+    scale_spef(routed, factor)
+    message = failed(routed, "outside 0.57 to 1.15 on 32 stage nets")
+    assert "top[1] " in message
+
+
+def test_scaled_spef_keeps_the_stage_table(routed):
+    """The scaling helper scales totals, so the stage table follows it."""
+    before = stages(written(routed).text)["chain[0].switch"][3]
+    scale_spef(routed, 0.9)
+    after = stages(written(routed).text)["chain[0].switch"][3]
+    assert float(after) == pytest.approx(0.9 * float(before), abs=0.1)
 
 
 def test_pin_capacitance_stated(case):
@@ -265,8 +326,23 @@ def test_missing_spef(case):
     failed(case, "no SPEF", spef=case / "absent.spef")
 
 
-def test_missing_lef(case):
-    failed(case, "no technology LEF", lef=case / "absent.tlef")
+def test_missing_magic_extraction(case):
+    failed(case, "no Magic extraction", ext=case / "absent.ext")
+
+
+@pytest.mark.parametrize("old, new, phrase", [
+    ('cap "n3t" "VPWR" 40', 'cap "n3t" "VPWR" forty', "'forty' is not a number"),
+    ('cap "n3t" "VPWR" 40', 'cap "n3t" 40', "garbled cap"),
+    ('node "n3b" 79 1040', 'nodes "n3b" 79 1040', "unknown record 'nodes'"),
+    ("scale 1000 1 1e+06", "scale 1000 1", "garbled scale"),
+    ("scale 1000 1 1e+06", "", "has no scale record"),
+    ('node "n3b" 79 1040 0 0 v0 0 0', 'node "n3b" 79 0 0 0 v0 0 0', "gives n3b no positive capacitance"),
+    ('node "n3b" 79 1040 0 0 v0 0 0', 'node "n3x" 79 1040 0 0 v0 0 0', "has no node n3b"),
+    ('node "n0t" 79 700 0 0 v0 0 0', 'node "n0t 79 700 0 0 v0 0 0', "is garbled"),
+])
+def test_garbled_magic_extraction(case, old, new, phrase):
+    edit(case / "chain.ext", old, new)
+    failed(case, phrase)
 
 
 @pytest.mark.parametrize("old, new, phrase", [
@@ -327,8 +403,9 @@ def test_capture_net_with_no_load(case):
 
 
 def test_garbled_dump(case):
-    edit(case / "dump.txt", "wire n1t met2 10.0000", "wire n1t met2 ten")
-    failed(case, "'ten' is not a number")
+    edit(case / "dump.txt", "master fev_buf_4   CORE        1  19.5360",
+         "master fev_buf_4   CORE        1  area")
+    failed(case, "'area' is not a number")
 
 
 @pytest.mark.parametrize("old, new, phrase", [
@@ -357,40 +434,65 @@ def test_bad_budget(case):
 # Extraction of a routed column
 #------------------------------------------------------------------------------
 
-def test_extract_routed_column(tmp_path):
-    """OpenROAD reads a small routed column, OpenRCX extracts it and the report reads the result."""
+def extract_column(folder, via):
+    """OpenROAD reads a small routed column, OpenRCX and Magic extract it, and
+    the report reads both. Without the via, chain[1].b's met1 end is left open."""
     assert shutil.which("openroad"), "openroad is not installed"
-    shutil.copy(CASES / "column_def.txt", tmp_path / "column.def")
+    assert shutil.which("magic"), "magic is not installed"
+    text = (CASES / "column_def.txt").read_text()
+    if via:
+        corner = "( 9360 11200 ) NEW met1"
+        assert text.count(corner) == 1
+        text = text.replace(corner, "( 9360 11200 ) M1M2_PR NEW met1")
+    (folder / "column.def").write_text(text)
     lefs = [TECH_LEF, ROOT / "lef" / "fev_site.lef"] + [
         ROOT / "lef" / f"{cell}.lef" for cell in ("fev_pufsw_1", "fev_arb_1", "fev_inv_1", "fev_fill_1", "fev_fill_2")]
-    script = tmp_path / "load.tcl"
+    script = folder / "load.tcl"
     script.write_text("".join(f"read_lef {{{path}}}\n" for path in lefs)
                       + "read_def column.def\nwrite_db column.odb\n")
     result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
-                            text=True, capture_output=True, cwd=tmp_path, timeout=120)
+                            text=True, capture_output=True, cwd=folder, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    environment = dict(os.environ, FEV_ODB=str(tmp_path / "column.odb"),
-                       FEV_OUTPUT=str(tmp_path / "extract"))
+    environment = dict(os.environ, FEV_ODB=str(folder / "column.odb"),
+                       FEV_OUTPUT=str(folder / "extract"))
     result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(EXTRACT)],
                             text=True, capture_output=True, cwd=ROOT, env=environment, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    dump = tmp_path / "extract" / "connectivity.txt"
-    spef = tmp_path / "extract" / "column.spef"
-    wires = re.findall(r"^wire (\S+) (\S+) (\S+)$", dump.read_text(), flags=re.M)
-    assert ("{chain\\[1\\].b}", "met2", "5.5000") in wires
-    assert ("{chain\\[1\\].b}", "met1", "2.0000") in wires
-    assert ("{chain\\[0\\].t}", "met2", "4.7400") in wires
 
-    result = written(tmp_path, dump=dump, spef=spef)
+    environment = dict(os.environ, FEV_DEF=str(folder / "column.def"), FEV_TECH_LEF=TECH_LEF,
+                       FEV_OUTPUT=str(folder / "magic"))
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-T", TECH, str(MAGIC)],
+                            text=True, capture_output=True, cwd=ROOT, env=environment,
+                            stdin=subprocess.DEVNULL, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return report(folder, dump=folder / "extract" / "connectivity.txt",
+                  spef=folder / "extract" / "column.spef", ext=folder / "magic" / "column.ext")
+
+
+def test_extract_routed_column(tmp_path):
+    result = extract_column(tmp_path, via=True)
+    assert result.returncode == 0, result.stderr
     rows = table(result.text, "Stage nets")
     assert [row[1] for row in rows] == ["stage[0]", "stage[1]"]
     assert rows[0][6] == "0.0" and rows[0][-1] == "within"
     assert rows[1][7] == "OB" and rows[1][-1] == "over budget"
-    assert "The ratio lies between 0.5 and 2.0" in result.text
     captures = capture_pair(result.text)
     assert captures["Q"][2] == "load_q/A" and captures["QN"][2] == "load_qn/A"
     assert float(captures["Q"][3]) == pytest.approx(float(captures["QN"][3]), abs=0.05)
+
+    # The report's text quotes 1.07 for the plain met2 wires
+    ratios = {row[0]: float(row[3]) for row in second(result.text).values()}
+    assert set(ratios) == {"chain[0].t", "chain[0].b", "chain[1].t", "chain[1].b"}
+    for net in ("chain[0].t", "chain[0].b", "chain[1].t"):
+        assert ratios[net] == pytest.approx(1.07, abs=0.01), ratios
+
+
+def test_open_route_fails_the_second_extraction(tmp_path):
+    """OpenRCX joins the two pieces of chain[1].b by name, and Magic does not."""
+    result = extract_column(tmp_path, via=False)
+    assert result.returncode == 1, result.stdout
+    assert "on 1 stage nets (chain[1].b " in result.stderr
 
 
 def test_extract_without_odb(tmp_path):

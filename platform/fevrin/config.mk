@@ -17,11 +17,17 @@ export PDK          ?= sky130A
 # The kit's technology LEF is read in place. ORFS takes one file as SC_LEF,
 # so that is the site LEF, which must come before any macro that names
 # fev_site, and the cell LEFs follow as ADDITIONAL_LEFS.
+export FEVRIN_CELL_LEFS := $(filter-out %/fev_site.lef,$(sort $(wildcard $(FEVRIN_ROOT)/lef/*.lef)))
+
 export TECH_LEF = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 export SC_LEF   = $(FEVRIN_ROOT)/lef/fev_site.lef
-export ADDITIONAL_LEFS += $(filter-out %/fev_site.lef,$(sort $(wildcard $(FEVRIN_ROOT)/lef/*.lef)))
+export ADDITIONAL_LEFS += $(FEVRIN_CELL_LEFS)
 export LIB_FILES = $(FEVRIN_ROOT)/lib/fevrin__tt_025C_3v30.lib $(ADDITIONAL_LIBS)
-export GDS_FILES = $(sort $(wildcard $(FEVRIN_BUILD)/gds/fev_*.gds)) $(ADDITIONAL_GDS)
+
+# Only the library's cells are merged at stream-out. build/gds also holds
+# test structures such as fev_taprows, which no user block may carry.
+export GDS_FILES = $(patsubst $(FEVRIN_ROOT)/lef/%.lef,$(FEVRIN_BUILD)/gds/%.gds,$(FEVRIN_CELL_LEFS)) \
+                   $(ADDITIONAL_GDS)
 
 # Synthesis never picks the PUF, arbiter and bit cells, which are only
 # instantiated by hand, nor the tie cell outside tie insertion.

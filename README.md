@@ -65,21 +65,27 @@ is an exact copy of the specification's locked limits.
 
 ## 4. Tools
 
-The tools below were found on the build machine.
+The tools below were found on the build machine. The first column says
+whether the machine comes with the tool or `.ci/run` installs it when it is
+missing. `.ci/run` stops with a message when a tool that the machine should
+come with is not there.
 
-| Tool | Version |
-|------|---------|
-| Magic | 8.3.629 |
-| netgen | 1.5.321 |
-| ngspice | 45 |
-| Yosys | 0.69 |
-| Icarus Verilog | 13.0 |
-| OpenROAD | 26Q2 |
-| OpenROAD-flow-scripts | as installed in /opt/orfs |
-| OpenSTA | 3.1.0 |
-| KLayout | 0.30.8 |
-| signoff | 1.6c |
-| pytest | 9.2.0 (from PyPI) |
+| Tool | Source | Version |
+|------|--------|---------|
+| Magic | machine | 8.3.629 |
+| netgen | machine | 1.5.321 |
+| ngspice | machine | 45 |
+| Yosys | machine | 0.69 |
+| OpenROAD | machine | 26Q2 |
+| OpenROAD-flow-scripts | machine, in /opt/orfs | as installed |
+| OpenSTA | machine | 3.1.0 |
+| KLayout | machine | 0.30.8 |
+| signoff | machine | 1.6c |
+| GNU make | machine | 4.4.1 |
+| Icarus Verilog (iverilog, vvp) | `.ci/run`, Debian package iverilog | 13.0 |
+| Tcl (tclsh) | `.ci/run`, Debian package tcl | 8.6.16 |
+| pytest | `.ci/run`, from PyPI | 9.2.0 |
+| KLayout Python module | `.ci/run`, from PyPI when python3 lacks it | 0.30.12 |
 
 ## 5. Layout of the repository
 
