@@ -434,6 +434,14 @@ def test_bad_budget(case):
 # Extraction of a routed column
 #------------------------------------------------------------------------------
 
+def magic(def_path, output):
+    environment = dict(os.environ, FEV_DEF=str(def_path), FEV_TECH_LEF=TECH_LEF,
+                       FEV_OUTPUT=str(output))
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-T", TECH, str(MAGIC)],
+                          text=True, capture_output=True, cwd=ROOT, env=environment,
+                          stdin=subprocess.DEVNULL, timeout=120)
+
+
 def extract_column(folder, via):
     """OpenROAD reads a small routed column, OpenRCX and Magic extract it, and
     the report reads both. Without the via, chain[1].b's met1 end is left open."""
@@ -460,11 +468,7 @@ def extract_column(folder, via):
                             text=True, capture_output=True, cwd=ROOT, env=environment, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    environment = dict(os.environ, FEV_DEF=str(folder / "column.def"), FEV_TECH_LEF=TECH_LEF,
-                       FEV_OUTPUT=str(folder / "magic"))
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-T", TECH, str(MAGIC)],
-                            text=True, capture_output=True, cwd=ROOT, env=environment,
-                            stdin=subprocess.DEVNULL, timeout=120)
+    result = magic(folder / "column.def", folder / "magic")
     assert result.returncode == 0, result.stdout + result.stderr
     return report(folder, dump=folder / "extract" / "connectivity.txt",
                   spef=folder / "extract" / "column.spef", ext=folder / "magic" / "column.ext")
@@ -502,3 +506,10 @@ def test_extract_without_odb(tmp_path):
                             text=True, capture_output=True, cwd=ROOT, env=environment, timeout=120)
     assert result.returncode != 0
     assert "block_extract: no final ODB" in result.stdout + result.stderr
+
+
+def test_magic_without_def(tmp_path):
+    result = magic(tmp_path / "absent.def", tmp_path / "magic")
+    assert result.returncode != 0
+    assert "block_magic: no DEF" in result.stdout + result.stderr
+    assert not (tmp_path / "magic").exists()
