@@ -27,7 +27,8 @@ platform/fevrin/ routes the test block fev_shuttle (the switch chain with
 its challenge register, launch flop and capture flops, the gated rings and
 the bit array with its capture flops, every row cell used).
 doc/reports/block.md gives the extracted stage-net capacitances of its
-chain, and doc/reports/block_timing.md its slack at ss_100C_3v00.
+chain, each checked against a second extraction by Magic, and
+doc/reports/block_timing.md its slack at ss_100C_3v00.
 checks/tappitch.tcl computes the largest tap pitch from the kit's
 latch-up rules (62 sites), which signoff judges on the five-row test
 structure fev_taprows, with two planted tap faults.
