@@ -86,7 +86,7 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 lib: $(CORNERS:%=$(BUILD)/lib/fevrin__%.lib)
 
 $(CHAR_CELLS:%=$(BUILD)/verilog/%.v): $(BUILD)/verilog/%.v: cells/%.v \
-        $(BUILD)/lib/fevrin__tt_025C_3v30.lib char/specify.tcl
+        $(BUILD)/lib/fevrin__tt_025C_3v30.lib char/specify.tcl char/liberty_reader.tcl
 	tclsh char/specify.tcl $(BUILD)/lib/fevrin__tt_025C_3v30.lib $< $@
 
 # Cells with no Liberty timing keep their hand-written model as it is.
