@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] layout template.tcl]
+source [file join $here common.tcl]
 
 namespace eval fev::column {
     # Pads of the kit's L1M1_PR and M1M2_PR vias, half sizes in um
@@ -20,75 +21,7 @@ namespace eval fev::column {
 #------------------------------------------------------------------------------
 
 proc fev::column::read_lef {path} {
-    if {![file isfile $path]} {
-        error "column: no LEF file $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-
-    set macro ""
-    set size {}
-    set shapes {}
-    set owner ""
-    set layer ""
-    set number 0
-    foreach line $lines {
-        incr number
-        set words [regsub -all {\s+} [string trim [regsub {#.*$} $line ""]] " "]
-        if {$words eq ""} {
-            continue
-        }
-        switch -regexp -matchvar match -- $words {
-            {^MACRO (\S+)$} {
-                if {$macro ne ""} {
-                    error "column: $path holds more than one MACRO (line $number)"
-                }
-                set macro [lindex $match 1]
-            }
-            {^SIZE (\S+) BY (\S+) ;$} {
-                lassign [lrange $match 1 2] width height
-                if {![string is double -strict $width] || ![string is double -strict $height]} {
-                    error "column: $path line $number has a garbled SIZE: $line"
-                }
-                set size [list $width $height]
-            }
-            {^PIN (\S+)$} {
-                set owner [lindex $match 1]
-            }
-            {^OBS$} {
-                set owner "<obs>"
-            }
-            {^END (\S+)$} {
-                if {[lindex $match 1] eq $owner} {
-                    set owner ""
-                }
-            }
-            {^LAYER (\S+) ;$} {
-                set layer [lindex $match 1]
-            }
-            {^RECT } {
-                if {$owner eq ""} {
-                    error "column: $path line $number has a RECT outside a PIN or OBS"
-                }
-                set values [lrange $words 1 end]
-                if {[llength $values] != 5 || [lindex $values end] ne ";"} {
-                    error "column: $path line $number has a garbled RECT: $line"
-                }
-                set values [lrange $values 0 3]
-                foreach value $values {
-                    if {![string is double -strict $value]} {
-                        error "column: $path line $number has a garbled RECT: $line"
-                    }
-                }
-                lappend shapes [list $owner $layer $values]
-            }
-        }
-    }
-    if {$macro eq "" || $size eq {}} {
-        error "column: $path has no MACRO with a SIZE"
-    }
-    dict create name $macro size $size shapes $shapes
+    fev::common::read_lef $path column
 }
 
 #------------------------------------------------------------------------------

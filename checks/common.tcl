@@ -47,6 +47,105 @@ proc fev::common::read_file {path what errorcode} {
     return $text
 }
 
+#------------------------------------------------------------------------------
+# LEF
+#------------------------------------------------------------------------------
+
+# The one MACRO of a LEF text: its name, SIZE, SITE, CLASS, each pin's
+# DIRECTION and USE, and every RECT as {owner layer rect}, where the owner
+# is a pin or <obs>. Errors start with the caller's tag.
+proc fev::common::parse_lef {text path tag} {
+    set macro ""
+    set size {}
+    set site ""
+    set class ""
+    set pins {}
+    set shapes {}
+    set owner ""
+    set layer ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regsub -all {\s+} [string trim [regsub {#.*$} $line ""]] " "]
+        if {$words eq ""} {
+            continue
+        }
+        switch -regexp -matchvar match -- $words {
+            {^MACRO (\S+)$} {
+                if {$macro ne ""} {
+                    error "$tag: $path holds more than one MACRO (line $number)"
+                }
+                set macro [lindex $match 1]
+            }
+            {^SIZE (\S+) BY (\S+) ;$} {
+                lassign [lrange $match 1 2] width height
+                if {![string is double -strict $width] || ![string is double -strict $height]} {
+                    error "$tag: $path line $number has a garbled SIZE: $line"
+                }
+                set size [list $width $height]
+            }
+            {^SITE (\S+) ;$} {
+                set site [lindex $match 1]
+            }
+            {^CLASS (.+) ;$} {
+                if {$owner eq ""} {
+                    set class [lindex $match 1]
+                }
+            }
+            {^PIN (\S+)$} {
+                set owner [lindex $match 1]
+                dict set pins $owner {direction "" use ""}
+            }
+            {^(DIRECTION|USE) (\S+) ;$} {
+                if {[dict exists $pins $owner]} {
+                    dict set pins $owner [string tolower [lindex $match 1]] [lindex $match 2]
+                }
+            }
+            {^OBS$} {
+                set owner "<obs>"
+            }
+            {^END (\S+)$} {
+                if {[lindex $match 1] eq $owner} {
+                    set owner ""
+                }
+            }
+            {^LAYER (\S+) ;$} {
+                set layer [lindex $match 1]
+            }
+            {^RECT } {
+                if {$owner eq ""} {
+                    error "$tag: $path line $number has a RECT outside a PIN or OBS"
+                }
+                set values [lrange $words 1 end]
+                if {[llength $values] != 5 || [lindex $values end] ne ";"} {
+                    error "$tag: $path line $number has a garbled RECT: $line"
+                }
+                set values [lrange $values 0 3]
+                foreach value $values {
+                    if {![string is double -strict $value]} {
+                        error "$tag: $path line $number has a garbled RECT: $line"
+                    }
+                }
+                lappend shapes [list $owner $layer $values]
+            }
+        }
+    }
+    if {$macro eq "" || $size eq {}} {
+        error "$tag: $path has no MACRO with a SIZE"
+    }
+    dict create name $macro size $size site $site class $class pins $pins shapes $shapes
+}
+
+proc fev::common::read_lef {path tag} {
+    if {![file isfile $path]} {
+        error "$tag: no LEF file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    parse_lef $text $path $tag
+}
+
 # The commit a report was made at, with -dirty for a changed work tree
 proc fev::common::commit {root} {
     if {[auto_execok git] eq ""} {
