@@ -145,10 +145,10 @@ proc fev::report::bench_run {folder report bench rows} {
     return 0
 }
 
-# Values printed under the expected names. Only a whole line of the form
-# "name = number" is read, because ngspice's meas lines also carry an equals
-# sign followed by targ and trig times.
-proc fev::report::read_figures {path expected} {
+# Values printed under the expected names, as lists in the order printed.
+# Only a whole line of the form "name = number" is read, because ngspice's
+# meas lines also carry an equals sign followed by targ and trig times.
+proc fev::report::printed_values {path expected} {
     variable number
     set figures {}
     set row 0
@@ -160,10 +160,19 @@ proc fev::report::read_figures {path expected} {
         if {![regexp "^\\s*$name\\s*=\\s*($number)\\s*\$" $line -> value]} {
             fail "garbled value at line $row of $path: [string trim $line]"
         }
-        if {[dict exists $figures $name]} {
+        dict lappend figures $name $value
+    }
+    return $figures
+}
+
+# Values printed once each under the expected names
+proc fev::report::read_figures {path expected} {
+    set figures {}
+    dict for {name values} [printed_values $path $expected] {
+        if {[llength $values] > 1} {
             fail "$path prints $name twice"
         }
-        dict set figures $name $value
+        dict set figures $name [lindex $values 0]
     }
     return $figures
 }
@@ -375,6 +384,179 @@ proc fev::report::bias {folder report limits} {
 }
 
 #------------------------------------------------------------------------------
+# Every specification row
+#------------------------------------------------------------------------------
+
+# The run's configuration, which names the benches and the rows that the
+# limits file does not hold
+proc fev::report::configuration {report} {
+    variable root
+    file join $root signoff [dict get $report name].toml
+}
+
+proc fev::report::library_cells {path} {
+    set text [read_text $path "signoff configuration"]
+    set start [string first "\n\[library\]" $text]
+    if {$start < 0 || ![regexp -start $start {\ncells\s*=\s*\[([^\]]*)\]} $text -> names]} {
+        fail "$path has no cells list under \[library\]"
+    }
+    regexp -all -inline {[A-Za-z0-9_]+} [regsub -all {#[^\n]*} $names ""]
+}
+
+# Library cells that a deck instantiates, in the order of their first
+# instance
+proc fev::report::deck_cells {path cells} {
+    set text [read_text $path "testbench deck"]
+    regsub -all {\n\+} $text " " text
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*x} $line]} {
+            continue
+        }
+        set words [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $line] *=*]
+        set cell [lindex $words end]
+        if {$cell in $cells && $cell ni $found} {
+            lappend found $cell
+        }
+    }
+    return $found
+}
+
+proc fev::report::limit_text {spec} {
+    set low [expr {[dict exists $spec min] ? [dict get $spec min] : ""}]
+    set high [expr {[dict exists $spec max] ? [dict get $spec max] : ""}]
+    if {$low ne "" && $high ne ""} {
+        return "$low to $high"
+    }
+    expr {$low ne "" ? "min $low" : "max $high"}
+}
+
+# Distance inside the limits; negative outside
+proc fev::report::margin {spec value} {
+    set margins {}
+    if {[dict exists $spec max]} {
+        lappend margins [expr {[dict get $spec max] - $value}]
+    }
+    if {[dict exists $spec min]} {
+        lappend margins [expr {$value - [dict get $spec min]}]
+    }
+    tcl::mathfunc::min {*}$margins
+}
+
+# Values that a row's logs print, as {cell corner value} entries in the
+# order printed. One value at each corner for each cell of the deck is
+# assigned in the order of the cells' first instances.
+proc fev::report::row_values {folder report row bench quantity corners owners deck} {
+    set logs {}
+    foreach corner $corners {
+        set path [file join $folder spec $bench $corner run.log]
+        if {![file isfile $path]} {
+            fail "no log $path of the $bench testbench at $corner"
+        }
+        set printed [printed_values $path $quantity]
+        dict set logs $corner [expr {[dict exists $printed $quantity] ? [dict get $printed $quantity] : {}}]
+    }
+
+    # A row that no log prints was not measured, as signoff says
+    if {![llength [concat {*}[dict values $logs]]]} {
+        if {[dict exists $report figures spec.$row]} {
+            fail "report.json records spec.$row = [dict get $report figures spec.$row] but no log\
+                prints $quantity"
+        }
+        return {}
+    }
+
+    set entries {}
+    dict for {corner values} $logs {
+        set path [file join $folder spec $bench $corner run.log]
+        if {![llength $values]} {
+            fail "missing figure $quantity in $path"
+        }
+        if {[llength $owners] == 1} {
+            set cells [lrepeat [llength $values] $owners]
+        } elseif {[llength $values] == [llength $owners]} {
+            set cells $owners
+        } else {
+            fail "$path prints [llength $values] values of $quantity for the cells\
+                [join $owners {, }] of $deck, so they cannot be told apart"
+        }
+        foreach cell $cells value $values {
+            lappend entries [list $cell $corner $value]
+        }
+    }
+    return $entries
+}
+
+# Every [[spec]] row of the limits file and the configuration, with the
+# cells it judges and its values as {cell corner value} entries. A row
+# whose bench was not run has no entries.
+proc fev::report::spec_rows {folder report limits_path limits} {
+    variable number
+    variable root
+    set config [configuration $report]
+    set cells [library_cells $config]
+    set decks {}
+    foreach bench [read_tables $config bench] {
+        if {[dict exists $bench name] && [dict exists $bench deck]} {
+            dict set decks [dict get $bench name] [dict get $bench deck]
+        }
+    }
+
+    set result {}
+    foreach spec [concat [read_tables $limits_path spec] [read_tables $config spec]] {
+        foreach key {name figure} {
+            if {![dict exists $spec $key]} {
+                fail "a \[\[spec\]\] row of $limits_path or $config has no $key"
+            }
+        }
+        set row [dict get $spec name]
+        if {![dict exists $spec min] && ![dict exists $spec max]} {
+            fail "row $row has neither min nor max"
+        }
+        foreach key {min max} {
+            if {[dict exists $spec $key] && ![regexp "^$number\$" [dict get $spec $key]]} {
+                fail "row $row has a $key that is not a number"
+            }
+        }
+        if {![regexp {^([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)$} [dict get $spec figure] -> bench quantity]
+                || ![dict exists $decks $bench]} {
+            fail "row $row reads [dict get $spec figure], which is no figure of a testbench in $config"
+        }
+
+        # A row named after a cell of its deck judges that cell alone
+        set deck [dict get $decks $bench]
+        set owners [deck_cells [file join $root $deck] $cells]
+        foreach cell $owners {
+            if {[string match *_$cell $row]} {
+                set owners [list $cell]
+                break
+            }
+        }
+
+        set entries {}
+        if {[bench_run $folder $report $bench [list $row]]} {
+            set entries [row_values $folder $report $row $bench $quantity [dict get $limits corners] $owners $deck]
+        }
+
+        # Signoff's figure is the value with the least margin
+        if {[llength $entries] && [dict exists $report figures spec.$row]} {
+            set recorded [dict get $report figures spec.$row]
+            set worst [lindex [lsort -real -index 0 [lmap entry $entries {
+                list [margin $spec [lindex $entry 2]] [lindex $entry 2]}]] 0 1]
+            if {![agree $worst $recorded]} {
+                fail "report.json records spec.$row = $recorded but the logs give [number $worst]"
+            }
+        }
+        lappend result [dict create spec $spec cells $owners entries $entries]
+    }
+    return $result
+}
+
+proc fev::report::judged {spec value} {
+    expr {[margin $spec $value] >= 0 ? "met" : "missed"}
+}
+
+#------------------------------------------------------------------------------
 # Judgement
 #------------------------------------------------------------------------------
 
@@ -461,7 +643,7 @@ proc fev::report::commit {} {
 #------------------------------------------------------------------------------
 
 # A table with padded columns. Columns named in numeric are right-aligned.
-proc fev::report::document {folder report limits balance skew bias rows} {
+proc fev::report::document {folder report limits balance skew bias rows specs} {
     variable generator
     variable skew_cell
     variable bias_cell
@@ -481,7 +663,7 @@ proc fev::report::document {folder report limits balance skew bias rows} {
         its faster one on its worst arc at fanout 4. The two paths of $skew_cell must differ by at\
         most $skew_limit ps, and the arrival difference at which $bias_cell changes its decision\
         must be at most $bias_limit ps. The figures\
-        below are those that the balance, skew and arbiter testbenches printed in $folder at every\
+        below are those that the testbenches printed in $folder at every\
         corner of the specification. Each cell's imbalance and the largest skew are recomputed\
         from the printed delays and agree with the printed figures to 0.1 %. Delays are in ps."
 
@@ -582,30 +764,64 @@ proc fev::report::document {folder report limits balance skew bias rows} {
         lappend text "The bias of $bias_cell was not measured ([row_reason $report bias_$bias_cell])."
     }
 
+    # Every specification row
+    incr section
+    lappend text "" "## $section. Specification figures" ""
+    lappend text "Every row of the specification that this run judges is listed below, from the limits\
+        file and the run's configuration [fev::common::display_path $::fev::report::root [configuration $report]],\
+        with the testbench figure that it reads."
+    set lines {}
+    foreach entry $specs {
+        set spec [dict get $entry spec]
+        lappend lines [list [dict get $spec name] [dict get $spec figure] [limit_text $spec] \
+            [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}] \
+            [string map {| \\|} [expr {[dict exists $spec about] ? [dict get $spec about] : ""}]]]
+    }
+    lappend text "" [fev::common::table {Row Figure Limit Unit Definition} $lines]
+    lappend text "" "The values that each testbench printed are listed below by cell and corner. Where one\
+        row covers several cells of its deck, the deck prints one value for each cell in the order of\
+        their first instances, and the values are assigned in that order."
+    set lines {}
+    foreach entry $specs {
+        set spec [dict get $entry spec]
+        set row [dict get $spec name]
+        if {![llength [dict get $entry entries]]} {
+            foreach cell [dict get $entry cells] {
+                lappend lines [list $cell $row "" "" "not measured"]
+            }
+            continue
+        }
+        foreach item [dict get $entry entries] {
+            lassign $item cell corner value
+            lappend lines [list $cell $row $corner [number $value] [judged $spec $value]]
+        }
+    }
+    lappend text "" [fev::common::table {Cell Row Corner Value Verdict} $lines {3}]
+
     # Misses and rows not measured
     incr section
     lappend text "" "## $section. Misses" ""
-    set missed [misses $rows]
-    if {[llength $missed]} {
-        lappend text "The rows below miss their limit at the corners given. Signoff judges these\
-            rows, so a miss is listed here and not raised as an error."
-        set lines {}
-        foreach entry $rows {
-            lassign $entry row cell what values limit unit
-            dict for {corner value} $values {
-                if {$value > $limit} {
-                    lappend lines [list $row $corner [number $value] [number $limit]]
-                }
+    set lines {}
+    foreach entry $specs {
+        set spec [dict get $entry spec]
+        foreach item [dict get $entry entries] {
+            lassign $item cell corner value
+            if {[judged $spec $value] eq "missed"} {
+                lappend lines [list [dict get $spec name] $cell $corner [number $value] [limit_text $spec]]
             }
         }
-        lappend text "" [fev::common::table {Row Corner Value Limit} $lines {2 3}]
+    }
+    if {[llength $lines]} {
+        lappend text "The rows below miss their limit at the corners given. Signoff judges these\
+            rows, so a miss is listed here and not raised as an error."
+        lappend text "" [fev::common::table {Row Cell Corner Value Limit} $lines {3}]
     } else {
-        lappend text "No measured cell, switch or arbiter misses its limit."
+        lappend text "No measured row misses its limit."
     }
     set lines {}
-    foreach entry $rows {
-        lassign $entry row cell what values
-        if {![dict size $values]} {
+    foreach entry $specs {
+        if {![llength [dict get $entry entries]]} {
+            set row [dict get $entry spec name]
             lappend lines [list $row [row_reason $report $row]]
         }
     }
@@ -635,8 +851,9 @@ proc fev::report::main {arguments} {
     set bias [bias $folder $report $limits]
     set rows [rows $limits $balance $skew $bias]
     match_signoff $report $rows
+    set specs [spec_rows $folder $report $limits_path $limits]
 
-    set text [document $folder $report $limits $balance $skew $bias $rows]
+    set text [document $folder $report $limits $balance $skew $bias $rows $specs]
     file mkdir [file dirname $output]
     set handle [open $output.part w]
     puts -nonewline $handle $text

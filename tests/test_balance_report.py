@@ -18,7 +18,7 @@ LIMITS = ROOT / "signoff" / "fevrin.limits.toml"
 CASES = ROOT / "tests" / "cases" / "balance_report"
 TT = "tt_025C_3v30"
 SS = "ss_100C_3v00"
-BENCHES = ("balance", "skew", "arbiter")
+BENCHES = ("balance", "skew", "arbiter", "tap", "fill", "xcbit")
 
 with open(LIMITS, "rb") as handle:
     SPEC = {row["name"]: row for row in tomllib.load(handle)["spec"]}
@@ -126,7 +126,8 @@ def tables(text):
     """Rows of every markdown table in TEXT, as lists of cells, headers first."""
     result = []
     for block in re.findall(r"((?:^\|.*\|\n)+)", text, flags=re.M):
-        rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in block.splitlines()]
+        rows = [[cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+                for line in block.splitlines()]
         result.append([rows[0]] + rows[2:])
     return result
 
@@ -144,6 +145,16 @@ def cells(text, corner):
 
 def arcs(text, corner):
     return tables(section(text, f"Balance at {corner}"))[1]
+
+
+def values(text):
+    return tables(section(text, "Specification figures"))[1]
+
+
+def value(text, cell, spec, corner):
+    found = [line for line in values(text)[1:] if line[:3] == [cell, spec, corner]]
+    assert len(found) == 1, (cell, spec, corner)
+    return dict(zip(values(text)[0], found[0]))
 
 
 def misses(stdout):
@@ -285,7 +296,8 @@ def test_benches_not_run(run):
 
     def pending(report):
         for item in report["checks"]["spec"]["items"]:
-            if item["name"] in ("skew_fev_pufsw_1", "bias_fev_arb_1"):
+            report["figures"].pop(f"spec.{item['name']}", None)
+            if item["name"] in ("skew_fev_pufsw_1", "bias_fev_arb_1", "fill_rail_current"):
                 item["pending"] = "the bench is not written yet"
     edit_report(run, pending)
     finish(run)
@@ -294,6 +306,74 @@ def test_benches_not_run(run):
     assert "fev_arb_1 was not measured (pending: the bench is not written yet)" in result.text
     assert "No arc was measured at tt_025C_3v30." in result.text
     assert result.stdout.splitlines()[-1].endswith("skew_fev_pufsw_1 bias_fev_arb_1")
+    listed = values(result.text)
+    assert row(listed, "fev_fill_2", "fill_rail_current")["Verdict"] == "not measured"
+    assert row(listed, "fev_xcbit_1", "xcbit_resolve")["Corner"] == ""
+    reasons = tables(section(result.text, "Misses"))[0]
+    assert row(reasons, "fill_rail_current")["Reason"] == "pending: the bench is not written yet"
+
+
+#------------------------------------------------------------------------------
+# Every specification row
+#------------------------------------------------------------------------------
+
+def set_record(run, spec, value):
+    def change(report):
+        report["figures"][f"spec.{spec}"] = value
+    edit_report(run, change)
+
+
+def test_every_row_listed_by_cell_and_corner(run):
+    result = written(run)
+    rows = tables(section(result.text, "Specification figures"))[0]
+    with open(ROOT / "signoff" / "fevrin.toml", "rb") as handle:
+        configured = [entry["name"] for entry in tomllib.load(handle)["spec"]]
+    assert [line[0] for line in rows[1:]] == list(SPEC) + configured
+    assert row(rows, "xcbit_split_first")["Limit"] == "min 0.9"
+    assert row(rows, "skew_fev_pufsw_1")["Definition"].startswith("largest |IT path - IB path|")
+    for corner in (TT, SS):
+        assert value(result.text, "fev_tap_1", "tap_rail_current", corner)["Verdict"] == "met"
+        assert value(result.text, "fev_fill_1", "fill_rail_current", corner)["Value"] == "0"
+        assert value(result.text, "fev_fill_2", "fill_rail_current", corner)["Value"] == "0"
+        assert value(result.text, "fev_xcbit_1", "xcbit_equalised", corner)["Value"] == "1"
+        assert value(result.text, "fev_pufsw_1", "balance_fev_pufsw_1", corner)["Verdict"] == "met"
+    assert value(result.text, "fev_xcbit_1", "xcbit_resolve", TT)["Value"] == "0.678151"
+    assert value(result.text, "fev_xcbit_1", "xcbit_resolve", SS)["Value"] == "0.884061"
+    assert row(values(result.text), "fev_inv_1", "balance_fev_inv_1")["Verdict"] == "not measured"
+
+
+@pytest.mark.parametrize("first,second", [("0.0002", "0.0005"), ("0.0005", "0.0002")])
+def test_one_row_over_two_cells_in_deck_order(run, first, second):
+    path = log(run, "fill", TT)
+    text = path.read_text().replace("rail_current_na = 0\nrail_current_na = 0\n",
+                                    f"rail_current_na = {first}\nrail_current_na = {second}\n")
+    path.write_text(text)
+    set_record(run, "fill_rail_current", 0.0005)
+    result = written(run)
+    assert value(result.text, "fev_fill_1", "fill_rail_current", TT)["Value"] == first
+    assert value(result.text, "fev_fill_2", "fill_rail_current", TT)["Value"] == second
+
+
+@pytest.mark.parametrize("tt,ss", [("0.95", "0.99"), ("0.99", "0.95")])
+def test_least_margin_of_a_min_row_in_both_orders(run, tt, ss):
+    set_figure(run, "xcbit", TT, "split_first_frac", tt)
+    set_figure(run, "xcbit", SS, "split_first_frac", ss)
+    set_record(run, "xcbit_split_first", 0.95)
+    written(run)
+    set_record(run, "xcbit_split_first", 0.99)
+    result = report(run)
+    assert result.returncode != 0
+    assert "records spec.xcbit_split_first = 0.99 but the logs give 0.95" in result.stderr
+
+
+@pytest.mark.parametrize("split,missed", [("0.8995", True), ("0.9005", False)])
+def test_min_row_just_past_and_inside(run, split, missed):
+    set_figure(run, "xcbit", SS, "split_second_frac", split)
+    set_record(run, "xcbit_split_second", float(split))
+    result = written(run)
+    assert value(result.text, "fev_xcbit_1", "xcbit_split_second", SS)["Verdict"] == ("missed" if missed else "met")
+    listed = tables(section(result.text, "Misses"))
+    assert bool(listed and any(line[0] == "xcbit_split_second" for line in listed[0][1:])) == missed
 
 
 #------------------------------------------------------------------------------
@@ -417,11 +497,54 @@ def signoff_without_bench(run):
     return "no log"
 
 
+def fill_three_values(run):
+    path = log(run, "fill", SS)
+    path.write_text(path.read_text() + "rail_current_na = 0\n")
+    return "prints 3 values of rail_current_na for the cells fev_fill_1, fev_fill_2"
+
+
+def no_xcbit_log(run):
+    log(run, "xcbit", TT).unlink()
+    return "no log"
+
+
+def no_resolve_at_one_corner(run):
+    drop_figure(run, "xcbit", SS, "resolve_ns")
+    return "missing figure resolve_ns"
+
+
+def garbled_rail_current(run):
+    path = log(run, "tap", TT)
+    path.write_text(path.read_text().replace("rail_current_na = 0", "rail_current_na = zero"))
+    return "garbled value"
+
+
+def tap_recorded_without_logs(run):
+    shutil.rmtree(run / "spec" / "tap")
+    return "no log"
+
+
+def rail_recorded_but_not_printed(run):
+    for corner in (TT, SS):
+        path = log(run, "tap", corner)
+        path.write_text(path.read_text().replace("rail_current_na = 0\n", ""))
+    return "records spec.tap_rail_current = 0.0 but no log prints rail_current_na"
+
+
+def no_configuration(run):
+    def change(report):
+        report["name"] = "nolibrary"
+    edit_report(run, change)
+    return "no signoff configuration"
+
+
 @pytest.mark.parametrize("damage", [
     no_report, no_folder, no_log, no_arc_edge, no_slew, no_imbalance, no_arc_at_one_corner,
     no_skew_figure, no_bias_figure, nan_value, word_value, empty_value, meas_line, twice,
     negative_delay, imbalance_disagrees, skew_disagrees, bias_disagrees, zero_sensitivity,
-    signoff_disagrees, signoff_without_figures, signoff_without_bench])
+    signoff_disagrees, signoff_without_figures, signoff_without_bench, fill_three_values, no_xcbit_log,
+    no_resolve_at_one_corner, garbled_rail_current, tap_recorded_without_logs, rail_recorded_but_not_printed,
+    no_configuration])
 def test_bad_input_fails(run, damage):
     message = damage(run)
     result = report(run)
