@@ -7,19 +7,21 @@ CELLS      := fev_inv_2 fev_tap_1 fev_nand2_1 fev_xcbit_1 fev_arb_1 fev_pufsw_1 
 CHAR_CELLS := $(filter-out fev_tap_1 fev_fill_1 fev_fill_2,$(CELLS))
 CORNERS    := tt_025C_3v30 ss_100C_3v00
 BUILD      := build
+DATASHEETS := $(CELLS:%=$(BUILD)/datasheets/%.md) $(CELLS:%=$(BUILD)/datasheets/%.svg)
 JOBS   ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
+KIT_REF  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 
 MAKEFLAGS += --jobs=$(JOBS) --no-builtin-rules
 
 LAYOUT_SOURCES := layout/template.tcl layout/generator.tcl layout/build_cell.tcl
 
-.PHONY: all cells tappitch extract lib verilog views block test clean
+.PHONY: all cells tappitch extract lib verilog views block datasheets test clean
 .DELETE_ON_ERROR:
 
-all: cells tappitch lib verilog block
+all: cells tappitch lib verilog block $(DATASHEETS)
 
 #------------------------------------------------------------------------------
 # Cells
@@ -107,6 +109,26 @@ views: all doc/reports/techtable.md
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/fev_site.lef lef/
 	cp $(CORNERS:%=$(BUILD)/lib/fevrin__%.lib) lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) cells/
+
+#------------------------------------------------------------------------------
+# Datasheets
+#------------------------------------------------------------------------------
+
+# The pages are written from the committed views only, so that signoff's
+# rebuilt check can hold doc/datasheets to them.
+DATASHEET_INPUTS := char/datasheet.tcl char/liberty_reader.tcl char/logic.tcl checks/common.tcl \
+                    $(CORNERS:%=lib/fevrin__%.lib) $(CELLS:%=lef/%.lef) lef/fev_site.lef \
+                    $(CELLS:%=cells/%.v) doc/reports/balance.md \
+                    $(KIT_REF)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(KIT_REF)/lef/sky130_fd_sc_hd.lef
+
+# One run writes every page, so the kit's Liberty is parsed once.
+$(DATASHEETS) &: $(DATASHEET_INPUTS)
+	tclsh char/datasheet.tcl $(BUILD)/datasheets "$(CELLS)" "$(filter-out $(CHAR_CELLS),$(CELLS))"
+
+# Refresh the committed pages.
+datasheets: $(DATASHEETS)
+	mkdir -p doc/datasheets
+	cp $(DATASHEETS) doc/datasheets/
 
 #------------------------------------------------------------------------------
 # Block
