@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import xml.etree.ElementTree as ElementTree
 
 import pytest
 
@@ -13,6 +14,7 @@ from conftest import ROOT, run_tcl
 
 WRITER = ROOT / "char" / "datasheet.tcl"
 CASES = ROOT / "tests" / "cases" / "datasheet"
+PAGES = ROOT / "doc" / "datasheets"
 TT = "tt_025C_3v30"
 SS = "ss_100C_3v00"
 RAIL = ["fev_tap_1", "fev_fill_1", "fev_fill_2"]
@@ -238,3 +240,28 @@ def test_unknown_kit_root_fails(tmp_path):
                "-balance", str(CASES / "balance.md")]
     result = subprocess.run(command, text=True, capture_output=True, cwd=ROOT, env=environment, timeout=60)
     assert result.returncode == 1 and "no kit Liberty" in result.stderr, result.stderr
+
+
+#------------------------------------------------------------------------------
+# Committed pages
+#------------------------------------------------------------------------------
+
+def test_make_datasheets_rebuilds_the_committed_pages(tmp_path):
+    build = tmp_path / "build"
+    result = subprocess.run(["make", "-s", "JOBS=1", f"BUILD={build}", f"{build}/datasheets/fev_inv_1.md"],
+                            text=True, capture_output=True, cwd=ROOT, timeout=120)
+    assert result.returncode == 0, result.stderr
+    built = sorted(path.name for path in (build / "datasheets").iterdir())
+    committed = sorted(path.name for path in PAGES.iterdir())
+    assert built == committed and len(built) == 24
+    for name in built:
+        assert (build / "datasheets" / name).read_bytes() == (PAGES / name).read_bytes(), name
+
+
+@pytest.mark.parametrize("drawing", sorted(PAGES.glob("*.svg")), ids=lambda path: path.name)
+def test_drawing_is_small_svg_with_every_pin(drawing):
+    assert drawing.stat().st_size < 8000
+    root = ElementTree.parse(drawing).getroot()
+    labels = {element.text for element in root.iter("{http://www.w3.org/2000/svg}text")}
+    lef = (ROOT / "lef" / drawing.with_suffix(".lef").name).read_text()
+    assert set(re.findall(r"^  PIN (\S+)$", lef, flags=re.M)) <= labels

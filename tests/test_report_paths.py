@@ -11,7 +11,7 @@ import pytest
 from conftest import ROOT
 
 COMMON = ROOT / "checks" / "common.tcl"
-REPORTS = sorted((ROOT / "doc" / "reports").glob("*.md"))
+REPORTS = sorted((ROOT / "doc" / "reports").glob("*.md")) + sorted((ROOT / "doc" / "datasheets").glob("*.md"))
 
 # An absolute path begins a word, a code span or a parenthesis
 ABSOLUTE = re.compile(r"(?:^|[\s`(\"'])(/[A-Za-z0-9_.-]+/[^\s`)\"']*)")
@@ -47,7 +47,7 @@ def test_pattern_finds_a_machine_path():
     assert not ABSOLUTE.search("values of $PDK_ROOT/sky130A/x.tlef and build/a")
 
 
-@pytest.mark.parametrize("report", REPORTS, ids=[path.name for path in REPORTS])
+@pytest.mark.parametrize("report", REPORTS, ids=[f"{path.parent.name}/{path.name}" for path in REPORTS])
 def test_generated_report_names_no_machine_path(report):
     found = [match.group(1) for match in ABSOLUTE.finditer(report.read_text())]
     assert not found, f"{report.name} names {found}"
