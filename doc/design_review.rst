@@ -12,9 +12,10 @@ cells were built, that the balance benches and the redrawn switch answer.
 Rows 25 to 28 were found while building the platform and the routed block,
 row 29 is the review's finding on the tap-pitch test rows, and row 30 was
 found in the routed block. Row 31 was found at the review of the routed
-block's report. A
-row whose cover belongs to a part not built yet says so and stays open,
-with its row in signoff/pending.
+block's report, and row 32 comes from the review of the plan for in-block
+skew, challenge entry, datasheets and the mismatch study. A row whose cover
+belongs to a part not built yet says so and stays open, with its row in
+signoff/pending.
 
 1. Findings
 ===========
@@ -317,3 +318,19 @@ The findings are listed below.
        test_scaled_routed_extraction_fails (the routed block's SPEF halved
        and doubled, both fail), test_scaled_synthetic_extraction_fails,
        test_just_past_each_bound and test_open_route_fails_the_second_extraction
+   * - 32
+     - fev_tap_1, fev_fill_1 and fev_fill_2 are not characterised and the
+       hd tt Liberty has no tap or fill, so a datasheet writer that fails on
+       a cell missing from the Liberty fails 3 of the 12 pages, and the
+       rebuilt check and CI with them
+     - high
+     - the three pages come from the LEF and the cells' rail-current rows,
+       with the hd cell's LEF size as context; the Makefile names the cells
+       that the Liberty does not hold, any other cell missing from it fails
+       the writer, and so does one of the three with a signal pin or with no
+       bench row
+     - tests/test_datasheet.py: test_missing_characterised_cell_fails,
+       test_tap_and_fills_need_no_liberty_cell,
+       test_rail_cell_without_its_bench_row_fails and
+       test_cell_with_signal_pins_cannot_be_a_rail_cell; signoff rebuilt
+       holds doc/datasheets to the pages that make builds (passes)

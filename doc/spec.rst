@@ -176,6 +176,12 @@ loads, the largest being the cell's max_capacitance, and holds the slowest
 side state that the arc allows. The Verilog specify delays are the tt
 tables at an input slew of 0.1 ns and a load of 0.01 pF.
 
+make datasheets writes a datasheet for each cell (doc/datasheets/CELL.md, with
+a drawing of its outline, rails and pins) from the committed Liberty, LEF and
+Verilog views and doc/reports/balance.md. Its delays are read from the tables at
+0.1 ns and at 10 fF and fanout 4, and the nearest sky130_fd_sc_hd cell is shown
+at its own tt_025C_1v80 corner as context only.
+
 The output limits are listed below.
 
 ============  ================
