@@ -177,13 +177,19 @@ proc fev::report::read_figures {path expected} {
     return $figures
 }
 
+# The log of a bench at a corner, which must exist
+proc fev::report::bench_log {folder bench corner} {
+    set path [file join $folder spec $bench $corner run.log]
+    if {![file isfile $path]} {
+        fail "no log $path of the $bench testbench at $corner"
+    }
+    return $path
+}
+
 proc fev::report::bench_logs {folder bench corners expected} {
     set logs {}
     foreach corner $corners {
-        set path [file join $folder spec $bench $corner run.log]
-        if {![file isfile $path]} {
-            fail "no log $path of the $bench testbench at $corner"
-        }
+        set path [bench_log $folder $bench $corner]
         dict set logs $corner [read_figures $path $expected]
     }
     return $logs
@@ -449,11 +455,7 @@ proc fev::report::margin {spec value} {
 proc fev::report::row_values {folder report row bench quantity corners owners deck} {
     set logs {}
     foreach corner $corners {
-        set path [file join $folder spec $bench $corner run.log]
-        if {![file isfile $path]} {
-            fail "no log $path of the $bench testbench at $corner"
-        }
-        set printed [printed_values $path $quantity]
+        set printed [printed_values [bench_log $folder $bench $corner] $quantity]
         dict set logs $corner [expr {[dict exists $printed $quantity] ? [dict get $printed $quantity] : {}}]
     }
 

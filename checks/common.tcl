@@ -137,12 +137,9 @@ proc fev::common::parse_lef {text path tag} {
 }
 
 proc fev::common::read_lef {path tag} {
-    if {![file isfile $path]} {
-        error "$tag: no LEF file $path"
+    if {[catch {read_file $path "LEF file" {FEV LEF}} text]} {
+        error "$tag: $text"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     parse_lef $text $path $tag
 }
 
