@@ -1293,6 +1293,7 @@ proc fev::sheet::page {cell inputs} {
         fail "$cell has signal pins in [shown $verilog_path], so it must be characterised"
     }
 
+    set liberty_files [join [lmap corner $corners {shown [dict get $inputs libraries $corner path]}] " and "]
     set sources [list {*}[lmap corner $corners {shown [dict get $inputs libraries $corner path]}] \
         [shown $lef_path] [shown [dict get $inputs site_path]] [shown $verilog_path] \
         [shown [dict get $balance path]]]
@@ -1363,8 +1364,8 @@ proc fev::sheet::page {cell inputs} {
         lappend text "" [fev::common::table {Pin Direction Use Layers} \
             [lmap row [pin_rows $macro $model {}] {lrange $row 0 3}]]
     } else {
-        lappend text "The pins below are those of the LEF, with the input capacitance of each\
-            Liberty file."
+        lappend text "The pins below are those of the LEF, with the input capacitance that\
+            $liberty_files give, each at its own corner."
         set header [list Pin Direction Use Layers]
         foreach corner $corners {
             lappend header "Capacitance at $corner (fF)"
@@ -1422,9 +1423,9 @@ proc fev::sheet::page {cell inputs} {
         # Sequential limits
         if {[llength [dict get [lindex $views 0] limits]]} {
             set text [heading $text section "Sequential limits"]
-            lappend text "Setup, hold, recovery and removal are read from the Liberty tables at\
-                [format %g $slew] ns on both the clock and the constrained pin, and pulse widths at\
-                [format %g $slew] ns on the pin itself, in ps."
+            lappend text "Setup, hold, recovery and removal are read from the tables of\
+                $liberty_files at [format %g $slew] ns on both the clock and the constrained pin, and\
+                pulse widths at [format %g $slew] ns on the pin itself, in ps."
             set found {}
             foreach view $views corner $corners {
                 foreach entry [limit_values [dict get $inputs libraries $corner] $view] {
@@ -1458,7 +1459,7 @@ proc fev::sheet::page {cell inputs} {
         }
         if {[llength $rows]} {
             lappend text "The internal energy of each transition is read from the internal_power\
-                tables of the Liberty in the same way, at [format %g $slew] ns and\
+                tables of $liberty_files in the same way, at [format %g $slew] ns and\
                 [format %g [expr {$load * 1000}]] fF, in fJ. It is the supply energy of the\
                 transition less leakage and, on a rising output, less the energy that charges the\
                 load, so a falling entry can be negative. The mean is that of the rising and falling\
@@ -1466,8 +1467,8 @@ proc fev::sheet::page {cell inputs} {
             lappend text "" [fev::common::table {Corner Arc "Rise (fJ)" "Fall (fJ)" "Mean (fJ)"} $rows {2 3 4}]
             lappend text ""
         }
-        lappend text "The leakage below is the Liberty's cell_leakage_power, the mean over the states\
-            that it lists, in nW."
+        lappend text "The leakage below is the cell_leakage_power of $liberty_files, the mean over\
+            the states that each lists, in nW."
         lappend text "" [fev::common::table {Corner "Mean (nW)" "Least (nW)" "Greatest (nW)" States} \
             [lmap view $views corner $corners {leakage_row $corner $view}] {1 2 3 4}]
     }

@@ -27,7 +27,7 @@ The drawing shows the cell boundary (dashed) with the shapes of every pin port i
 
 ## 3. Pins
 
-The pins below are those of the LEF, with the input capacitance of each Liberty file.
+The pins below are those of the LEF, with the input capacitance that lib/fevrin__tt_025C_3v30.lib and lib/fevrin__ss_100C_3v00.lib give, each at its own corner.
 
 | Pin  | Direction | Use    | Layers    | Capacitance at tt_025C_3v30 (fF) | Capacitance at ss_100C_3v00 (fF) |
 | ---- | --------- | ------ | --------- | -------------------------------: | -------------------------------: |
@@ -58,14 +58,14 @@ At ss_100C_3v00, from lib/fevrin__ss_100C_3v00.lib:
 
 ## 5. Energy and leakage
 
-The internal energy of each transition is read from the internal_power tables of the Liberty in the same way, at 0.1 ns and 10 fF, in fJ. It is the supply energy of the transition less leakage and, on a rising output, less the energy that charges the load, so a falling entry can be negative. The mean is that of the rising and falling output, or input where no output switches.
+The internal energy of each transition is read from the internal_power tables of lib/fevrin__tt_025C_3v30.lib and lib/fevrin__ss_100C_3v00.lib in the same way, at 0.1 ns and 10 fF, in fJ. It is the supply energy of the transition less leakage and, on a rising output, less the energy that charges the load, so a falling entry can be negative. The mean is that of the rising and falling output, or input where no output switches.
 
 | Corner       | Arc    | Rise (fJ) | Fall (fJ) | Mean (fJ) |
 | ------------ | ------ | --------: | --------: | --------: |
 | tt_025C_3v30 | A to Y |      40.8 |     -10.1 |      15.3 |
 | ss_100C_3v00 | A to Y |      33.7 |      -7.4 |      13.1 |
 
-The leakage below is the Liberty's cell_leakage_power, the mean over the states that it lists, in nW.
+The leakage below is the cell_leakage_power of lib/fevrin__tt_025C_3v30.lib and lib/fevrin__ss_100C_3v00.lib, the mean over the states that each lists, in nW.
 
 | Corner       | Mean (nW) | Least (nW) | Greatest (nW) | States |
 | ------------ | --------: | ---------: | ------------: | -----: |

@@ -29,7 +29,7 @@ The drawing shows the cell boundary (dashed) with the shapes of every pin port i
 
 ## 3. Pins
 
-The pins below are those of the LEF, with the input capacitance of each Liberty file.
+The pins below are those of the LEF, with the input capacitance that lib/fevrin__tt_025C_3v30.lib and lib/fevrin__ss_100C_3v00.lib give, each at its own corner.
 
 | Pin  | Direction | Use    | Layers    | Capacitance at tt_025C_3v30 (fF) | Capacitance at ss_100C_3v00 (fF) |
 | ---- | --------- | ------ | --------- | -------------------------------: | -------------------------------: |
@@ -47,7 +47,7 @@ The Liberty gives fev_xcbit_1 no timing arc. Its behaviour is held by the specif
 
 ## 5. Energy and leakage
 
-The leakage below is the Liberty's cell_leakage_power, the mean over the states that it lists, in nW.
+The leakage below is the cell_leakage_power of lib/fevrin__tt_025C_3v30.lib and lib/fevrin__ss_100C_3v00.lib, the mean over the states that each lists, in nW.
 
 | Corner       | Mean (nW) | Least (nW) | Greatest (nW) | States |
 | ------------ | --------: | ---------: | ------------: | -----: |
