@@ -1380,7 +1380,7 @@ proc fev::sheet::page {cell inputs} {
             }
         }
         if {[llength $limits]} {
-            lappend text "" "The Liberty limits the load (max_capacitance) of [join $limits {, and of }]."
+            lappend text "" "The Liberty files limit the load (max_capacitance) of [join $limits {, and of }]."
         }
     }
 

@@ -39,7 +39,7 @@ The pins below are those of the LEF, with the input capacitance that lib/fevrin_
 | VPWR | inout     | power  | li1, met1 |                                  |                                  |
 | VGND | inout     | ground | li1, met1 |                                  |                                  |
 
-The Liberty limits the load (max_capacitance) of Q to 80.00 fF at tt_025C_3v30 and 80.00 fF at ss_100C_3v00, and of QN to 80.00 fF at tt_025C_3v30 and 80.00 fF at ss_100C_3v00.
+The Liberty files limit the load (max_capacitance) of Q to 80.00 fF at tt_025C_3v30 and 80.00 fF at ss_100C_3v00, and of QN to 80.00 fF at tt_025C_3v30 and 80.00 fF at ss_100C_3v00.
 
 ## 4. Timing
 
