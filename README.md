@@ -104,3 +104,82 @@ The folders are listed below.
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | specification, design review and reports |
 | tests/ | pytest, with own inputs in tests/cases/ and files from elsewhere in tests/fixtures/ |
+
+## 6. User blocks
+
+A block of the user's own is placed and routed by OpenROAD-flow-scripts on
+platform/fevrin. Its design configuration names the platform folder in
+PLATFORM_DIR and takes nothing else from this project. The platform reads
+the cells' LEF and Liberty from lef/ and lib/ and merges their GDS at
+stream-out from build/gds (FEVRIN_BUILD), so `make cells` must have run
+before the flow.
+
+The platform supplies the items below.
+
+| Item | Setting |
+|------|---------|
+| Site | fev_site, 0.48 um by 4.07 um |
+| Routing tracks | li1 to met5 at the row template's pitches, offset half a pitch from the die origin |
+| Routing layers | met1 to met5 for signals, met3 to met5 for clocks |
+| Power grid | met1 rails on the rows, met4 straps of each rail 48 um apart (FEVRIN_STRAP_PITCH) |
+| Well taps and end caps | fev_tap_1 at the tapcell distance of 29.28 um that checks/tappitch.tcl computes (FEVRIN_TAP_DISTANCE) |
+| Fill cells | fev_fill_1, fev_fill_2 |
+| Tie cell | fev_conb_1, ports HI and LO |
+| Buffer | fev_buf_4, also used by CTS and taken by ABC as the input driver |
+| Cells that synthesis must not use | fev_pufsw_1, fev_arb_1, fev_xcbit_1, fev_conb_1 (DONT_USE_CELLS) |
+
+Logic is mapped onto fev_inv_1, fev_inv_2, fev_nand2_1, fev_buf_4 and
+fev_dfrtp_1. The only register is fev_dfrtp_1, which has an active-low
+asynchronous clear. The library has no antenna diode (LEF class CORE
+ANTENNACELL), so the flow's antenna repair cannot insert one, and the
+global router warns of this (GRT-0246).
+
+The tracks are laid from the die origin, so the die must start at (0, 0)
+and the core's lower-left corner must lie on a whole site in x and a whole
+row in y. DIE_AREA and CORE_AREA can be given in this way, or
+CORE_UTILIZATION can be used, in which case the flow places the die at
+the origin and rounds the core's margins up to whole sites and rows. The
+test LFSR below also routed without a violation at a CORE_UTILIZATION of
+30.
+
+A minimal config.mk is shown below. DESIGN_DIR is the folder of the
+configuration, which the flow sets itself.
+
+```make
+export DESIGN_NAME   = counter
+export PLATFORM      = fevrin
+export PLATFORM_DIR  = /path/to/fevrin/platform/fevrin
+
+export VERILOG_FILES = $(DESIGN_DIR)/counter.v
+export SDC_FILE      = $(DESIGN_DIR)/counter.sdc
+
+export DIE_AREA      = 0 0 81.6 69.19
+export CORE_AREA     = 4.8 4.07 76.8 65.12
+export PLACE_DENSITY = 0.60
+```
+
+The flow is run from the design's folder with the command below, and
+writes everything under run/.
+
+```sh
+env -u MAKEFLAGS -u MFLAGS TMPDIR=/tmp make -C $FLOW_HOME --jobs=1 \
+    DESIGN_CONFIG=$PWD/config.mk WORK_HOME=$PWD/run \
+    RESULTS_DIR=$PWD/run/results LOG_DIR=$PWD/run/logs \
+    REPORTS_DIR=$PWD/run/reports OBJECTS_DIR=$PWD/run/objects \
+    NUM_CORES=2 finish
+```
+
+The flow runs inside FLOW_HOME, so DESIGN_CONFIG must be an absolute path.
+MAKEFLAGS and MFLAGS are cleared to keep the flow out of the jobserver of
+a calling make, and TMPDIR is /tmp because Yosys's abc hangs on a long
+temporary path. PLATFORM_DIR can be given on the command line instead, as
+the Makefile does for fev_shuttle. The routed block is written to
+results/6_final.odb, results/6_final.def and results/6_final.gds. The
+detailed router lists its violations in reports/5_route_drc.rpt, which is
+empty when the route is clean.
+
+tests/test_user_block.py routes the 8-bit LFSR of tests/cases/user_block
+(9 flops) in this way, which takes about 70 to 85 s on 2 cores. It
+requires an empty DRC report, a final violation count of zero in
+logs/5_2_route.log, the three final views, and only library cells outside
+DONT_USE_CELLS in the DEF.
