@@ -16,10 +16,10 @@ MAKEFLAGS += --jobs=$(JOBS) --no-builtin-rules
 
 LAYOUT_SOURCES := layout/template.tcl layout/generator.tcl layout/build_cell.tcl
 
-.PHONY: all cells tappitch extract lib verilog views block test clean
+.PHONY: all cells tappitch extract lib verilog views block skew test clean
 .DELETE_ON_ERROR:
 
-all: cells tappitch lib verilog block
+all: cells tappitch lib verilog block skew
 
 #------------------------------------------------------------------------------
 # Cells
@@ -172,6 +172,68 @@ doc/reports/block_timing.md: doc/reports/block.md checks/block_sta.tcl checks/ti
 	    openroad -exit -no_init -no_splash checks/block_sta.tcl > $(BUILD)/block_sta.log 2>&1 \
 	    || { tail -20 $(BUILD)/block_sta.log; exit 1; }
 	tclsh checks/timing_report.tcl $(BLOCK_DIR)/sta_ss ss_100C_3v00 $@
+
+#------------------------------------------------------------------------------
+# Skew of the routed chain
+#------------------------------------------------------------------------------
+
+SKEW_DIR     := $(BUILD)/skew
+SKEW_STEP_PS := 4
+BIAS_STEP_PS := 1
+SKEW_SOURCES := checks/skew_run.tcl checks/chain_netlist.tcl checks/common.tcl char/corners.tcl \
+                signoff/fevrin.limits.toml
+
+# The cross-check plants a load on one stage net at the slow corner, and the
+# bias check an offset at T at the typical corner.
+CROSS_CORNER := ss_100C_3v00
+CROSS_PLANT  := 8 OT 100
+BIAS_CORNER  := tt_025C_3v30
+BIAS_PLANT   := 2
+
+skew: doc/reports/skew.md
+
+$(SKEW_DIR)/netlist/chain.map: doc/reports/block.md $(BUILD)/extracted/cells.stamp \
+        checks/chain_netlist.tcl checks/common.tcl
+	rm -rf $(dir $@)
+	tclsh checks/chain_netlist.tcl $(BLOCK_DIR)/extract/fev_shuttle.spef $(BUILD)/extracted $(dir $@)
+
+# Each ngspice run has a folder of its own.
+define skew_rules
+$(SKEW_DIR)/$(1)/chain/run.txt: $(SKEW_DIR)/netlist/chain.map $(SKEW_SOURCES)
+	rm -rf $$(dir $$@)
+	tclsh checks/skew_run.tcl chain $(1) $$< $(SKEW_DIR)/netlist/chain.spice $$(dir $$@) $(SKEW_STEP_PS)
+
+$(SKEW_DIR)/$(1)/bias/run.txt: $(SKEW_DIR)/$(1)/chain/run.txt
+	rm -rf $$(dir $$@)
+	tclsh checks/skew_run.tcl bias $(1) $(SKEW_DIR)/netlist/chain.map $(SKEW_DIR)/netlist/cut.spice \
+	    $$(dir $$@) $(BIAS_STEP_PS) $(SKEW_DIR)/$(1)/chain/arrivals.txt
+endef
+$(foreach corner,$(CORNERS),$(eval $(call skew_rules,$(corner))))
+
+$(SKEW_DIR)/check/chain/run.txt: $(SKEW_DIR)/netlist/chain.map $(SKEW_SOURCES)
+	rm -rf $(dir $@)
+	tclsh checks/skew_run.tcl chain $(CROSS_CORNER) $< $(SKEW_DIR)/netlist/chain.spice $(dir $@) \
+	    $(SKEW_STEP_PS) $(CROSS_PLANT)
+
+$(SKEW_DIR)/check/bias/run.txt: $(SKEW_DIR)/$(BIAS_CORNER)/chain/run.txt
+	rm -rf $(dir $@)
+	tclsh checks/skew_run.tcl bias $(BIAS_CORNER) $(SKEW_DIR)/netlist/chain.map \
+	    $(SKEW_DIR)/netlist/cut.spice $(dir $@) $(BIAS_STEP_PS) \
+	    $(SKEW_DIR)/$(BIAS_CORNER)/chain/arrivals.txt $(BIAS_PLANT)
+
+$(SKEW_DIR)/check/bench/run.txt: $(BUILD)/extracted/cells.stamp benches/skew.sp checks/skew_run.tcl
+	rm -rf $(dir $@)
+	tclsh checks/skew_run.tcl bench $(CROSS_CORNER) $(dir $@)
+
+SKEW_RUNS := $(SKEW_DIR)/check/chain/run.txt \
+             $(foreach corner,$(CORNERS),$(SKEW_DIR)/$(corner)/chain/run.txt) \
+             $(SKEW_DIR)/check/bench/run.txt \
+             $(foreach corner,$(CORNERS),$(SKEW_DIR)/$(corner)/bias/run.txt) \
+             $(SKEW_DIR)/check/bias/run.txt
+
+doc/reports/skew.md: $(SKEW_RUNS) checks/skew_report.tcl
+	tclsh checks/skew_report.tcl $(SKEW_DIR) signoff/fevrin.limits.toml $@ $(BUILD)/skew_misses.txt \
+	    $(CROSS_CORNER) $(BIAS_CORNER)
 
 #------------------------------------------------------------------------------
 # Tests
