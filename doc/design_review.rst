@@ -12,7 +12,8 @@ cells were built, that the balance benches and the redrawn switch answer.
 Rows 25 to 28 were found while building the platform and the routed block,
 row 29 is the review's finding on the tap-pitch test rows, and row 30 was
 found in the routed block. Row 31 was found at the review of the routed
-block's report. A
+block's report. Rows 32 to 34 are three findings of the review of the plan
+for in-block skew, challenge entry, datasheets and the mismatch study. A
 row whose cover belongs to a part not built yet says so and stays open,
 with its row in signoff/pending.
 
@@ -317,3 +318,45 @@ The findings are listed below.
        test_scaled_routed_extraction_fails (the routed block's SPEF halved
        and doubled, both fail), test_scaled_synthetic_extraction_fails,
        test_just_past_each_bound and test_open_route_fails_the_second_extraction
+   * - 32
+     - the in-block skew study as first planned ran each challenge pattern
+       and edge of the routed chain in an ngspice start of its own (8 runs
+       of 2 to 3 minutes) and bisected the arbiter's bias in the whole chain
+       (14 runs a corner), about 84 CPU-minutes against the 5 minutes that
+       CI gives to skew
+     - high
+     - both challenge patterns and both edges of a corner run as successive
+       launches in one ngspice start, and the bias is bisected on a cut
+       netlist of the arbiter, the last stage nets and the capture flops;
+       make skew prints its own time, and CI shows it
+     - make skew (checks/skew_run.tcl), whose report lists every run and
+       took 198 s on two cores at commit 5985e0d
+   * - 33
+     - an offset applied at the launch to bisect the arbiter's bias carries
+       all 16 stage skews to T and B and measures the chain's own skew
+       with the bias, and the launch is one net that feeds IT and IB of
+       stage 0, so no offset can be applied there
+     - high
+     - the bias with the capture loads is bisected on the cut netlist with
+       the offset applied between the ramps at T and B
+     - make skew: the bias row of the in-block skew report at both corners,
+       and its bias check, which plants 2 ps at T in a copy of the bias
+       testbench and requires the bias to move by -2 ps within 0.02 ps;
+       tests/test_skew_report.py: test_bias_check_bounds
+   * - 34
+     - the 30 % cross-check of in-block skew first compared a stage's skew
+       with its stage net difference times the bench sensitivity, which
+       fails on a correct run once the stages are balanced (about 10 aF,
+       0.16 ps), and its crossed formula had the opposite sign of the
+       bench's
+     - medium
+     - one sign, IT path minus IB path as the skew testbench gives it, for
+       both patterns; the cross-check plants 100 aF on OT of one stage in a
+       copy of the chain netlist at ss and requires that stage's skew to
+       move by the bench sensitivity times the load within 30 %, up for a
+       straight launch and down for a crossed one
+     - make skew fails when the cross-check misses (stage 8 moved 1.00
+       times the expected 1.756 ps at commit 5985e0d);
+       tests/test_skew_report.py: test_cross_check_bounds,
+       test_cross_check_fails_on_a_swapped_sense and
+       test_crossed_stage_is_read_through_its_crossing

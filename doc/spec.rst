@@ -460,6 +460,33 @@ times Magic's, or make block fails. The launch buffer is placed with the one acc
 output on the axis, so the launch net splits there into two mirrored
 branches to IT and IB of stage 0.
 
+make skew simulates the switch chain as it is routed and writes the
+in-block skew report. checks/chain_netlist.tcl joins the extracted netlists
+of fev_buf_4, fev_pufsw_1, fev_arb_1 and fev_dfrtp_1 with the SPEF's RC
+networks of the launch, stage, capture and challenge nets. Couplings
+between two of these race nets are kept, and every other coupling goes to
+ground and is named in the report. One ngspice start a corner launches a
+rising and a falling edge with every stage straight and again with every
+stage crossed, and each switch's skew is read at its own four pins with
+the sign of section 7.2. A switch's figure is the largest of its four
+skews, held to the limit of section 4. The arbiter's bias with its capture
+loads is bisected on a cut netlist of the arbiter, the last stage nets and
+both capture flops, with the offset applied between ramps at T and B. The
+chain runs use a 4 ps step and a relative tolerance of 1e-4. At a 2 ps
+step every skew moved by 0.0033 ps or less at tt_025C_3v30 and 0.0067 ps
+or less at ss_100C_3v00 (checks/skew_run.tcl chain runs at both steps on
+the routed block, compared by checks/skew_report.tcl step, at commit
+5985e0d).
+
+Two planted faults check the figures, and make skew fails when either
+misses. 100 aF on OT of stage 8, in a copy of the chain netlist at
+ss_100C_3v00, must move that stage's skew by the skew testbench's
+sensitivity times the load within 30 %, up for a straight launch and down
+for a crossed one. 2 ps added to T's ramp, in a copy of the bias
+testbench at tt_025C_3v30, must move the bias by -2 ps within 0.02 ps.
+Switches over the limit are printed by CI and each stands in
+signoff/pending.
+
 9. Rules for parts not built yet
 ================================
 
