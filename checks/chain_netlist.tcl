@@ -364,9 +364,13 @@ proc fev::chain::chain {spef} {
             fail "chain: the chain loops back to $current"
         }
         set stage [dict create instance $current]
-        foreach pin {IT IB C OT OB} {
+        foreach pin {IT IB OT OB} {
             dict set stage [string tolower $pin] [pin_net $spef $current $pin]
         }
+
+        # A challenge net drawn as special routing has no *D_NET
+        dict set stage c [expr {[dict exists $spef owner $current:C]
+            ? [dict get $spef owner $current:C] : ""}]
         lappend stages $stage
 
         set loads {}
@@ -440,7 +444,9 @@ proc fev::chain::static_kinds {spef chain} {
     variable flop
     set kinds {}
     foreach stage [dict get $chain stages] {
-        dict set kinds [dict get $stage c] challenge
+        if {[dict get $stage c] ne ""} {
+            dict set kinds [dict get $stage c] challenge
+        }
     }
     dict for {node pin_direction} [dict get $spef direction] {
         set net [dict get $spef owner $node]
@@ -512,7 +518,7 @@ proc fev::chain::ports {cell_dir cell} {
 # Lines of a netlist of the given nets and instances. Couplings between two
 # included race nets stay capacitors, and every other coupling goes to
 # ground and is returned by the net it reaches.
-proc fev::chain::netlist {spef nets statics instances cell_dir} {
+proc fev::chain::netlist {spef nets statics instances cell_dir {driven {}}} {
     variable ties
     set lines {}
     set names {}
@@ -579,6 +585,8 @@ proc fev::chain::netlist {spef nets statics instances cell_dir} {
             if {$port in {VPWR VGND}} {
                 lappend connections [string tolower $port]
             } elseif {[dict exists $spef owner $node] && [dict get $spef owner $node] in $nets} {
+                lappend connections [name names $node]
+            } elseif {$node in $driven} {
                 lappend connections [name names $node]
             } elseif {[dict exists $ties $cell] && [dict exists $ties $cell $port]} {
                 lappend connections [dict get $ties $cell $port]
@@ -714,13 +722,21 @@ proc fev::chain::main {arguments} {
     }
     set captures [lmap capture [dict get $chain captures] {dict get $capture net}]
     lappend race {*}$captures
-    set challenges [lmap stage $stages {dict get $stage c}]
+    set challenges {}
+    set driven {}
+    foreach stage $stages {
+        if {[dict get $stage c] eq ""} {
+            lappend driven [dict get $stage instance]:C
+        } else {
+            lappend challenges [dict get $stage c]
+        }
+    }
     set flops [lmap capture [dict get $chain captures] {dict get $capture instance}]
     set arbiter [dict get $chain arbiter]
     set switches [lmap stage $stages {dict get $stage instance}]
 
     set whole [netlist $spef [concat $race $challenges] $statics \
-        [concat [dict get $chain buffer] $switches [list $arbiter] $flops] $cell_dir]
+        [concat [dict get $chain buffer] $switches [list $arbiter] $flops] $cell_dir $driven]
     set cut [netlist $spef [concat [list [dict get $last ot] [dict get $last ob]] $captures] \
         $statics [concat [list $arbiter] $flops] $cell_dir]
 
@@ -746,8 +762,9 @@ proc fev::chain::main {arguments} {
         }
         lappend records [list stage $index $instance $pins \
             [dict get $stage ot] [dict get $stage ob]]
-        lappend records [list challenge $index [node_of $whole [driver $spef [dict get $stage c]]] \
-            [dict get $stage c]]
+        set net [dict get $stage c]
+        lappend records [list challenge $index \
+            [node_of $whole [expr {$net eq "" ? "$instance:C" : [driver $spef $net]}]] $net]
         incr index
     }
     set pins {}

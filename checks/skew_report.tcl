@@ -353,11 +353,17 @@ proc fev::skew::document {context} {
         [join [lrange $cells 0 end-1] {, }] and [lindex $cells end] with the RC network that\
         the block's SPEF gives for the launch nets ($launch_net into the launch buffer $buffer,\
         and $start_net out of it), every stage net, the arbiter's two capture nets and the\
-        $stage_count challenge nets. Its resistors are kept, and so are the couplings between\
+        challenge nets. Its resistors are kept, and so are the couplings between\
         two of these race nets ($kept_count of them, [attofarads $kept_total] aF in all).\
         Every other coupling goes to ground, and section 6 names the nets it reached. The\
         launch flop's output is an ideal 0.1 ns ramp, the challenge drivers' outputs are ideal\
         sources, and both capture flops hold CLK low and RESET_B high."
+    set unrouted [lmap challenge [dict get $map challenge] {
+        expr {[lindex $challenge 2] eq "" ? [lindex $challenge 0] : [continue]}}]
+    if {[llength $unrouted]} {
+        lappend text "" "The SPEF holds no challenge net of stages [join $unrouted {, }], so the C\
+            pins of those stages are driven directly by ideal sources, with no wire."
+    }
     lappend text "" "One ngspice start at each corner launches a rising and then a falling edge with\
         every stage straight (C = 0), and again with every stage crossed (C = 1). Each stage's\
         skew is the IT path's delay minus the IB path's, read from the 50 % crossings at the\

@@ -196,3 +196,18 @@ def test_pin_on_no_net_fails(case):
     (case / "chain.spef").write_text(text[:text.index("*D_NET *15")])
     result = build(case)
     assert result.returncode == 1 and "input Q of chain_capture_q" in result.stderr
+
+
+def test_challenge_net_missing_from_the_spef_is_driven_at_the_pin(case):
+    # A challenge net drawn as special routing has no *D_NET
+    path = case / "chain.spef"
+    text = path.read_text()
+    start = text.index("*D_NET *10 ")
+    text = text[:start] + text[text.index("*END", start) + len("*END\n"):]
+    text = text.replace("5 *9:3 *10:2 4e-05\n", "")
+    path.write_text(text)
+    netlist, cut, chain_map = built(case)
+    assert "challenge 1 chain_1_switch_c {}" in records(chain_map, "challenge")
+    assert ("xchain_1_switch chain_1_switch_it chain_1_switch_ib chain_1_switch_c chain_1_switch_ot"
+            " chain_1_switch_ob vgnd vpwr fev_pufsw_1") in netlist
+    assert "stage_cross_1" not in netlist

@@ -450,3 +450,19 @@ def test_step_comparison_fails_on_a_cut_file(arrivals, tmp_path):
     cut.write_text("".join(arrivals.read_text().splitlines(keepends=True)[:30]))
     result = compare(arrivals, cut)
     assert result.returncode == 1 and "truncated" in result.stderr
+
+
+def test_report_names_challenge_nets_missing_from_the_spef(skew_dir):
+    path = skew_dir / "netlist" / "chain.map"
+    edit(path, "challenge 1 cross_driver_1_y {stage_cross[1]}", "challenge 1 chain_1_switch_c {}")
+    result, output, misses = report(skew_dir)
+    assert result.returncode == 0, result.stderr
+    assert "The SPEF holds no challenge net of stages 1, so the C pins" in output.read_text()
+    assert "holds no challenge net" not in report_text_of_clean_case(skew_dir)
+
+
+def report_text_of_clean_case(skew_dir):
+    shutil.copy(CASES / "map.txt", skew_dir / "netlist" / "chain.map")
+    result, output, misses = report(skew_dir)
+    assert result.returncode == 0, result.stderr
+    return output.read_text()
