@@ -357,7 +357,8 @@ proc fev::skew::document {context} {
         two of these race nets ($kept_count of them, [attofarads $kept_total] aF in all).\
         Every other coupling goes to ground, and section 6 names the nets it reached. The\
         launch flop's output is an ideal 0.1 ns ramp, the challenge drivers' outputs are ideal\
-        sources, and both capture flops hold CLK low and RESET_B high."
+        sources, and both capture flops hold CLK low and RESET_B high. Every device is\
+        nominal, with no mismatch."
     set unrouted [lmap challenge [dict get $map challenge] {
         expr {[lindex $challenge 2] eq "" ? [lindex $challenge 0] : [continue]}}]
     if {[llength $unrouted]} {
