@@ -20,7 +20,7 @@ namespace eval fev::deck {
 
     # Bias bisection: the bracket of d = t(T) - t(B) in ps, its end width,
     # and the length of every trial after B's ramp in ns
-    variable bracket      {-50 50}
+    variable bracket      {-20 20}
     variable resolution   0.01
     variable trial_length 4.0
 }
