@@ -330,7 +330,7 @@ The findings are listed below.
        netlist of the arbiter, the last stage nets and the capture flops;
        make skew prints its own time, and CI shows it
      - make skew (checks/skew_run.tcl), whose report lists every run and
-       took 198 s on two cores at commit 5985e0d
+       took 261 s on two cores at commit f8d5147
    * - 33
      - an offset applied at the launch to bisect the arbiter's bias carries
        all 16 stage skews to T and B and measures the chain's own skew
@@ -356,7 +356,7 @@ The findings are listed below.
        move by the bench sensitivity times the load within 30 %, up for a
        straight launch and down for a crossed one
      - make skew fails when the cross-check misses (stage 8 moved 1.00
-       times the expected 1.756 ps at commit 5985e0d);
+       times the expected 1.756 ps at commit f8d5147);
        tests/test_skew_report.py: test_cross_check_bounds,
        test_cross_check_fails_on_a_swapped_sense and
        test_crossed_stage_is_read_through_its_crossing
