@@ -171,7 +171,7 @@ TECH_LEF        := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd
 # OpenRCX gives the figures that are judged, and Magic extracts the same
 # routed wires a second time from the DEF to check them.
 doc/reports/block.md: $(BLOCK_DIR)/6_final.gds checks/block_extract.tcl checks/block_magic.tcl \
-        checks/block_report.tcl
+        checks/block_report.tcl checks/spef.tcl checks/common.tcl
 	rm -rf $(BLOCK_DIR)/extract $(BLOCK_DIR)/magic
 	FEV_ODB=$(BLOCK_DIR)/6_final.odb FEV_OUTPUT=$(BLOCK_DIR)/extract \
 	    openroad -exit -no_init -no_splash checks/block_extract.tcl > $(BUILD)/block_extract.log 2>&1 \
@@ -203,8 +203,8 @@ doc/reports/block_timing.md: doc/reports/block.md checks/block_sta.tcl checks/ti
 SKEW_DIR     := $(BUILD)/skew
 SKEW_STEP_PS := 4
 BIAS_STEP_PS := 1
-SKEW_SOURCES := checks/skew_run.tcl checks/chain_netlist.tcl checks/common.tcl char/corners.tcl \
-                signoff/fevrin.limits.toml
+SKEW_SOURCES := checks/skew_run.tcl checks/chain_netlist.tcl checks/spef.tcl checks/common.tcl \
+                char/corners.tcl signoff/fevrin.limits.toml
 
 # The cross-check plants 100 aF on OT of stage 8 at the slow corner, and the
 # bias check 2 ps at T at the typical corner.
@@ -216,7 +216,7 @@ BIAS_PLANT   := 2
 skew: doc/reports/skew.md
 
 $(SKEW_DIR)/netlist/chain.map: doc/reports/block.md $(BUILD)/extracted/cells.stamp \
-        checks/chain_netlist.tcl checks/common.tcl
+        checks/chain_netlist.tcl checks/spef.tcl checks/common.tcl
 	rm -rf $(dir $@)
 	tclsh checks/chain_netlist.tcl $(BLOCK_DIR)/extract/fev_shuttle.spef $(BUILD)/extracted $(dir $@)
 

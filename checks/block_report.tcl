@@ -2,15 +2,13 @@
 # block_report.tcl  Stage-net capacitances of the fev_shuttle switch chain
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] spef.tcl]
 
 namespace eval fev::block {
     variable root         [file dirname [file dirname [file normalize [info script]]]]
     variable generator    checks/block_report.tcl
     variable switch       fev_pufsw_1
     variable arbiter      fev_arb_1
-    variable number       {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    variable units        {FF 1e-15 PF 1e-12 NF 1e-9 UF 1e-6 F 1.0}
     # OpenRCX over Magic for each stage net. The window is a factor of 1.42
     # either way about 0.81, the middle of the ratios seen on plain met2
     # wires (1.07) and on the block's stage nets (0.66 to 0.80), so a factor
@@ -27,10 +25,7 @@ proc fev::block::read_file {path what} {
     fev::common::read_file $path $what {FEV BLOCK}
 }
 
-proc fev::block::is_number {value} {
-    variable number
-    regexp "^$number\$" $value
-}
+interp alias {} fev::block::is_number {} fev::spef::is_number
 
 proc fev::block::numbers {path line_number values} {
     foreach value $values {
@@ -40,11 +35,7 @@ proc fev::block::numbers {path line_number values} {
     }
 }
 
-# ODB and SPEF escape the same characters differently, so names are compared
-# with every backslash removed.
-proc fev::block::plain {name} {
-    regsub -all {\\(.)} $name {\1}
-}
+interp alias {} fev::block::plain {} fev::spef::plain
 
 #------------------------------------------------------------------------------
 # Connectivity dump
@@ -158,21 +149,11 @@ proc fev::block::chain {dump} {
     }
 
     # Launch stage
-    set driven {}
-    foreach name $switches {
-        lappend driven [pin $dump $name OT] [pin $dump $name OB]
-    }
-    set launches [lmap name $switches {
-        expr {[pin $dump $name IT] in $driven ? [continue] : $name}
-    }]
-    if {[llength $launches] != 1} {
-        fail "chain: [llength $launches] switches have an IT net that no switch drives\
-            ([join [lsort $launches] {, }]), expected exactly one"
-    }
+    set launch [fev::common::chain_start $switches [list fev::block::pin $dump] {FEV BLOCK}]
 
     # Walk to the arbiter
     set stages {}
-    set current [lindex $launches 0]
+    set current $launch
     set visited {}
     while 1 {
         if {$current in $visited} {
@@ -206,7 +187,6 @@ proc fev::block::chain {dump} {
     if {[llength $missing]} {
         fail "chain: [llength $missing] switches lie off the chain ([join [lsort $missing] {, }])"
     }
-    set launch [lindex $launches 0]
     return [dict create stages $stages arbiter [plain $next] \
         launch [dict create instance [plain $launch] top [pin $dump $launch IT] \
             bottom [pin $dump $launch IB]] \
@@ -234,121 +214,16 @@ proc fev::block::capture {dump arbiter output} {
 # SPEF
 #------------------------------------------------------------------------------
 
-# Total capacitance of every D_NET in farads, by plain net name. Every line
-# must be one that SPEF allows, so a cut or garbled file cannot pass.
+# Total capacitance of every D_NET in farads, by plain net name
 proc fev::block::read_spef {path} {
-    variable units
     variable pin_cap_none
-    set pin_cap_none 0
-    set text [read_file $path SPEF]
-    set unit ""
-    set names {}
+    set spef [fev::spef::read $path {FEV BLOCK}]
+    set pin_cap_none [dict get $spef pin_cap_none]
     set totals {}
-    set section header
-    set net ""
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim [regsub {//.*$} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [lindex $words 0]
-        switch -glob -- $keyword {
-            *DESIGN_FLOW {
-                if {[string match {*"PIN_CAP NONE"*} $line]} {
-                    set pin_cap_none 1
-                }
-            }
-            *SPEF - *DESIGN - *DATE - *VENDOR - *PROGRAM - *VERSION -
-            *DIVIDER - *DELIMITER - *BUS_DELIMITER - *T_UNIT - *R_UNIT - *L_UNIT {
-                set section header
-            }
-            *C_UNIT {
-                set name [string toupper [lindex $words 2]]
-                if {[llength $words] != 3 || ![is_number [lindex $words 1]]
-                        || ![dict exists $units $name]} {
-                    fail "$path line $line_number: garbled *C_UNIT: $line"
-                }
-                set unit [expr {[lindex $words 1] * [dict get $units $name]}]
-            }
-            *NAME_MAP - *PORTS - *POWER_NETS - *GROUND_NETS - *CONN - *CAP - *RES {
-                set section [string range $keyword 1 end]
-            }
-            *D_NET {
-                if {[llength $words] != 3 || ![is_number [lindex $words 2]]} {
-                    fail "$path line $line_number: garbled *D_NET: $line"
-                }
-                if {$unit eq ""} {
-                    fail "$path line $line_number: *D_NET before *C_UNIT"
-                }
-                set net [lindex $words 1]
-                if {[regexp {^\*[0-9]+$} $net]} {
-                    if {![dict exists $names $net]} {
-                        fail "$path line $line_number: $net is not in the *NAME_MAP"
-                    }
-                    set net [dict get $names $net]
-                }
-                set net [plain $net]
-                if {[dict exists $totals $net]} {
-                    fail "$path line $line_number: a second *D_NET for $net"
-                }
-                dict set totals $net [expr {[lindex $words 2] * $unit}]
-                set section net
-            }
-            *END {
-                if {$net eq ""} {
-                    fail "$path line $line_number: *END outside a *D_NET"
-                }
-                set net ""
-                set section body
-            }
-            default {
-                if {![body_line $section $words]} {
-                    fail "$path line $line_number: garbled line in the [string tolower $section]\
-                        section: $line"
-                }
-                if {$section eq "NAME_MAP"} {
-                    dict set names [lindex $words 0] [lindex $words 1]
-                }
-            }
-        }
-    }
-    if {$unit eq ""} {
-        fail "$path has no *C_UNIT"
-    }
-    if {$net ne ""} {
-        fail "$path ends inside the *D_NET of $net"
-    }
-    if {![dict size $totals]} {
-        fail "$path holds no *D_NET"
+    dict for {net record} [dict get $spef nets] {
+        dict set totals $net [dict get $record total]
     }
     return $totals
-}
-
-proc fev::block::body_line {section words} {
-    set count [llength $words]
-    switch -- $section {
-        NAME_MAP {
-            return [expr {$count == 2 && [regexp {^\*[0-9]+$} [lindex $words 0]]}]
-        }
-        PORTS {
-            return [expr {$count >= 2 && [lindex $words 1] in {I O B}}]
-        }
-        POWER_NETS - GROUND_NETS {
-            return 1
-        }
-        CONN {
-            return [expr {$count >= 3 && [lindex $words 0] in {*P *I}}]
-        }
-        CAP - RES {
-            return [expr {($count == 3 || $count == 4)
-                && [string is integer -strict [lindex $words 0]]
-                && [is_number [lindex $words end]]}]
-        }
-    }
-    return 0
 }
 
 proc fev::block::capacitance {totals net} {

@@ -2,7 +2,7 @@
 # chain_netlist.tcl  Routed switch chain and arbiter cut as SPICE
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] spef.tcl]
 
 namespace eval fev::chain {
     variable generator checks/chain_netlist.tcl
@@ -10,9 +10,6 @@ namespace eval fev::chain {
     variable switch    fev_pufsw_1
     variable arbiter   fev_arb_1
     variable flop      fev_dfrtp_1
-    variable number    {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    variable c_units   {FF 1e-15 PF 1e-12 NF 1e-9 UF 1e-6 F 1.0}
-    variable r_units   {OHM 1.0 KOHM 1e3 MOHM 1e6}
 
     # Inputs of a capture flop that no included net reaches are tied: the
     # clock low, so that D sees the open master as it does before the
@@ -39,252 +36,18 @@ proc fev::chain::write {path text} {
     file rename -force $path.part $path
 }
 
-proc fev::chain::is_number {value} {
-    variable number
-    regexp "^$number\$" $value
-}
-
-proc fev::chain::plain {name} {
-    regsub -all {\\(.)} $name {\1}
-}
+interp alias {} fev::chain::is_number {} fev::spef::is_number
+interp alias {} fev::chain::plain {} fev::spef::plain
 
 #------------------------------------------------------------------------------
 # SPEF
 #------------------------------------------------------------------------------
 
-# Every *D_NET with its connections, capacitors and resistors, in farads and
-# ohms. Node names keep their *N references until every net is known.
 proc fev::chain::read_spef {path} {
-    variable c_units
-    variable r_units
-    set text [read_file $path SPEF]
-
-    set names {}
-    set ports {}
-    set nets {}
-    set c_unit ""
-    set r_unit ""
-    set section header
-    set net ""
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim [regsub {//.*$} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [lindex $words 0]
-        set where "$path line $line_number"
-        switch -glob -- $keyword {
-            *SPEF - *DESIGN - *DATE - *VENDOR - *PROGRAM - *VERSION - *DESIGN_FLOW -
-            *DIVIDER - *DELIMITER - *BUS_DELIMITER - *T_UNIT - *L_UNIT {
-                set section header
-            }
-            *C_UNIT - *R_UNIT {
-                set table [expr {$keyword eq "*C_UNIT" ? $c_units : $r_units}]
-                set name [string toupper [lindex $words 2]]
-                if {[llength $words] != 3 || ![is_number [lindex $words 1]]
-                        || ![dict exists $table $name]} {
-                    fail "$where: garbled $keyword: $line"
-                }
-                set value [expr {[lindex $words 1] * [dict get $table $name]}]
-                if {$keyword eq "*C_UNIT"} {
-                    set c_unit $value
-                } else {
-                    set r_unit $value
-                }
-            }
-            *NAME_MAP - *PORTS - *POWER_NETS - *GROUND_NETS {
-                set section [string range $keyword 1 end]
-            }
-            *D_NET {
-                if {$net ne ""} {
-                    fail "$where: *D_NET inside the *D_NET of $net"
-                }
-                if {[llength $words] != 3 || ![is_number [lindex $words 2]]} {
-                    fail "$where: garbled *D_NET: $line"
-                }
-                if {$c_unit eq "" || $r_unit eq ""} {
-                    fail "$where: *D_NET before *C_UNIT and *R_UNIT"
-                }
-                set net [lindex $words 1]
-                if {[dict exists $nets $net]} {
-                    fail "$where: a second *D_NET for $net"
-                }
-                dict set nets $net [dict create total [expr {[lindex $words 2] * $c_unit}] \
-                    pins {} grounds {} couplings {} resistors {}]
-                set section net
-            }
-            *CONN - *CAP - *RES {
-                if {$net eq ""} {
-                    fail "$where: $keyword outside a *D_NET"
-                }
-                set section [string range $keyword 1 end]
-            }
-            *END {
-                if {$net eq ""} {
-                    fail "$where: *END outside a *D_NET"
-                }
-                set net ""
-                set section body
-            }
-            default {
-                set count [llength $words]
-                switch -- $section {
-                    NAME_MAP {
-                        if {$count != 2 || ![regexp {^\*[0-9]+$} $keyword]} {
-                            fail "$where: garbled name map line: $line"
-                        }
-                        dict set names $keyword [plain [lindex $words 1]]
-                    }
-                    PORTS {
-                        if {$count < 2 || [lindex $words 1] ni {I O B}} {
-                            fail "$where: garbled port: $line"
-                        }
-                        lappend ports $keyword
-                    }
-                    POWER_NETS - GROUND_NETS {
-                    }
-                    CONN {
-                        if {$count < 3 || $keyword ni {*P *I} || [lindex $words 2] ni {I O B}} {
-                            fail "$where: garbled connection: $line"
-                        }
-                        set cell [expr {[lindex $words 3] eq "*D" ? [lindex $words 4] : ""}]
-                        dict with nets $net {
-                            lappend pins [list [lindex $words 1] [lindex $words 2] $cell]
-                        }
-                    }
-                    CAP {
-                        if {!($count == 3 || $count == 4) || ![string is integer -strict $keyword]
-                                || ![is_number [lindex $words end]] || [lindex $words end] < 0} {
-                            fail "$where: garbled capacitor: $line"
-                        }
-                        set value [expr {[lindex $words end] * $c_unit}]
-                        dict with nets $net {
-                            if {$count == 3} {
-                                lappend grounds [list [lindex $words 1] $value]
-                            } else {
-                                lappend couplings [list [lindex $words 1] [lindex $words 2] $value]
-                            }
-                        }
-                    }
-                    RES {
-                        if {$count != 4 || ![string is integer -strict $keyword]
-                                || ![is_number [lindex $words 3]] || [lindex $words 3] <= 0} {
-                            fail "$where: garbled resistor: $line"
-                        }
-                        dict with nets $net {
-                            lappend resistors [list [lindex $words 1] [lindex $words 2] \
-                                [expr {[lindex $words 3] * $r_unit}]]
-                        }
-                    }
-                    default {
-                        fail "$where: garbled line in the [string tolower $section] section: $line"
-                    }
-                }
-            }
-        }
-    }
-    if {$net ne ""} {
-        fail "$path ends inside the *D_NET of $net"
-    }
-    if {![dict size $nets]} {
-        fail "$path holds no *D_NET"
-    }
-    return [resolve $path $names $ports $nets]
+    fev::spef::read $path {FEV SKEW}
 }
 
-# Names of nets and nodes with *N references replaced and escapes removed,
-# and the net of every node that any capacitor or resistor names
-proc fev::chain::resolve {path names ports nets} {
-    set mapped {}
-    set owner {}
-    set direction {}
-    set master {}
-    dict for {reference record} $nets {
-        set net [expand $names $reference]
-        if {[dict exists $mapped $net]} {
-            fail "$path: two *D_NETs for $net"
-        }
-        set pins {}
-        foreach pin [dict get $record pins] {
-            lassign $pin node pin_direction cell
-            set node [expand $names $node]
-            if {[dict exists $owner $node]} {
-                fail "$path: $node is connected to [dict get $owner $node] and to $net"
-            }
-            dict set owner $node $net
-            dict set direction $node $pin_direction
-            if {$cell ne ""} {
-                dict set master [lindex [split_node $node] 0] $cell
-            }
-            lappend pins $node
-        }
-        dict set record pins $pins
-        dict set record grounds [lmap entry [dict get $record grounds] {
-            lassign $entry node value
-            list [expand $names $node] $value
-        }]
-        dict set record couplings [lmap entry [dict get $record couplings] {
-            lassign $entry first second value
-            list [expand $names $first] [expand $names $second] $value
-        }]
-        dict set record resistors [lmap entry [dict get $record resistors] {
-            lassign $entry first second value
-            list [expand $names $first] [expand $names $second] $value
-        }]
-        dict set mapped $net $record
-    }
-
-    # Internal nodes belong to the net they are named after
-    dict for {net record} $mapped {
-        foreach entry [concat [dict get $record grounds] [dict get $record resistors]] {
-            foreach node [lrange $entry 0 end-1] {
-                if {![dict exists $owner $node]} {
-                    lassign [split_node $node] prefix
-                    if {$prefix ne $net} {
-                        fail "$path: node $node in the *D_NET of $net belongs to no net"
-                    }
-                    dict set owner $node $net
-                }
-            }
-        }
-    }
-    dict for {net record} $mapped {
-        foreach entry [dict get $record couplings] {
-            foreach node [lrange $entry 0 1] {
-                if {![dict exists $owner $node]} {
-                    lassign [split_node $node] prefix
-                    if {![dict exists $mapped $prefix]} {
-                        fail "$path: coupled node $node in the *D_NET of $net belongs to no net"
-                    }
-                    dict set owner $node $prefix
-                }
-            }
-        }
-    }
-    return [dict create nets $mapped owner $owner direction $direction master $master]
-}
-
-proc fev::chain::expand {names token} {
-    if {[regexp {^(\*[0-9]+)(.*)$} $token -> reference rest]} {
-        if {![dict exists $names $reference]} {
-            fail "the SPEF uses $reference, which is not in its *NAME_MAP"
-        }
-        return "[dict get $names $reference][plain $rest]"
-    }
-    plain $token
-}
-
-# Instance or net, and pin or node index, of a node name
-proc fev::chain::split_node {node} {
-    set index [string last : $node]
-    if {$index < 0} {
-        return [list $node ""]
-    }
-    list [string range $node 0 [expr {$index - 1}]] [string range $node [expr {$index + 1}] end]
-}
+interp alias {} fev::chain::split_node {} fev::spef::split_node
 
 proc fev::chain::pin_net {spef instance pin} {
     set node $instance:$pin
@@ -345,20 +108,10 @@ proc fev::chain::chain {spef} {
     set arbiter_name [lindex $arbiters 0]
 
     # Stage 0 is the switch whose IT net no switch drives
-    set driven {}
-    foreach name $switches {
-        lappend driven [pin_net $spef $name OT] [pin_net $spef $name OB]
-    }
-    set starts [lmap name $switches {
-        expr {[pin_net $spef $name IT] in $driven ? [continue] : $name}
-    }]
-    if {[llength $starts] != 1} {
-        fail "chain: [llength $starts] switches have an IT net that no switch drives\
-            ([join $starts {, }]), expected exactly one"
-    }
+    set start [fev::common::chain_start $switches [list fev::chain::pin_net $spef] {FEV SKEW}]
 
     set stages {}
-    set current [lindex $starts 0]
+    set current $start
     while 1 {
         if {$current in [lmap stage $stages {dict get $stage instance}]} {
             fail "chain: the chain loops back to $current"

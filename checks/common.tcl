@@ -199,6 +199,23 @@ proc fev::common::run {tag errorcode main arguments} {
     }
 }
 
+# The first switch of a chain, the one whose IT net no switch drives. NET is
+# a command prefix that gives the net on a switch's pin. Errors carry CODE.
+proc fev::common::chain_start {switches net code} {
+    set driven {}
+    foreach name $switches {
+        lappend driven [{*}$net $name OT] [{*}$net $name OB]
+    }
+    set starts [lmap name $switches {
+        expr {[{*}$net $name IT] in $driven ? [continue] : $name}
+    }]
+    if {[llength $starts] != 1} {
+        return -code error -errorcode $code "chain: [llength $starts] switches have an IT net\
+            that no switch drives ([join [lsort $starts] {, }]), expected exactly one"
+    }
+    return [lindex $starts 0]
+}
+
 # A markdown table with padded columns, right-aligned where numeric lists
 # the column's index
 proc fev::common::table {header rows {numeric {}}} {

@@ -14,7 +14,7 @@ from conftest import ROOT
 REPORT = ROOT / "checks" / "block_report.tcl"
 EXTRACT = ROOT / "checks" / "block_extract.tcl"
 CASES = ROOT / "tests" / "cases" / "block_report"
-ROUTED = CASES / "routed"
+ROUTED = ROOT / "build" / "block"
 TECH_LEF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
                         "libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
 MAGIC = ROOT / "checks" / "block_magic.tcl"
@@ -38,9 +38,14 @@ def case(tmp_path):
 
 @pytest.fixture
 def routed(tmp_path):
-    shutil.copy(ROUTED / "dump.txt", tmp_path / "dump.txt")
-    shutil.copy(ROUTED / "spef.txt", tmp_path / "chain.spef")
-    shutil.copy(ROUTED / "ext.txt", tmp_path / "chain.ext")
+    """The routed block's own extractions, which make builds before the tests."""
+    sources = {"dump.txt": ROUTED / "extract" / "connectivity.txt",
+               "chain.spef": ROUTED / "extract" / "fev_shuttle.spef",
+               "chain.ext": ROUTED / "magic" / "fev_shuttle.ext"}
+    missing = [str(path) for path in sources.values() if not path.is_file()]
+    assert not missing, f"run make block first: no {', '.join(missing)}"
+    for name, path in sources.items():
+        shutil.copy(path, tmp_path / name)
     return tmp_path
 
 
@@ -348,9 +353,9 @@ def test_garbled_magic_extraction(case, old, new, phrase):
 @pytest.mark.parametrize("old, new, phrase", [
     ("*D_NET *5 0.00078", "*D_NET *5 0.00078x", "garbled *D_NET"),
     ("*C_UNIT 1 PF", "*C_UNIT 1 PICO", "garbled *C_UNIT"),
-    ("*3 n0t", "*3", "garbled line in the name_map section"),
-    ("1 *4:1 0.00039", "1 *4:1 0.00039 ohm", "garbled line in the cap section"),
-    ("*D_NET *7 0.00078", "*D_NET *70 0.00078", "*70 is not in the *NAME_MAP"),
+    ("*3 n0t", "*3", "garbled name map line"),
+    ("1 *4:1 0.00039", "1 *4:1 0.00039 ohm", "garbled capacitor"),
+    ("*D_NET *7 0.00078", "*D_NET *70 0.00078", "uses *70, which is not in its *NAME_MAP"),
 ])
 def test_garbled_spef(case, old, new, phrase):
     edit(case / "chain.spef", old, new)

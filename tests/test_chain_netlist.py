@@ -157,7 +157,7 @@ def test_truncated_spef_fails(case):
     text = (case / "chain.spef").read_text()
     (case / "chain.spef").write_text(text[:text.rindex("*END")])
     result = build(case)
-    assert result.returncode == 1 and "ends inside the *D_NET of *16" in result.stderr
+    assert result.returncode == 1 and "ends inside the *D_NET of response_qn" in result.stderr
 
 
 def test_missing_spef_fails(case):
