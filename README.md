@@ -43,17 +43,23 @@ The two set-up commands are listed below.
 
 | Command | What it does |
 |---------|--------------|
-| `make` | builds every cell from source into build/ (GDS, LEF, flat .mag), extracts it with `signoff extract`, characterises it in ngspice and writes Liberty and Verilog, all in parallel on every core, then places and routes fev_shuttle with OpenROAD-flow-scripts into build/block/ and writes doc/reports/block.md and doc/reports/block_timing.md |
+| `make` | builds every cell from source into build/ (GDS, LEF, flat .mag), extracts it with `signoff extract`, characterises it in ngspice and writes Liberty and Verilog, all in parallel on every core, then places and routes fev_shuttle with OpenROAD-flow-scripts into build/block/, writes doc/reports/block.md and doc/reports/block_timing.md, runs the in-block skew study and writes the datasheets into build/datasheets/ |
 | `make test` | runs pytest, then `signoff run signoff/fevrin.toml`, then writes doc/reports/balance.md from that run |
 
-`make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and
-cells/ after a change; signoff's rebuilt check holds the committed views to
-a fresh build. CI runs
-`.ci/run`, which installs what it uses, runs `make test` and prints
-signoff/pending and the balance report's list of cells that miss the
-rise/fall band, switches that miss the skew budget, and stages of the
-routed chain whose two nets differ by more than the wire budget. PDK_ROOT and PDK default to /opt/pdk and sky130A, and FLOW_HOME to
-/opt/orfs/flow.
+The parts of `make` can also be run on their own. They are listed below.
+
+| Target | What it does |
+|--------|--------------|
+| `make skew` | simulates the routed chain of fev_shuttle with its extracted parasitics at tt and ss and writes doc/reports/skew.md: the skew of each of the 16 switches for both challenge patterns and both edges, the arbiter's bias with its capture flops, and two planted checks that fail the build when they miss |
+| `make datasheets` | writes one page and drawing per cell into build/datasheets/ and doc/datasheets/ from the committed Liberty, LEF, Verilog and balance report, with the nearest sky130_fd_sc_hd cell shown as context at 1.8 V |
+| `make views` | copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and cells/ after a change |
+
+signoff's rebuilt check holds the committed views and datasheets to a fresh
+build. CI runs `.ci/run`, which installs what it uses, runs `make test` and
+prints signoff/pending, the balance report's list of cells that miss the
+rise/fall band, the switches of the routed chain over the skew limit, and
+the stages whose two nets differ by more than the wire budget. PDK_ROOT and
+PDK default to /opt/pdk and sky130A, and FLOW_HOME to /opt/orfs/flow.
 
 ## 3. Sign-off
 
