@@ -34,7 +34,10 @@ latch-up rules (62 sites), which signoff judges on the five-row test
 structure fev_taprows, with two planted tap faults.
 The balance, skew and arbiter testbenches hold the cells to the rise/fall
 band, the switch skew and the arbiter bias, and doc/reports/balance.md gives
-their figures. What is not built or not met yet is listed, a row each, in
+their figures. doc/reports/skew.md gives the skew of every switch of the
+routed chain and the arbiter's bias with its capture flops, simulated with
+the block's parasitics. Every cell has a datasheet in doc/datasheets/.
+What is not built or not met yet is listed, a row each, in
 signoff/pending.
 
 ## 2. Use
