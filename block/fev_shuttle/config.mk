@@ -18,8 +18,9 @@ export DIE_AREA  = 0 0 105.6 89.54
 export CORE_AREA = 4.8 4.07 100.8 85.47
 
 # Fixed groups
-export PRE_FLOORPLAN_TCL = $(FEVRIN_BLOCK)/keep.tcl
-export POST_TAPCELL_TCL  = $(FEVRIN_BLOCK)/place_groups.tcl
+export PRE_FLOORPLAN_TCL     = $(FEVRIN_BLOCK)/keep.tcl
+export POST_TAPCELL_TCL      = $(FEVRIN_BLOCK)/place_groups.tcl
+export POST_DETAIL_ROUTE_TCL = $(FEVRIN_BLOCK)/cross_routes.tcl
 
 # Power straps
 # The capture row is wider than the 24 um between straps at the platform's

@@ -35,7 +35,6 @@ module fev_shuttle (
     // zero crosses every stage. With every stage crossed, the systematic skews
     // of the switches cancel in pairs.
     reg  [15:0] challenge_straight;
-    wire [15:0] stage_cross = ~challenge_straight;
 
     always @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -69,8 +68,14 @@ module fev_shuttle (
     genvar stage;
     generate
         for (stage = 0; stage < 16; stage = stage + 1) begin : chain
+            wire cross;
+
+            // C is driven by a named inverter beside the column, so that the
+            // placement step can fix it and draw its net across the switch.
+            fev_inv_1 cross_driver (.A(challenge_straight[stage]), .Y(cross));
+
             fev_pufsw_1 switch (
-                .IT(top[stage]),     .IB(bottom[stage]), .C(stage_cross[stage]),
+                .IT(top[stage]),     .IB(bottom[stage]), .C(cross),
                 .OT(top[stage + 1]), .OB(bottom[stage + 1])
             );
         end

@@ -13,6 +13,13 @@ namespace eval shuttle {
   variable ring_x  41.28
   variable bit_x   66.24
 
+  # Cross drivers sit left of each switch row's tap. C is reached through
+  # the switch's own mcon on the axis (met1 track 6), Y at the driver's
+  # third site centre.
+  variable driver_x  [expr {$chain_x - 2.40}]
+  variable c_landing 2.405
+  variable y_access  1.20
+
   variable placed {}
   variable tap_count 0
 }
@@ -74,9 +81,9 @@ proc shuttle::place_tap {row x} {
   place $inst $row $x
 }
 
-# Blocks met1 over a rectangle given in um within a placed cell, in the
-# cell's own R0 frame, so that the router keeps off it.
-proc shuttle::block_met1 {inst left bottom right top} {
+# A rectangle given in um within a placed cell, in the cell's own R0 frame,
+# as block coordinates
+proc shuttle::cell_box {inst left bottom right top} {
   set dbu [[ord::get_db_block] getDbUnitsPerMicron]
   lassign [$inst getLocation] x y
   set width [expr {[[$inst getMaster] getWidth] / double($dbu)}]
@@ -87,10 +94,16 @@ proc shuttle::block_met1 {inst left bottom right top} {
   if {[$inst getOrient] in {MY R180}} {
     lassign [list [expr {$width - $right}] [expr {$width - $left}]] left right
   }
+  return [list [expr {$x + round($left * $dbu)}] [expr {$y + round($bottom * $dbu)}] \
+      [expr {$x + round($right * $dbu)}] [expr {$y + round($top * $dbu)}]]
+}
+
+# Blocks met1 over a rectangle within a placed cell, so that the router
+# keeps off it
+proc shuttle::block_met1 {inst left bottom right top} {
   set layer [[[ord::get_db] getTech] findLayer met1]
   odb::dbObstruction_create [ord::get_db_block] $layer \
-      [expr {$x + round($left * $dbu)}] [expr {$y + round($bottom * $dbu)}] \
-      [expr {$x + round($right * $dbu)}] [expr {$y + round($top * $dbu)}]
+      {*}[cell_box $inst $left $bottom $right $top]
 }
 
 # Blocks a layer over a rectangle given in um from the core's lower left
@@ -101,6 +114,77 @@ proc shuttle::block_core {layer_name left bottom right top} {
   odb::dbObstruction_create [ord::get_db_block] $layer \
       [expr {$x + round($left * $dbu)}] [expr {$y + round($bottom * $dbu)}] \
       [expr {$x + round($right * $dbu)}] [expr {$y + round($top * $dbu)}]
+}
+
+# The met3 track nearest to y, both in block coordinates
+proc shuttle::met3_track {y} {
+  set layer [[[ord::get_db] getTech] findLayer met3]
+  set nearest ""
+  foreach track [[[ord::get_db_block] findTrackGrid $layer] getGridY] {
+    if {$nearest eq "" || abs($track - $y) < abs($nearest - $y)} {
+      set nearest $track
+    }
+  }
+  return $nearest
+}
+
+# A special wire segment of minimum width between two points, extended by
+# half its width at both ends as a regular route would be
+proc shuttle::special_segment {wire layer_name x1 y1 x2 y2} {
+  set layer [[[ord::get_db] getTech] findLayer $layer_name]
+  set half [expr {[$layer getWidth] / 2}]
+  odb::dbSBox_create $wire $layer \
+      [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+      [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}] NONE
+}
+
+# Draws the net from a cross driver's Y to its switch's C as special
+# routing: a via stack on Y, met3 across the whole switch and mirrored about
+# its axis, and a via stack on the axis down to C, whose last cut doubles
+# the cell's own mcon there. The router never touches a special net, and
+# both halves of the switch see the same met3 crossing.
+proc shuttle::draw_cross {driver switch} {
+  variable c_landing
+  variable y_access
+
+  set net [[$switch findITerm C] getNet]
+  if {$net eq "NULL" || [[$driver findITerm Y] getNet] ne $net} {
+    utl::error FLW 807 "place_groups.tcl: [$driver getName] does not drive C of [$switch getName]"
+  }
+  set tech [[ord::get_db] getTech]
+  lassign [cell_box $switch 5.04 $c_landing 5.04 $c_landing] axis landing
+  set start [lindex [cell_box $driver $y_access 0 $y_access 0] 0]
+  set end [expr {2 * $axis - $start}]
+  set track [met3_track $landing]
+
+  $net setSpecial
+  set wire [odb::dbSWire_create $net ROUTED]
+
+  # Driver stack
+  foreach via {L1M1_PR M1M2_PR M2M3_PR} {
+    odb::dbSBox_create $wire [$tech findVia $via] $start $track NONE
+  }
+
+  # Crossing
+  special_segment $wire met3 $start $track $end $track
+
+  # Axis stack
+  odb::dbSBox_create $wire [$tech findVia M2M3_PR] $axis $track NONE
+  special_segment $wire met2 $axis $track $axis $landing
+  foreach via {M1M2_PR L1M1_PR} {
+    odb::dbSBox_create $wire [$tech findVia $via] $axis $landing NONE
+  }
+}
+
+# Blocks a layer across a band given in um from the core's lower left, except
+# in the slots, a flat list of left and right edges
+proc shuttle::block_band {layer_name left right bottom top slots} {
+  set edges [lsort -real $slots]
+  foreach {slot_left slot_right} [concat [list $left] $edges [list $right]] {
+    if {$slot_right > $slot_left} {
+      block_core $layer_name $slot_left $bottom $slot_right $top
+    }
+  }
 }
 
 proc shuttle::overlaps {first second} {
@@ -117,6 +201,7 @@ proc shuttle::overlaps {first second} {
 proc shuttle::place_groups {} {
   variable row_height
   variable chain_x
+  variable driver_x
   variable ring_x
   variable bit_x
   variable placed
@@ -137,7 +222,7 @@ proc shuttle::place_groups {} {
                         double([[ord::get_db_block] getDbUnitsPerMicron])}]
   for {set strap $::env(FEVRIN_STRAP_OFFSET)} {$strap < $core_width} \
       {set strap [expr {$strap + $half_pitch}]} {
-    foreach {left right} [list [expr {$chain_x - 0.96}] [expr {$chain_x + 11.04}] \
+    foreach {left right} [list $driver_x [expr {$chain_x + 11.04}] \
         $capture_left $capture_right $ring_x [expr {$ring_x + 11.52}] \
         $bit_x [expr {$bit_x + 12.00}]] {
       if {$left < $strap + 2.3 && $right > $strap - 2.3} {
@@ -159,9 +244,12 @@ proc shuttle::place_groups {} {
   set ot_track 1.665
   for {set stage 0} {$stage < 16} {incr stage} {
     set row [expr {$stage + 1}]
+    set driver [find_instance "chain\[$stage\].cross_driver"]
+    place $driver $row $driver_x
     place_tap $row [expr {$chain_x - 0.96}]
     set switch [find_instance "chain\[$stage\].switch"]
     place $switch $row $chain_x
+    draw_cross $driver $switch
 
     # The router would reach OT and OB on the site next to the cell's side,
     # or land on the met1 wires of IT and IB that cross the cell, and jog on
@@ -212,6 +300,44 @@ proc shuttle::place_groups {} {
   foreach {left right} {-4.20 -2.61 -2.19 2.19 2.61 4.20} {
     block_core met2 [expr {$axis + $left}] $bottom [expr {$axis + $right}] $top
   }
+
+  # A met1 wire under one riser only, such as the reset feed of the two
+  # flops, loads Q or QN alone. met1 is blocked over the risers' span on
+  # both sides of the rail between the rows, which stays clear of it.
+  set rail_room [expr {0.24 + 0.14}]
+  foreach {low high} [list $bottom [expr {18 * $row_height - $rail_room}] \
+      [expr {18 * $row_height + $rail_room}] $top] {
+    block_core met1 [expr {$axis - 4.20}] $low [expr {$axis + 4.20}] $high
+  }
+
+  # Stage-net band
+  # OpenRCX gives a met2 wire the same coupling to a met2 neighbour anywhere
+  # from 1.68 um, the last distance of its rules, out to 4.3 um, and none at
+  # 4.8 um. A foreign wire beside one side of the column then loads one net
+  # of a stage only, as the challenge feeds to the cross drivers did. met2
+  # is blocked from 4.8 um left of the stage tracks to 4.8 um right of
+  # their mirrors, from the first stage row up to the capture routes, except
+  # over the stage tracks and, in the arbiter's row, the two risers. The
+  # detailed router keeps 0.28 um, the wide-metal spacing, from a blockage
+  # wider than 3 um even when it is given an effective width, so each slot
+  # leaves 0.45 um beside its via pads.
+  set track_a   0.72
+  set track_b   1.20
+  set reach     4.80
+  set via_room  0.45
+  set band_left  [expr {$chain_x + $track_a - $reach}]
+  set band_right [expr {2 * $axis - $band_left}]
+  set slot_left  [expr {$chain_x + $track_a - $via_room}]
+  set slot_right [expr {$chain_x + $track_b + $via_room}]
+  set stage_slots [list $slot_left $slot_right \
+      [expr {2 * $axis - $slot_right}] [expr {2 * $axis - $slot_left}]]
+  set riser_slots {}
+  foreach offset {-2.40 2.40} {
+    lappend riser_slots [expr {$axis + $offset - $via_room}] [expr {$axis + $offset + $via_room}]
+  }
+  block_band met2 $band_left $band_right $row_height [expr {17 * $row_height}] $stage_slots
+  block_band met2 $band_left $band_right [expr {17 * $row_height}] $bottom \
+      [concat $stage_slots $riser_slots]
 
   # Rings
   for {set ring 0} {$ring < 8} {incr ring} {
