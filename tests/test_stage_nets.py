@@ -39,6 +39,20 @@ def test_one_pitch_jog_is_unmatched():
     assert result[1]["bottom_met1"] == pytest.approx(0.96 + 0.37)
 
 
+def test_challenge_net_beside_stage_pair():
+    units, components, nets = stage_nets.read_def((CASES / "crossed_def.txt").read_text())
+    wires, vias = nets[r"chain\[0\].cross"]
+    assert [via[0] for via in vias] == ["L1M1_PR", "M1M2_PR", "M2M3_PR", "M2M3_PR",
+                                        "M1M2_PR", "L1M1_PR"]
+    assert ("met3", -1200, 1850, 5040, 1850) in wires
+    assert ("met3", 5040, 1850, 11280, 1850) in wires
+    assert ("met2", 5040, 1850, 5040, 1665) in wires
+    assert "VGND" not in nets
+    result = rows("crossed", 1)
+    assert result[0]["unmatched"] == 0.0
+    assert result[0]["top_vias"] == result[0]["bottom_vias"] == 4
+
+
 def test_garbled_point_fails():
     with pytest.raises(stage_nets.DefError, match="garbled point"):
         rows("garbled")
