@@ -12,9 +12,10 @@ cells were built, that the balance benches and the redrawn switch answer.
 Rows 25 to 28 were found while building the platform and the routed block,
 row 29 is the review's finding on the tap-pitch test rows, and row 30 was
 found in the routed block. Row 31 was found at the review of the routed
-block's report. A
-row whose cover belongs to a part not built yet says so and stays open,
-with its row in signoff/pending.
+block's report, and row 32 is the finding on challenge entry of the review
+of the plan for in-block skew, held against the routed block. A row whose
+cover belongs to a part not built yet says so and stays open, with its row
+in signoff/pending.
 
 1. Findings
 ===========
@@ -297,11 +298,15 @@ The findings are listed below.
        challenge register seven stages carry 36 to 59 aF more on one net
        than on its mirror, above the 28 aF budget
      - high
-     - open: the challenge bits must reach C without crossing one side
-       only; the challenge register now exists, but OpenROAD places its
-       flops and their drivers, so the wires still arrive from one side
-     - doc/reports/block.md from make block lists the three stages (pending
-       block:stage_4, block:stage_8, block:stage_12)
+     - each challenge bit drives C through a named fev_inv_1 placed FIRM
+       left of the column, and the placement step draws each C net as
+       special routing across the whole switch, met3 mirrored about the
+       axis with a via stack on the axis down to C (row 32); met2 is
+       blocked within 4.8 um of the stage tracks on both sides of the
+       column, and met1 beside the capture risers
+     - doc/reports/block.md from make block at commit fb2d0fa: 15 of 16
+       stage pairs equal, stage 15 23.7 aF apart through a met1 jog of
+       net23 in the arbiter's row, none over 28 aF; signoff routed (pass)
    * - 31
      - the block report checked one stage net against a hand figure from
        the technology LEF that left out vias and coupling, and accepted an
@@ -317,3 +322,17 @@ The findings are listed below.
        test_scaled_routed_extraction_fails (the routed block's SPEF halved
        and doubled, both fail), test_scaled_synthetic_extraction_fails,
        test_just_past_each_bound and test_open_route_fails_the_second_extraction
+   * - 32
+     - the challenge cannot reach C on the axis as planned: C is driven by a
+       Yosys inverter whose generated name the placement step cannot find
+       and which placement puts anywhere, one met2 axis track cannot carry
+       16 nets through the column, and a met3 wire arriving from one side
+       crosses one half's stage wires only (about 12 aF a crossing)
+     - high
+     - the 16 C drivers are instantiated by hand (chain[k].cross_driver),
+       kept from resizing and placed FIRM beside the column, and each C net
+       is drawn as special routing that crosses the whole switch, met3 from
+       side to side and a via stack on the axis
+     - doc/reports/block.md from make block at commit fb2d0fa (16 of 16
+       stage pairs within 28 aF) and signoff routed (pass); the in-block
+       skew report is not written yet (pending report:skew)

@@ -373,10 +373,11 @@ group row. OpenROAD places and routes the rest.
 ===========  ====================================================  =========================
 Group        Cells                                                 Placement
 ===========  ====================================================  =========================
-Chain        fev_buf_4 launch, 16 fev_pufsw_1, fev_arb_1, and one  one column on the common
-             fev_dfrtp_1 capturing each of Q and QN                axis, one cell per row,
-                                                                   capture flops mirrored
-                                                                   in the row above
+Chain        fev_buf_4 launch, 16 fev_pufsw_1 each with a          one column on the common
+             fev_inv_1 driving C, fev_arb_1, and one fev_dfrtp_1   axis, one cell per row,
+             capturing each of Q and QN                            C drivers left of the
+                                                                   column, capture flops
+                                                                   mirrored in the row above
 Rings        8 of fev_nand2_1 and four fev_inv_1, with an 8:1      one column
              multiplexer in RTL, mapped by Yosys
 Bits         8 fev_xcbit_1 on a shared EQ, one fev_inv_1 on each   one column, loads
@@ -459,6 +460,51 @@ DEF, and every stage net's OpenRCX figure must lie between 0.57 and 1.15
 times Magic's, or make block fails. The launch buffer is placed with the one access point of its
 output on the axis, so the launch net splits there into two mirrored
 branches to IT and IB of stage 0.
+
+Each bit of challenge_straight drives C of its switch through a fev_inv_1
+(chain[k].cross_driver), which is kept from resizing and buffering and is
+placed FIRM in the switch's row, 2.40 um left of the switch. The column's
+tap between them is the driver's well tie. The placement step draws every
+C net as special routing, which the router leaves alone: a via stack on
+the driver's Y, a met3 wire on the met3 track nearest to the C landing,
+and a via stack on the switch's axis (x = 5.04 um in the cell) down to the
+cell's own mcon over C. The met3 wire runs across the whole switch and
+ends as far right of the axis as the driver's stack lies left of it, so
+both halves of the switch carry the same crossing. OpenRCX extracts no
+special signal net, so after detailed routing
+block/fev_shuttle/cross_routes.tcl writes each C net again as a regular
+route over the same wires and vias.
+
+A foreign met2 wire near one side of the column loads one net of a stage
+only, because OpenRCX gives a met2 wire the same coupling to a met2
+neighbour anywhere from 1.68 um (the last distance of its rules) out to
+4.3 um, and none at 4.8 um. The routing blockages that keep the two nets
+of every stage alike are listed below.
+
+=====================  =====  ================================================
+Blockage               Layer  Extent
+=====================  =====  ================================================
+Switch sides and pads  met1   inside each switch, as above
+Stage-net band         met2   from 4.8 um left of tracks a and b to 4.8 um
+                              right of their mirrors, from the first stage
+                              row to the capture routes, open over the stage
+                              tracks and, in the arbiter's row, the two
+                              capture risers
+Capture risers         met2   4.20 um either side of the axis, from the
+                              arbiter's output track to the flops' pin track,
+                              open over the two risers 2.40 um from the axis
+Riser crossings        met1   4.20 um either side of the axis over the same
+                              span, clear of the rail between the rows
+=====================  =====  ================================================
+
+The detailed router keeps the wide-metal spacing (0.28 um) from a blockage
+wider than 3 um, so each slot of the band leaves 0.45 um beside the via
+pads of its tracks. In the routed block (make block at commit fb2d0fa) the
+two nets of 15 stages carry equal capacitance. Stage 15 differs by 23.7
+aF, within the budget, because a met1 jog of net23 (a buffer of
+challenge_load) runs 0.96 um beside top[16] in the arbiter's row, where
+the switch blockages do not reach. Magic's extraction of the same wires
+puts the two nets of every stage within 8 aF of each other.
 
 9. Rules for parts not built yet
 ================================
