@@ -11,8 +11,8 @@ namespace eval fev::block {
     variable arbiter      fev_arb_1
     # OpenRCX over Magic for each stage net. The window is a factor of 1.42
     # either way about 0.81, the middle of the ratios seen on plain met2
-    # wires (1.07) and on the block's stage nets (0.66 to 0.80), so a factor
-    # of 2 on any of them falls outside.
+    # wires (1.07) and on the routed blocks' stage nets (0.65 to 0.80), so a
+    # factor of 2 on any of them falls outside.
     variable agreement    {0.57 1.15}
     variable pin_cap_none 0
 }
@@ -513,9 +513,9 @@ proc fev::block::document {arguments dump chain totals budget second} {
         compared below with OpenRCX's. The two tools use different models, Magic those of the\
         kit's tech file and OpenRCX the pattern rules of the sky130hs platform, and their\
         figures differ by the kind of net. On the plain met2 wires of the routed column in\
-        the test suite OpenRCX gives 1.07 times Magic's figure, and on this block's stage\
-        nets, which also hold via stacks down to the cells' pins, 0.66 to 0.80. OpenRCX's\
-        figure must lie between $low and $high times Magic's, a factor of\
+        the test suite OpenRCX gives 1.07 times Magic's figure, and on the stage nets of the\
+        routed blocks, which also hold via stacks down to the cells' pins, 0.65 to 0.80.\
+        OpenRCX's figure must lie between $low and $high times Magic's, a factor of\
         [format %.2f [expr {sqrt($high / $low)}]] either way about\
         [format %.2f [expr {sqrt($high * $low)}]], the middle of those ratios. A halved or\
         doubled extraction falls outside the bound on every net whose true ratio lies between\

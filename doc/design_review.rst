@@ -12,7 +12,7 @@ cells were built, that the balance benches and the redrawn switch answer.
 Rows 25 to 28 were found while building the platform and the routed block,
 row 29 is the review's finding on the tap-pitch test rows, and row 30 was
 found in the routed block. Row 31 was found at the review of the routed
-block's report. Rows 32 to 35 are findings of the review of the plan for
+block's report. Rows 32 to 36 are findings of the review of the plan for
 in-block skew, challenge entry, datasheets and the mismatch study. A row
 whose cover belongs to a part not built yet says so and stays open, with
 its row in signoff/pending.
@@ -257,8 +257,8 @@ The findings are listed below.
        stage pin, so that every stage net changes track at every stage;
        all 16 pairs are then straight mirrored met2
      - build/block/stage_nets.md and doc/reports/block.md from make block;
-       the three stages whose nets still differ by more than 28 aF stand in
-       signoff/pending (block:stage_N, row 30)
+       the stages whose nets still differed by more than 28 aF were closed
+       by the challenge entry of row 30
    * - 27
      - the router prefers access points off tracks a and b: the outer li1
        bar of OT and OB at x 0.24 um, and the met1 crossing wires that the
@@ -298,11 +298,15 @@ The findings are listed below.
        challenge register seven stages carry 36 to 59 aF more on one net
        than on its mirror, above the 28 aF budget
      - high
-     - open: the challenge bits must reach C without crossing one side
-       only; the challenge register now exists, but OpenROAD places its
-       flops and their drivers, so the wires still arrive from one side
-     - doc/reports/block.md from make block lists the three stages (pending
-       block:stage_4, block:stage_8, block:stage_12)
+     - each challenge bit drives C through a named fev_inv_1 placed FIRM
+       left of the column, and the placement step draws each C net as
+       special routing across the whole switch, met3 mirrored about the
+       axis with a via stack on the axis down to C (row 36); met2 is
+       blocked within 4.8 um of the stage tracks on both sides of the
+       column, and met1 beside the capture risers
+     - doc/reports/block.md from make block at commit fb2d0fa: 15 of 16
+       stage pairs equal, stage 15 23.7 aF apart through a met1 jog of
+       net23 in the arbiter's row, none over 28 aF; signoff routed (pass)
    * - 31
      - the block report checked one stage net against a hand figure from
        the technology LEF that left out vias and coupling, and accepted an
@@ -314,7 +318,8 @@ The findings are listed below.
        times Magic's, a bound that puts a halved or doubled extraction
        outside it
      - make block writes the comparison in doc/reports/block.md (stage nets
-       0.66 to 0.80); tests/test_block_report.py:
+       0.66 to 0.80 at commit 6ea15ef, 0.65 to 0.71 at commit fb2d0fa);
+       tests/test_block_report.py:
        test_scaled_routed_extraction_fails (the routed block's SPEF halved
        and doubled, both fail), test_scaled_synthetic_extraction_fails,
        test_just_past_each_bound and test_open_route_fails_the_second_extraction
@@ -376,3 +381,18 @@ The findings are listed below.
        tests/test_skew_report.py: test_cross_check_bounds,
        test_cross_check_fails_on_a_swapped_sense and
        test_crossed_stage_is_read_through_its_crossing
+   * - 36
+     - the challenge cannot reach C on the axis as planned: C is driven by a
+       Yosys inverter whose generated name the placement step cannot find
+       and which placement puts anywhere, one met2 axis track cannot carry
+       16 nets through the column, and a met3 wire arriving from one side
+       crosses one half's stage wires only (about 12 aF a crossing)
+     - high
+     - the 16 C drivers are instantiated by hand (chain[k].cross_driver),
+       kept from resizing and placed FIRM beside the column, and each C net
+       is drawn as special routing that crosses the whole switch, met3 from
+       side to side and a via stack on the axis
+     - doc/reports/block.md from make block at commit fb2d0fa (16 of 16
+       stage pairs within 28 aF) and signoff routed (pass); make skew
+       writes the skew of every switch of this layout in the in-block
+       skew report
