@@ -511,7 +511,7 @@ proc fev::skew::document {context} {
     }
     lappend text "" [fev::common::table {Run Corner {Step (ps)} {Time (s)}} $lines {2 3}]
     lappend text "" "make skew took [format %.0f $span] s from the start of its first run to the end\
-        of its last, on $cores cores."
+        of its last, on a machine that gave it $cores cores."
     return "[join $text \n]\n"
 }
 
@@ -662,7 +662,7 @@ proc fev::skew::main {arguments} {
         lappend lines "  none"
     }
     write $misses_path "[join $lines \n]\n"
-    puts "make skew took [format %.0f $span] s on $cores cores"
+    puts "make skew took [format %.0f $span] s on a machine that gave it $cores cores"
 
     set failed {}
     if {![dict get $cross pass]} {

@@ -393,6 +393,8 @@ The findings are listed below.
        is drawn as special routing that crosses the whole switch, met3 from
        side to side and a via stack on the axis
      - doc/reports/block.md from make block at commit fb2d0fa (16 of 16
-       stage pairs within 28 aF) and signoff routed (pass); make skew
-       writes the skew of every switch of this layout in the in-block
-       skew report
+       stage pairs within 28 aF) and signoff routed (pass); the in-block
+       skew report from make skew on the merged layout puts switches 0 to
+       14 within 0.044 ps at tt_025C_3v30 and 0.064 ps at ss_100C_3v00, and
+       stage 15 over the limit only through its falling edges, which reach
+       the decided arbiter (pending skew:stage_15)
