@@ -734,13 +734,6 @@ proc fev::mismatch::document {context} {
 # Main
 #------------------------------------------------------------------------------
 
-proc fev::mismatch::run_record {folder} {
-    variable root
-    set run [fev::skew::read_run $folder]
-    dict set run display [fev::common::display_path $root [file normalize $folder]]
-    return $run
-}
-
 # Spread of each kind of device's draws over the population against the
 # kit's sigma for its size
 proc fev::mismatch::draw_ratios {instances map} {
@@ -856,7 +849,7 @@ proc fev::mismatch::main {arguments} {
     set runs {}
     foreach seed $seeds {
         foreach kind {chain bias} {
-            lappend runs [run_record [file join $folder seed_$seed $kind]]
+            lappend runs [fev::skew::run_record [file join $folder seed_$seed $kind]]
         }
     }
 
@@ -874,7 +867,7 @@ proc fev::mismatch::main {arguments} {
         }
         set instance [lindex $instances $position]
         set check_folder [file join $folder seed_$seed check]
-        lappend runs [run_record $check_folder]
+        lappend runs [fev::skew::run_record $check_folder]
         set labels {}
         set values {}
         foreach index [split $indices ,] {
@@ -905,7 +898,7 @@ proc fev::mismatch::main {arguments} {
 
     # Nominal layout from the skew study
     set nominal_folder [file join $skew_dir $corner chain]
-    set nominal_run [run_record $nominal_folder]
+    set nominal_run [fev::skew::run_record $nominal_folder]
     set nominal_arrivals [dict get [fev::skew::read_arrivals [file join $nominal_folder arrivals.txt] \
         $stages] arrivals]
     set nominal_times {}
@@ -919,7 +912,7 @@ proc fev::mismatch::main {arguments} {
     }
     set nominal [differences $nominal_times $stages]
     set bias_folder [file join $skew_dir $corner bias]
-    set nominal_bias_record [run_record $bias_folder]
+    set nominal_bias_record [fev::skew::run_record $bias_folder]
     set nominal_bias [dict get [fev::skew::read_bias [file join $bias_folder bias.txt]] bias]
     dict set nominal offset $nominal_bias
     set nominal_margins [lmap challenge $challenges {margin $nominal $challenge}]
@@ -927,7 +920,7 @@ proc fev::mismatch::main {arguments} {
 
     # Noise
     set noise_folder [file join $folder seed_$noise_seed noise]
-    set noise_record [run_record $noise_folder]
+    set noise_record [fev::skew::run_record $noise_folder]
     lappend runs $noise_record
     set noise [read_noise [file join $noise_folder noise.txt]]
     set fit [noise_fit [dict get $noise trials]]

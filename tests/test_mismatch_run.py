@@ -9,22 +9,15 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, run_tcl
+from conftest import ROOT
 
 from test_chain_netlist import built, case  # noqa: F401  (case is a fixture)
+from test_mismatch_report import sourced
 
 RUNNER = ROOT / "checks" / "mismatch_run.tcl"
 CELLS = ROOT / "cells"
 
-
-def tcl(body):
-    return run_tcl(f"set argv0 test\nsource {{{RUNNER}}}\n{body}\n")
-
-
-def ok(body):
-    result = tcl(body)
-    assert result.returncode == 0, result.stderr
-    return result.stdout
+tcl, ok, fails = sourced(RUNNER)
 
 
 @pytest.fixture
