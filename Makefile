@@ -16,10 +16,10 @@ MAKEFLAGS += --jobs=$(JOBS) --no-builtin-rules
 
 LAYOUT_SOURCES := layout/template.tcl layout/generator.tcl layout/build_cell.tcl
 
-.PHONY: all cells tappitch extract lib verilog views block skew test clean
+.PHONY: all cells tappitch extract lib verilog views block skew mismatch test clean
 .DELETE_ON_ERROR:
 
-all: cells tappitch lib verilog block skew
+all: cells tappitch lib verilog block skew mismatch
 
 #------------------------------------------------------------------------------
 # Cells
@@ -236,6 +236,68 @@ SKEW_RUNS := $(SKEW_DIR)/check/chain/run.txt \
 doc/reports/skew.md: $(SKEW_RUNS) checks/skew_report.tcl
 	tclsh checks/skew_report.tcl $(SKEW_DIR) signoff/fevrin.limits.toml $@ $(BUILD)/skew_misses.txt \
 	    $(CROSS_CORNER) $(BIAS_CORNER)
+
+#------------------------------------------------------------------------------
+# Mismatch of the routed chain
+#------------------------------------------------------------------------------
+
+# Every instance is the routed chain with the kit's mismatch drawn from its
+# own seed. At a 20 ps step no stage difference moved by more than 0.06 ps
+# from a 2 ps step, and the bisected offset did not move from a 1 ps step at
+# 10 ps.
+MISMATCH_DIR     := $(BUILD)/mismatch/chain
+MISMATCH_SEEDS   := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+MISMATCH_CORNER  := tt_025C_3v30
+MISMATCH_STEP_PS := 20
+OFFSET_STEP_PS   := 10
+MISMATCH_SOURCES := checks/mismatch_run.tcl $(SKEW_SOURCES) checks/skew_report.tcl
+
+# The model is checked on two challenges of the fixed set (by index) for
+# each of four seeds, and the arbiter's noise is measured on one seed.
+MISMATCH_CHECKS := 1:2,3 5:4,5 9:6,7 13:8,9
+NOISE_SEED      := 1
+
+mismatch: doc/reports/mismatch.md
+
+define mismatch_rules
+$(MISMATCH_DIR)/seed_$(1)/chain/run.txt: $(SKEW_DIR)/netlist/chain.map $(MISMATCH_SOURCES)
+	rm -rf $$(dir $$@)
+	tclsh checks/mismatch_run.tcl chain $(MISMATCH_CORNER) $$< $(SKEW_DIR)/netlist/chain.spice \
+	    $$(dir $$@) $(MISMATCH_STEP_PS) $(1)
+
+$(MISMATCH_DIR)/seed_$(1)/bias/run.txt: $(MISMATCH_DIR)/seed_$(1)/chain/run.txt
+	rm -rf $$(dir $$@)
+	tclsh checks/mismatch_run.tcl bias $(MISMATCH_CORNER) $(SKEW_DIR)/netlist/chain.map \
+	    $(SKEW_DIR)/netlist/cut.spice $$(dir $$@) $(OFFSET_STEP_PS) $(1) \
+	    $(MISMATCH_DIR)/seed_$(1)/chain/chain.txt
+endef
+$(foreach seed,$(MISMATCH_SEEDS),$(eval $(call mismatch_rules,$(seed))))
+
+define mismatch_check_rule
+$(MISMATCH_DIR)/seed_$(1)/check/run.txt: $(SKEW_DIR)/netlist/chain.map $(MISMATCH_SOURCES)
+	rm -rf $$(dir $$@)
+	tclsh checks/mismatch_run.tcl check $(MISMATCH_CORNER) $$< $(SKEW_DIR)/netlist/chain.spice \
+	    $$(dir $$@) $(MISMATCH_STEP_PS) $(1) $(subst $(comma), ,$(2))
+endef
+comma := ,
+$(foreach check,$(MISMATCH_CHECKS),$(eval $(call mismatch_check_rule,$(word 1,$(subst :, ,$(check))),$(word 2,$(subst :, ,$(check))))))
+
+$(MISMATCH_DIR)/seed_$(NOISE_SEED)/noise/run.txt: $(MISMATCH_DIR)/seed_$(NOISE_SEED)/bias/run.txt
+	rm -rf $(dir $@)
+	tclsh checks/mismatch_run.tcl noise $(MISMATCH_CORNER) $(SKEW_DIR)/netlist/chain.map \
+	    $(SKEW_DIR)/netlist/cut.spice $(dir $@) $(NOISE_SEED) \
+	    $(MISMATCH_DIR)/seed_$(NOISE_SEED)/chain/chain.txt $(MISMATCH_DIR)/seed_$(NOISE_SEED)/bias/bias.txt
+
+# The noise run is the longest, so it is listed first to start early.
+MISMATCH_RUNS := $(MISMATCH_DIR)/seed_$(NOISE_SEED)/noise/run.txt \
+                 $(foreach seed,$(MISMATCH_SEEDS),$(MISMATCH_DIR)/seed_$(seed)/bias/run.txt) \
+                 $(foreach check,$(MISMATCH_CHECKS),$(MISMATCH_DIR)/seed_$(word 1,$(subst :, ,$(check)))/check/run.txt)
+
+# The nominal chain and bias are the skew study's runs at the same corner.
+doc/reports/mismatch.md: $(MISMATCH_RUNS) checks/mismatch_report.tcl \
+        $(SKEW_DIR)/$(MISMATCH_CORNER)/bias/run.txt
+	tclsh checks/mismatch_report.tcl $(MISMATCH_DIR) $(SKEW_DIR) $(MISMATCH_CORNER) \
+	    "$(MISMATCH_SEEDS)" "$(MISMATCH_CHECKS)" $(NOISE_SEED) $@ $(BUILD)/mismatch_time.txt
 
 #------------------------------------------------------------------------------
 # Tests
