@@ -13,7 +13,8 @@ Rows 25 to 28 were found while building the platform and the routed block,
 row 29 is the review's finding on the tap-pitch test rows, and row 30 was
 found in the routed block. Row 31 was found at the review of the routed
 block's report. Rows 32 to 34 are three findings of the review of the plan
-for in-block skew, challenge entry, datasheets and the mismatch study. A
+for in-block skew, challenge entry, datasheets and the mismatch study.
+Rows 35 to 37 were found while building the mismatch study of the chain. A
 row whose cover belongs to a part not built yet says so and stays open,
 with its row in signoff/pending.
 
@@ -89,7 +90,11 @@ The findings are listed below.
      - medium
      - challenge register resets to all-crossed; the study reports the
        worst challenge
-     - open: pending report:mismatch
+     - make mismatch: the mismatch report gives the expected uniformity of
+       the reset challenge, both coherent challenges and the worst one from
+       the nominal chain (section 6: reset 48.4 %, worst 60.3 %, on the
+       code of commit 9843446); tests/test_mismatch_report.py:
+       test_worst_challenge_in_both_orders
    * - 8
      - gencell raises small devices silently, so DRC faults planted through
        device sizes build clean cells
@@ -167,7 +172,12 @@ The findings are listed below.
      - medium
      - each seed's arbiter offset found by bisection with the same mismatch
        draw and added to the delay sum
-     - open: pending report:mismatch
+     - make mismatch bisects the offset of each of 16 seeds with its chain
+       run's draws (sigma 1.604 ps, mismatch report section 3, on the code
+       of commit 9843446) and adds it before the response's sign is taken;
+       tests/test_mismatch_report.py:
+       test_unequal_instances_agree_with_the_model_in_both_orders and
+       test_instance_with_all_ones
    * - 17
      - two fev_tap_1 in adjacent rows, one tap width apart, met corner to
        corner with opposite implants (nsdm.1, psdm.1 in signoff's abutment)
@@ -360,3 +370,49 @@ The findings are listed below.
        tests/test_skew_report.py: test_cross_check_bounds,
        test_cross_check_fails_on_a_swapped_sense and
        test_crossed_stage_is_read_through_its_crossing
+   * - 35
+     - ngspice draws mismatch in netlist order, so an arbiter offset
+       bisected on the cut netlist with the chain's seed belongs to another
+       chip than the chain run's
+     - high
+     - every device of the cut is given by alter the threshold shift that
+       the same device drew in the instance's chain run, and the bias run
+       prints the values back
+     - make mismatch fails unless every bias run and every check run carries
+       its chain run's draws (16 of 16 seeds, to 4.0e-16, mismatch report
+       section 3); tests/test_mismatch_run.py:
+       test_cut_takes_the_chain_runs_draws and
+       test_seed_repeats_its_draws_and_another_differs;
+       tests/test_mismatch_report.py: test_bias_run_with_other_draws_fails
+   * - 36
+     - a straight stage's difference moves by -0.35 ps per ps of the
+       difference that arrives at it in the routed chain (-0.04 for a
+       crossed one), because the unselected branch of each straight half
+       has its data transistor on the mux node (XN3, XP3, XN8, XP8 of
+       fev_pufsw_1); the additive model misses 7 of 8 full simulations, by
+       up to 20.6 ps, and early stages count for less than late ones
+     - high
+     - none in the study: its figures stand as the additive model's, and
+       the model check is a listed miss (pending miss:mismatch_model); with
+       the select transistor on the mux node in every branch the slope of
+       the hand netlist falls from -0.6 to under 0.05 ps/ps, a change to
+       fev_pufsw_1 that is not made here
+     - make mismatch: the mismatch report's model check and slopes (section
+       4, on the code of commit 9843446); tests/test_mismatch_checks.py:
+       test_every_check_passes (xfail); tests/test_mismatch_switch.py
+   * - 37
+     - the hand check of the spread, 30 % of sqrt(16) times the population's
+       per-stage sigma, misses 3 of 16 instances (0.65, 1.35 and 1.31
+       times), since one instance's 32 stage differences scatter about the
+       population's sigma
+     - medium
+     - each instance's spread is also held to its own exact prediction for
+       uniform random challenges, within 10 %; the hand check is a listed
+       miss (pending miss:mismatch_spread)
+     - make mismatch: the mismatch report's hand check (section 5, every
+       instance within 5 % of its own prediction, on the code of commit
+       9843446); tests/test_mismatch_checks.py:
+       test_spread_agrees_with_each_instance_own_prediction and
+       test_every_check_passes (xfail); tests/test_mismatch_report.py:
+       test_hand_check_just_past_each_side and
+       test_own_spread_matches_every_challenge_by_hand

@@ -487,6 +487,66 @@ testbench at tt_025C_3v30, must move the bias by -2 ps within 0.02 ps.
 Switches over the limit are printed by CI and each stands in
 signoff/pending.
 
+make mismatch simulates a population of 16 chains and writes
+doc/reports/mismatch.md with checks/mismatch_report.tcl. Each instance is
+the chain netlist of make skew at tt_025C_3v30 with the kit's tt_mm section,
+in which every g5v0d10v5 device draws its own threshold shift, and instance
+N is drawn from ngspice's seed N (.option seed=N) for the seeds 1 to 16.
+One ngspice start of each instance launches a rising edge with every stage
+straight and then with every stage crossed. Each stage's straight and
+crossed difference, the T path's delay minus the B path's, is read from its
+own IT and IB to the next stage's, and for the last stage to its own OT
+and OB. The arbiter's offset is bisected on the cut netlist, as the bias
+of make skew is. ngspice draws mismatch in netlist order, so every
+device of the cut is first given by alter the threshold shift that the same
+device drew in the instance's chain run. The bias run prints the values
+back, and the report fails unless they agree.
+
+The additive model gives the difference at the last stage's outputs for
+1024 fixed challenges: the reset challenge ffff, the coherent challenges
+0000 and 8000, and distinct values of a 32-bit xorshift, bit k being C of
+stage k. A straight stage adds its straight difference, and a crossed stage
+negates the arriving difference and subtracts its crossed one. The response
+is 1 (Q set) when the difference lies below the offset. The report gives
+each instance's uniformity, the mean Hamming distance over all pairs, the
+per-stage sigma of both differences and the offset's sigma, and from the
+nominal chain and bias of make skew the expected uniformity of every
+challenge over the population's spread. The checks of the model are listed
+below.
+
+=======================  ==================================================
+Check                    Rule
+=======================  ==================================================
+Second simulation        two challenges on each of seeds 1, 5, 9 and 13 are
+                         simulated in full in starts of their own; the
+                         decision must match the model's response and the
+                         difference lie within 10 % or 1 ps
+Hand check               each instance's spread over the challenges lies
+                         within 30 % of sqrt(16) times the per-stage sigma
+Own prediction           each instance's spread lies within 10 % of the
+                         spread its own differences give for uniform random
+                         challenges
+=======================  ==================================================
+
+The chain runs use a 20 ps step and a relative tolerance of 1e-4, and the
+bisection a 10 ps step. At a 2 ps step no stage difference of seed 1 moved
+by more than 0.056 ps, and at a 1 ps step its offset did not move
+(checks/mismatch_report.tcl step on runs of checks/mismatch_run.tcl at
+commit 246e102).
+
+The flip rate is estimated on seed 1. Both latch nodes of the arbiter carry
+a trrandom current noise of density 4kTG, G being each node's conductance
+at the idle state, held for 5 ps per sample, and trrandom repeats with the
+seed. Four trials at each of seven offsets from the bisected bias give the
+likeliest normal spread, and a challenge whose modelled difference lies
+within that spread is counted as one that may flip.
+
+A straight stage's difference moves with the difference that arrives at
+it, because the unselected branch of each straight half has its data
+transistor on the mux node. The additive model therefore misses most of
+the fully simulated challenges, and three instances miss the hand check.
+Both stand as listed misses in signoff/pending.
+
 9. Rules for parts not built yet
 ================================
 
@@ -495,6 +555,3 @@ The rules below bind parts that are still to be drawn or written.
 - The 16 switches and fev_arb_1 are stacked in one column of the block, one
   per row, so that each stage-to-stage pair is a mirrored pair of straight
   met2 wires about the common axis, on tracks a and b in turn (section 5).
-- The mismatch study adds each instance's arbiter offset, found by bisection
-  with the same mismatch draw as its chain, to the stage delay sum before the
-  sign of a response is taken.
