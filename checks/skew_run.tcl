@@ -49,9 +49,9 @@ proc fev::deck::corner {name} {
 }
 
 # Title, models, cells, netlist, temperature and supplies
-proc fev::deck::head {title corner map netlist reltol} {
+proc fev::deck::head {title corner map netlist reltol {generator checks/skew_run.tcl}} {
     set library [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice]
-    set lines [list "* $title, [dict get $corner name], written by checks/skew_run.tcl"]
+    set lines [list "* $title, [dict get $corner name], written by $generator"]
     lappend lines {*}[fev::char::model_lines $library [dict get $corner process]]
     foreach cell [dict get $map cell] {
         lassign $cell name path
