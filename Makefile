@@ -16,7 +16,7 @@ MAKEFLAGS += --jobs=$(JOBS) --no-builtin-rules
 
 LAYOUT_SOURCES := layout/template.tcl layout/generator.tcl layout/build_cell.tcl
 
-.PHONY: all cells tappitch extract lib verilog views block skew test clean
+.PHONY: all cells tappitch extract lib verilog views block skew bits test clean
 .DELETE_ON_ERROR:
 
 all: cells tappitch lib verilog block skew
@@ -236,6 +236,63 @@ SKEW_RUNS := $(SKEW_DIR)/check/chain/run.txt \
 doc/reports/skew.md: $(SKEW_RUNS) checks/skew_report.tcl
 	tclsh checks/skew_report.tcl $(SKEW_DIR) signoff/fevrin.limits.toml $@ $(BUILD)/skew_misses.txt \
 	    $(CROSS_CORNER) $(BIAS_CORNER)
+
+#------------------------------------------------------------------------------
+# Bit array mismatch and noise
+#------------------------------------------------------------------------------
+
+# Seeds 1 to 16 are released once without noise; seeds 1 to 8 are also
+# bisected for their offsets and released with noise, and seed 1 calibrates
+# the noise in nudge units.
+BITS_DIR          := $(BUILD)/mismatch/bits
+BITS_CORNER       := tt_025C_3v30
+BITS_VALUE_SEEDS  := $(shell seq 1 16)
+BITS_NOISE_SEEDS  := $(shell seq 1 8)
+BITS_CALIBRATION  := 1
+BITS_MAP          := $(BITS_DIR)/netlist/bits.map
+BITS_NETLIST      := $(BITS_DIR)/netlist/array.spice
+BITS_SOURCES      := checks/bits_run.tcl checks/bits_netlist.tcl checks/skew_run.tcl \
+                     checks/chain_netlist.tcl checks/common.tcl char/corners.tcl \
+                     signoff/fevrin.limits.toml
+
+bits: $(BUILD)/mismatch/bits.md
+
+$(BITS_MAP): doc/reports/block.md $(BUILD)/extracted/cells.stamp checks/bits_netlist.tcl \
+        checks/chain_netlist.tcl checks/common.tcl lib/fevrin__tt_025C_3v30.lib
+	rm -rf $(dir $@)
+	tclsh checks/bits_netlist.tcl $(BLOCK_DIR)/extract/fev_shuttle.spef $(BUILD)/extracted \
+	    lib/fevrin__tt_025C_3v30.lib $(dir $@)
+
+# Each ngspice run has a folder of its own.
+$(BITS_DIR)/setup/run.txt: $(BITS_MAP) $(BITS_SOURCES)
+	rm -rf $(dir $@)
+	tclsh checks/bits_run.tcl setup $(BITS_CORNER) $(BITS_MAP) $(BITS_NETLIST) $(dir $@)
+
+$(BITS_DIR)/values/seed_%/run.txt: $(BITS_MAP) $(BITS_SOURCES)
+	rm -rf $(dir $@)
+	tclsh checks/bits_run.tcl values $(BITS_CORNER) $(BITS_MAP) $(BITS_NETLIST) $(dir $@) $* \
+	    $(if $(filter $*,$(BITS_NOISE_SEEDS)),1,0)
+
+$(BITS_DIR)/noise/seed_%/run.txt: $(BITS_DIR)/setup/run.txt
+	rm -rf $(dir $@)
+	tclsh checks/bits_run.tcl noise $(BITS_CORNER) $(BITS_MAP) $(BITS_NETLIST) $(dir $@) $* \
+	    $(BITS_DIR)/setup/bits.txt
+
+$(BITS_DIR)/calibration/run.txt: $(BITS_DIR)/setup/run.txt \
+        $(BITS_DIR)/values/seed_$(BITS_CALIBRATION)/run.txt
+	rm -rf $(dir $@)
+	tclsh checks/bits_run.tcl calibration $(BITS_CORNER) $(BITS_MAP) $(BITS_NETLIST) $(dir $@) \
+	    $(BITS_CALIBRATION) $(BITS_DIR)/setup/bits.txt $(BITS_DIR)/values/seed_$(BITS_CALIBRATION)/bits.txt
+
+# The long noisy runs are listed first, so that they start first.
+BITS_RUNS := $(BITS_DIR)/calibration/run.txt \
+             $(BITS_NOISE_SEEDS:%=$(BITS_DIR)/noise/seed_%/run.txt) \
+             $(BITS_DIR)/setup/run.txt \
+             $(BITS_VALUE_SEEDS:%=$(BITS_DIR)/values/seed_%/run.txt)
+
+$(BUILD)/mismatch/bits.md: $(BITS_RUNS) checks/bits_report.tcl checks/skew_report.tcl
+	tclsh checks/bits_report.tcl $(BITS_DIR) 1-$(words $(BITS_VALUE_SEEDS)) \
+	    1-$(words $(BITS_NOISE_SEEDS)) $(BITS_CALIBRATION) $@ $(BUILD)/bits_time.txt
 
 #------------------------------------------------------------------------------
 # Tests
