@@ -237,6 +237,12 @@ proc fev::bitrun::equalise {corner map fall} {
     return "veq [lindex [dict get $map equalise] 0 0] 0 pwl([join $points])"
 }
 
+# A tran runs 10 ps past its read, because meas refuses a time that
+# rounding puts beyond the last point.
+proc fev::bitrun::stop {read_time} {
+    format %.6g [expr {$read_time + 10e-12}]
+}
+
 proc fev::bitrun::vectors {map} {
     concat {*}[lmap index [bits $map] {
         list "v([node $map $index A])" "v([node $map $index B])"
@@ -264,7 +270,7 @@ proc fev::bitrun::values_deck {corner map netlist output seed bisect} {
 
     # Release without nudge. The devices' draws are read once the circuit
     # has been set up by the first analysis.
-    lappend lines "tran 5p [format %.6g $read_time]"
+    lappend lines "tran 5p [stop $read_time]"
     set draws [draw_lines $map $results]
     lappend lines {*}$draws
     set count [expr {[llength $draws] / 2}]
@@ -298,7 +304,7 @@ proc fev::bitrun::values_deck {corner map netlist output seed bisect} {
             "    end" \
             "    alter @inudge_$index\[dc\] = \$&nudge_$index"
     }
-    lappend lines "    tran 5p [format %.6g $read_time]" "    set run = \$curplot"
+    lappend lines "    tran 5p [stop $read_time]" "    set run = \$curplot"
     foreach index $bits {
         lappend lines \
             "    meas tran read_a find v([node $map $index A]) at=[format %.6g $read_time]" \
@@ -391,7 +397,7 @@ proc fev::bitrun::noisy_deck {corner map netlist output seed sigma nudges} {
     # floating nodes between the stacked pfets.
     set records 0
     for {set index 0} {$index < [dict get $noisy count]} {incr index} {
-        lappend lines "tran ${sample_ps}p [format %.6g $read_time]" "set run = \$curplot"
+        lappend lines "tran ${sample_ps}p [stop $read_time]" "set run = \$curplot"
         if {$index == 0} {
             set draws [draw_lines $map $results]
             lappend lines {*}$draws
