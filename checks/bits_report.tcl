@@ -608,7 +608,7 @@ proc fev::bitreport::document {context} {
         "The [llength $all_offsets] offsets have a mean of [microamps [mean $all_offsets]] uA and a\
         standard deviation of [microamps [deviation $all_offsets]] uA, which is\
         [format %.1f [expr {[deviation $all_offsets] / $sigma}]] times the noise sigma in the\
-        same unit (section on calibration)."]] ""
+        same unit (see Calibration)."]] ""
 
     # Noise
     lappend lines "## Noise" ""
@@ -662,7 +662,7 @@ proc fev::bitreport::document {context} {
     lappend lines "The array's figures are summarised below." ""
     lappend lines [fev::common::table {Figure Value} $summary_rows] ""
     lappend lines [join [list \
-        "A bit counts as within $near_sigma sigma when |offset + mu| is below [format %g $near_sigma]\
+        "A bit counts as within [format %g $near_sigma] sigma when |offset + mu| is below [format %g $near_sigma]\
         times the fitted sigma. The measured min-entropy rests on\
         [dict get $fev::bitrun::noisy count] releases a bit, so a bit that did not flip counts as 0,\
         and the prediction resolves the rest. Both are scores of one random draw of\
@@ -775,7 +775,7 @@ proc fev::bitreport::main {arguments} {
     set summary_rows [list \
         [list "Mean min-entropy per bit, measured" "[format %.4f [mean $entropies]] bit"] \
         [list "Mean min-entropy per bit, predicted" "[format %.4f [mean $predicted_entropies]] bit"] \
-        [list "Bits within $near_sigma sigma of metastability" "$near of $bit_total"] \
+        [list "Bits within [format %g $near_sigma] sigma of metastability" "$near of $bit_total"] \
         [list "Flips, measured" "$measured_flips of [expr {$bit_total * [dict get $fev::bitrun::noisy count]}] releases"] \
         [list "Flips, predicted" [format %.1f $expected_flips]] \
         [list "Bits that flipped at least once, measured" "$flipped_bits of $bit_total"] \
