@@ -247,17 +247,33 @@ proc fev::bitreport::releases {records bits count path} {
     return $result
 }
 
-proc fev::bitreport::rms_values {records path} {
-    if {![dict exists $records rms]} {
-        fail "$path holds no equalise rms"
+# Noise variance of every pair node about its level over all the releases
+# of a run
+proc fev::bitreport::variances {records path} {
+    if {![dict exists $records window]} {
+        fail "$path holds no equalise window"
     }
-    lmap record [dict get $records rms] {
-        set value [lindex $record 3]
-        if {$value <= 0} {
-            fail "$path gives an equalise rms of $value V"
+    set sums {}
+    foreach record [dict get $records window] {
+        lassign $record release bit pin level square
+        dict update sums [list $bit $pin] entry {
+            if {![info exists entry]} {
+                set entry {0 0.0 0.0}
+            }
+            lassign $entry count level_sum square_sum
+            set entry [list [incr count] [expr {$level_sum + $level}] [expr {$square_sum + $square}]]
         }
-        set value
     }
+    set result {}
+    dict for {node entry} $sums {
+        lassign $entry count level_sum square_sum
+        set variance [expr {$square_sum / $count - ($level_sum / $count) ** 2}]
+        if {$variance <= 0} {
+            fail "$path gives $node a noise variance of $variance V^2"
+        }
+        lappend result $variance
+    }
+    return $result
 }
 
 # Value of a release: 1 where A ends below B, so that Q is high
@@ -344,7 +360,7 @@ proc fev::bitreport::load {runs_dir map value_seeds noise_seeds calibration_seed
         set records [fev::bitrun::read_results $path]
         dict set data draws $kind $seed [draws $records $path]
         dict set data $kind $seed releases [releases $records $bits $count $path]
-        dict set data $kind $seed rms [rms_values $records $path]
+        dict set data $kind $seed variances [variances $records $path]
         dict set data $kind $seed sigma [dict get $run noise_sigma]
         if {$kind eq "calibration"} {
             set nudges {}
@@ -623,7 +639,8 @@ proc fev::bitreport::document {context} {
         [format %.2f [expr {$wire_capacitance * 1e15}]] fF of it. For a white current on a node\
         held by g, the node's rms is sqrt(kT/C) whatever g is. The rms of every node was read\
         over the last [format %.2f [expr {[dict get $fev::bitrun::noisy fall] - [dict get $fev::bitrun::noisy window]}]] ns\
-        of the equalise before each noisy release, on a uniform grid. The check is listed below."]] ""
+        of the equalise before each noisy release, on a uniform grid, about the node's mean level\
+        over all the releases of its run. The check is listed below."]] ""
     lappend lines [fev::common::table {Quantity Value} $noise_rows] ""
 
     # Calibration
@@ -739,15 +756,13 @@ proc fev::bitreport::main {arguments} {
     set capacitance [mean $capacitances]
     set conductance [mean $conductances]
     set expected [expr {sqrt($fev::bitrun::boltzmann * $kelvin / $capacitance)}]
-    set squares {}
+    set variances {}
     foreach kind {noise calibration} {
         dict for {seed record} [dict get $data $kind] {
-            foreach value [dict get $record rms] {
-                lappend squares [expr {$value * $value}]
-            }
+            lappend variances {*}[dict get $record variances]
         }
     }
-    set measured [expr {sqrt([mean $squares])}]
+    set measured [expr {sqrt([mean $variances])}]
     set ratio [expr {$measured / $expected}]
 
     # Calibration and flips
@@ -789,7 +804,7 @@ proc fev::bitreport::main {arguments} {
         [list "Source sigma, sqrt(2kTg / TS)" \
             "[format %.3f [expr {[fev::bitrun::noise_sigma $corner $conductance] * 1e6}]] uA"] \
         [list "sqrt(kT/C) at [format %.2f $kelvin] K" "[format %.3f [expr {$expected * 1e3}]] mV"] \
-        [list "Simulated rms, [llength $squares] node windows" "[format %.3f [expr {$measured * 1e3}]] mV"] \
+        [list "Simulated rms, [llength $variances] nodes" "[format %.3f [expr {$measured * 1e3}]] mV"] \
         [list "Simulated over sqrt(kT/C)" "[format %.3f $ratio] (limit 1 +/- $noise_tolerance)"]]
 
     if {abs($ratio - 1.0) > $noise_tolerance} {

@@ -68,7 +68,7 @@ proc fev::bitrun::read_map {path} {
 # a closing count, so that a cut or garbled file never passes. Draws are
 # print lines, "draw_INSTANCE_DEVICE = VALUE".
 proc fev::bitrun::read_results {path} {
-    set fields {value 3 offset 4 release 4 rms 5 nudge 3 admittance 5 supply 2 end 2}
+    set fields {value 3 offset 4 release 4 window 6 nudge 3 admittance 5 supply 2 end 2}
     set text [fev::bits::read_file $path "bit results"]
     set records {}
     set line_number 0
@@ -410,7 +410,10 @@ proc fev::bitrun::noisy_deck {corner map netlist output seed sigma nudges} {
         lappend lines {*}[read_lines $map $results $read_time release $index]
         incr records [llength $bits]
 
-        # Equalise rms of each node on a uniform grid
+        # Mean and mean square of each node over the end of the equalise, on
+        # a uniform grid. The report takes the level from all the releases
+        # of a run, because the mean of one short window would take the slow
+        # part of the noise with it.
         lappend lines "linearize [join $vectors]" \
             "let mask = (time ge [dict get $noisy window]e-9) and (time le ${fall}e-9)" \
             "let points = mean(mask) * length(mask)"
@@ -419,9 +422,8 @@ proc fev::bitrun::noisy_deck {corner map netlist output seed sigma nudges} {
                 set vector "v([node $map $bit $pin])"
                 lappend lines \
                     "let level = mean($vector * mask) * length(mask) / points" \
-                    "let deviation = ($vector - level) * mask" \
-                    "let rms = sqrt(mean(deviation * deviation) * length(mask) / points)" \
-                    [record $results [list rms $index $bit $pin "\$&rms"]]
+                    "let square = mean($vector * $vector * mask) * length(mask) / points" \
+                    [record $results [list window $index $bit $pin "\$&level" "\$&square"]]
                 incr records
             }
         }

@@ -175,7 +175,7 @@ def test_a_missing_release_fails(tmp_path, case):
 
 @pytest.mark.parametrize("folder, pattern, new", [
     ("noise/seed_2", r"release 3 0 ", "release 3 0 minus"),
-    ("noise/seed_2", r"rms 2 1 B ", "rms 2 1 B 0.6 mV"),
+    ("noise/seed_2", r"window 2 1 B ", "window 2 1 B 0.6 mV"),
     ("values/seed_3", r"value 1 ", "valu 1 2.5"),
     ("calibration", r"end ", "end 12"),
 ])

@@ -68,10 +68,18 @@ def releases(counts, value_of_counted):
     return records
 
 
-def rms_records(ratio):
-    value = ratio * math.sqrt(BOLTZMANN * KELVIN / CAPACITANCE)
-    return [f"rms {release} {bit} {pin} {value:.6g}"
-            for release in range(COUNT) for bit in range(2) for pin in "AB"]
+def window_records(ratio):
+    # Levels alternate about 1 mV, so that each node's variance is the
+    # square of the rms when its level is taken over all releases.
+    rms = ratio * math.sqrt(BOLTZMANN * KELVIN / CAPACITANCE)
+    records = []
+    for release in range(COUNT):
+        level = 1e-3 + (0.2e-3 if release % 2 else -0.2e-3)
+        for bit in range(2):
+            for pin in "AB":
+                square = level * level + rms * rms - 0.2e-3 ** 2
+                records.append(f"window {release} {bit} {pin} {level:.6g} {square:.9g}")
+    return records
 
 
 def write_runs(root, case):
@@ -106,7 +114,7 @@ def write_runs(root, case):
                f" bisect {int(seed in noise_seeds)}")
 
     for seed in noise_seeds:
-        records = draws(seed) + releases(case["ones"][seed], -2.5) + rms_records(case["rms_ratio"])
+        records = draws(seed) + releases(case["ones"][seed], -2.5) + window_records(case["rms_ratio"])
         finish(root / "noise" / f"seed_{seed}", "noise", records + [f"supply {SUPPLY}"], seed,
                f" noise_sigma {sigma:.6g}")
 
@@ -114,6 +122,6 @@ def write_runs(root, case):
     records = draws(1)
     records += [f"nudge {bit} {offset + delta:.6g}" for bit, (offset, delta)
                 in enumerate(zip(case["offsets"][1], calibration["deltas"]))]
-    records += releases(calibration["high"], 2.5) + rms_records(case["rms_ratio"])
+    records += releases(calibration["high"], 2.5) + window_records(case["rms_ratio"])
     finish(root / "calibration", "calibration", records + [f"supply {SUPPLY}"], 1, f" noise_sigma {sigma:.6g}")
     return root
