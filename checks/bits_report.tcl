@@ -16,6 +16,10 @@ namespace eval fev::bitreport {
     # A bit whose offset lies within this many noise sigma of metastability
     # is counted as near it.
     variable near_sigma 3.0
+
+    # The calibration's centre must lie within this many noise sigma of the
+    # bisected offsets, which a wrong sign or scale of the offsets misses.
+    variable centre_sigma 1.0
 }
 
 interp alias {} fev::bitreport::fail {} fev::bits::fail
@@ -572,7 +576,8 @@ proc fev::bitreport::document {context} {
         g5v0d10v5 devices of the array received its own threshold draw under every seed\
         ($devices_total different values), no device drew the same value under two seeds, and\
         the noise and calibration runs repeated their seed's draws exactly."]] ""
-    lappend lines "The runs that the figures below come from are listed in the table below." ""
+    lappend lines "The figures below come from the runs listed in the table below, which `make bits`\
+        made with checks/bits_run.tcl, one ngspice start in a folder of its own for each." ""
     lappend lines [fev::common::table {Run Seeds {ngspice starts} {Releases per start} Folder} \
         $run_rows {2 3}] ""
 
@@ -651,7 +656,9 @@ proc fev::bitreport::document {context} {
         [dict get $fev::bitrun::noisy count] times with noise. A probit fit,\
         P(A high) = Phi((delta - mu) / sigma), to the counts below gives\
         mu = [microamps $centre] uA and sigma = [microamps $sigma] uA, with a 95 % interval of\
-        [microamps $sigma_low] uA to [microamps $sigma_high] uA for sigma."]] ""
+        [microamps $sigma_low] uA to [microamps $sigma_high] uA for sigma. The centre checks the\
+        bisection, and it must lie within [format %g $fev::bitreport::centre_sigma] sigma of the\
+        bisected offsets."]] ""
     set rows [lmap entry $calibration {
         lassign $entry delta high total bit
         list $bit [microamps $delta] "$high of $total" \
@@ -696,6 +703,7 @@ proc fev::bitreport::main {arguments} {
     variable root
     variable noise_tolerance
     variable near_sigma
+    variable centre_sigma
     if {[llength $arguments] != 6} {
         puts stderr "usage: tclsh checks/bits_report.tcl RUNS_DIR VALUE_SEEDS NOISE_SEEDS\
             CALIBRATION_SEED OUTPUT_MD TIME_TXT"
@@ -768,6 +776,10 @@ proc fev::bitreport::main {arguments} {
     # Calibration and flips
     set calibration [calibration_counts $data $calibration_seed]
     lassign [fit $calibration] centre sigma sigma_low sigma_high
+    if {abs($centre) > $centre_sigma * $sigma} {
+        fail "the calibration centres [format %.2f [expr {$centre / $sigma}]] noise sigma from the\
+            bisected offsets, more than the [format %g $centre_sigma] that the check allows"
+    }
     set flip_rows [flips $data $centre $sigma]
     set near 0
     set measured_flips 0

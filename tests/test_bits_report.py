@@ -244,6 +244,17 @@ def test_a_calibration_without_a_transition_fails(tmp_path, case):
     assert result.returncode == 1 and "do not resolve the noise" in result.stderr
 
 
+@pytest.mark.parametrize("high, passes", [([15, 18], True), ([16, 18], False), ([3, 5], True), ([2, 4], False)])
+def test_calibration_centre_just_inside_and_past_its_limit(tmp_path, case, high, passes):
+    # Two points at -0.1 and +0.1 uA put the centre (a + b) / 2 sigma from
+    # the offsets, a and b being the probits of the counts: 0.98 and 1.06.
+    case["calibration"]["high"] = high
+    result = report(runs.write_runs(tmp_path, case))
+    assert (result.returncode == 0) == passes, result.stderr
+    if not passes:
+        assert "more than the 1 that the check allows" in result.stderr
+
+
 def test_a_value_against_its_offset_fails(tmp_path, case):
     root = runs.write_runs(tmp_path, case)
     replace_line(root / "values" / "seed_1" / "bits.txt", r"value 0 ", "value 0 -2.5")
