@@ -40,28 +40,8 @@ interp alias {} fev::bitrun::guarded {} fev::bits::guarded
 #------------------------------------------------------------------------------
 
 proc fev::bitrun::read_map {path} {
-    set fields {cell 3 devices 3 equalise 3 bit 7 decoder 5 grounded 7}
-    set text [fev::bits::read_file $path "bit array map (run make bits)"]
-    set map {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![string is list $line] || ![dict exists $fields [lindex $line 0]]
-                || [llength $line] != [dict get $fields [lindex $line 0]]} {
-            fail "$path line $line_number is garbled: $line"
-        }
-        dict lappend map [lindex $line 0] [lrange $line 1 end]
-    }
-    foreach kind {cell devices equalise bit} {
-        if {![dict exists $map $kind]} {
-            fail "$path has no $kind record"
-        }
-    }
-    return $map
+    guarded {fev::chain::read_map $path {cell 3 devices 3 equalise 3 bit 7 decoder 5 grounded 7} \
+        {cell devices equalise bit} "bit array map (run make bits)"}
 }
 
 # Result records of a run: every line a known kind with numeric fields, and

@@ -664,10 +664,13 @@ proc fev::chain::grounded_records {which built statics race} {
 # Map
 #------------------------------------------------------------------------------
 
-# Records of a map file by kind, each check for its field count
-proc fev::chain::read_map {path} {
-    set fields {cell 3 stage 6 challenge 4 arbiter 3 capture 4 launch 5 cut 5 grounded 7 kept 4}
-    set text [read_file $path "chain map (run make skew)"]
+# Records of a map file by kind, each check for its field count. The bit
+# array's map gives its own kinds.
+proc fev::chain::read_map {path
+        {fields {cell 3 stage 6 challenge 4 arbiter 3 capture 4 launch 5 cut 5 grounded 7 kept 4}}
+        {required {cell stage challenge arbiter capture launch cut kept}}
+        {what "chain map (run make skew)"}} {
+    set text [read_file $path $what]
     set map {}
     set line_number 0
     foreach line [split $text \n] {
@@ -682,13 +685,13 @@ proc fev::chain::read_map {path} {
         }
         dict lappend map [lindex $line 0] [lrange $line 1 end]
     }
-    foreach kind {cell stage challenge arbiter capture launch cut kept} {
+    foreach kind $required {
         if {![dict exists $map $kind]} {
             fail "$path has no $kind record"
         }
     }
     set index 0
-    foreach stage [dict get $map stage] {
+    foreach stage [expr {[dict exists $map stage] ? [dict get $map stage] : {}}] {
         if {[lindex $stage 0] != $index} {
             fail "$path lists stage [lindex $stage 0] where stage $index belongs"
         }
