@@ -178,73 +178,59 @@ proc fev::bitreport::run_record {folder kind} {
     return $run
 }
 
-# Records of one kind, each a list of its fields, indexed by the first
-# field; a repeated or missing bit fails
-proc fev::bitreport::by_bit {records kind bits path} {
+# Records of one kind by their leading fields, one record for each key of
+# keys and no other, or one for each key found where keys is *. names name
+# the key fields in messages.
+proc fev::bitreport::indexed {records kind names keys path} {
     if {![dict exists $records $kind]} {
         fail "$path holds no $kind record"
     }
+    set width [llength $names]
     set result {}
     foreach record [dict get $records $kind] {
-        set bit [lindex $record 0]
-        if {$bit ni $bits} {
-            fail "$path gives a $kind for bit $bit, which the array does not have"
+        set key [lrange $record 0 [expr {$width - 1}]]
+        if {$keys ne "*" && $key ni $keys} {
+            fail "$path has a $kind record for [describe $names $key], which the study does not have"
         }
-        if {[dict exists $result $bit]} {
-            fail "$path gives bit $bit a second $kind"
+        if {[dict exists $result $key]} {
+            fail "$path has two $kind records for [describe $names $key]"
         }
-        dict set result $bit [lrange $record 1 end]
+        dict set result $key [lrange $record $width end]
     }
-    foreach bit $bits {
-        if {![dict exists $result $bit]} {
-            fail "$path gives no $kind for bit $bit"
+    foreach key [expr {$keys eq "*" ? {} : $keys}] {
+        if {![dict exists $result $key]} {
+            fail "$path has no $kind record for [describe $names $key]"
         }
     }
     return $result
+}
+
+proc fev::bitreport::describe {names key} {
+    join [lmap name $names value $key {set _ "$name $value"}] ", "
+}
+
+proc fev::bitreport::by_bit {records kind bits path} {
+    indexed $records $kind {bit} $bits $path
 }
 
 proc fev::bitreport::draws {records path} {
-    if {![dict exists $records draw]} {
-        fail "$path holds no device draws"
-    }
-    set result {}
-    foreach record [dict get $records draw] {
-        lassign $record name value
-        if {[dict exists $result $name]} {
-            fail "$path gives device $name two draws"
-        }
-        dict set result $name $value
-    }
-    return $result
+    indexed $records draw {device} * $path
 }
 
-# Every release of every bit, by release index, as v(A) - v(B)
+# Every release of every bit, in release order, as v(A) - v(B)
 proc fev::bitreport::releases {records bits count path} {
-    if {![dict exists $records release]} {
-        fail "$path holds no release"
+    set keys {}
+    for {set release 0} {$release < $count} {incr release} {
+        foreach bit $bits {
+            lappend keys [list $release $bit]
+        }
     }
-    set table {}
-    foreach record [dict get $records release] {
-        lassign $record release bit difference
-        if {![string is integer -strict $release] || $release < 0 || $release >= $count} {
-            fail "$path has release $release, outside 0 to [expr {$count - 1}]"
-        }
-        if {$bit ni $bits} {
-            fail "$path releases bit $bit, which the array does not have"
-        }
-        if {[dict exists $table $bit $release]} {
-            fail "$path has release $release of bit $bit twice"
-        }
-        dict set table $bit $release $difference
-    }
+    set table [indexed $records release {release bit} $keys $path]
     set result {}
     foreach bit $bits {
         set values {}
         for {set release 0} {$release < $count} {incr release} {
-            if {![dict exists $table $bit $release]} {
-                fail "$path has no release $release of bit $bit"
-            }
-            lappend values [dict get $table $bit $release]
+            lappend values [lindex [dict get $table [list $release $bit]] 0]
         }
         dict set result $bit $values
     }

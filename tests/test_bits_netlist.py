@@ -10,6 +10,8 @@ import pytest
 
 from conftest import ROOT
 
+from test_chain_netlist import edit, records
+
 BUILDER = ROOT / "checks" / "bits_netlist.tcl"
 CASES = ROOT / "tests" / "cases" / "bits"
 
@@ -32,16 +34,6 @@ def built(case):
     result = build(case)
     assert result.returncode == 0, result.stderr
     return (case / "out" / "array.spice").read_text(), (case / "out" / "bits.map").read_text()
-
-
-def edit(path, old, new):
-    text = path.read_text()
-    assert text.count(old) == 1, old
-    path.write_text(text.replace(old, new))
-
-
-def records(text, kind):
-    return [line for line in text.splitlines() if line.startswith(kind + " ")]
 
 
 #------------------------------------------------------------------------------

@@ -170,7 +170,7 @@ def test_a_missing_release_fails(tmp_path, case):
     root = runs.write_runs(tmp_path, case)
     replace_line(root / "noise" / "seed_2" / "bits.txt", r"release 7 1 ", None)
     result = report(root)
-    assert result.returncode == 1 and "has no release 7 of bit 1" in result.stderr
+    assert result.returncode == 1 and "has no release record for release 7, bit 1" in result.stderr
 
 
 @pytest.mark.parametrize("folder, pattern, new", [
