@@ -13,7 +13,8 @@ Rows 25 to 28 were found while building the platform and the routed block,
 row 29 is the review's finding on the tap-pitch test rows, and row 30 was
 found in the routed block. Row 31 was found at the review of the routed
 block's report. Rows 32 to 34 are three findings of the review of the plan
-for in-block skew, challenge entry, datasheets and the mismatch study. A
+for in-block skew, challenge entry, datasheets and the mismatch study, and
+row 35 is that review's finding on the bit array. A
 row whose cover belongs to a part not built yet says so and stays open,
 with its row in signoff/pending.
 
@@ -360,3 +361,19 @@ The findings are listed below.
        tests/test_skew_report.py: test_cross_check_bounds,
        test_cross_check_fails_on_a_swapped_sense and
        test_crossed_stage_is_read_through_its_crossing
+   * - 35
+     - a pair offset of 21.6 mV sigma against about 1.6 mV of noise (a probe
+       at tt with 40 seeds, not project code) leaves most bits of the array
+       far from metastability, so the array gives little entropy, and the
+       mismatch study had no measure of how little
+     - medium
+     - no change to fev_xcbit_1, whose bits serve as a second
+       identification source while the rings give entropy. The study
+       bisects every bit's offset, releases every bit 20 times with the
+       devices' thermal noise, and reports the flip probabilities, the
+       min-entropy and the bits within three noise sigma
+     - make bits at commit 62f53ef: offset sigma 0.911 uA, 7.5 times the
+       calibrated noise sigma of 0.122 uA, 21 of 64 bits within three
+       sigma, mean min-entropy 0.123 bit measured and 0.114 predicted, and
+       an equalise rms 1.04 times sqrt(kT/C); tests/test_bits_report.py,
+       tests/test_bits_run.py and tests/test_bits_netlist.py

@@ -487,6 +487,63 @@ testbench at tt_025C_3v30, must move the bias by -2 ps within 0.02 ps.
 Switches over the limit are printed by CI and each stands in
 signoff/pending.
 
+make bits simulates the bit array as it is routed and writes the bit
+array's part of the mismatch report. checks/bits_netlist.tcl joins the
+extracted fev_xcbit_1 and fev_inv_1 with the SPEF's RC networks of the EQ
+net, every Q and QN net and the load inverters' output nets. Each of those
+outputs ends at one decoder input, which stands as its tt Liberty pin
+capacitance. The decoder gates as extracted cells would double the time of
+every release, and with them the bisected offsets of seed 1 moved by less
+than the 0.01 uA bracket (a probe, not project code). The rest of the
+decoder and the bit capture flops are not simulated. Couplings to nets
+outside the netlist go to ground.
+
+Instance N is the kit's tt_mm section at tt_025C_3v30 with
+``.options seed=N``. Every g5v0d10v5 device draws its own threshold, and
+make bits fails unless the 128 draws of an instance all differ, no device
+draws the same value under two seeds, and every run of a seed repeats its
+draws. A release starts from the equalised operating point, takes EQ down in
+50 ps and is read 0.85 ns later as the sign of v(A) - v(B), value 1 being
+A low and Q high. Instances 1 to 16 are released once without noise. For
+instances 1 to 8 the offset of every bit is bisected as a constant current
+into A, between -10 and 10 uA to a bracket of 0.01 uA, and every bit is
+released 20 times with noise.
+
+The noise is a white current on A and B of every bit with the density 4kTg
+of the equalising device's channel. g and C are the node's conductance and
+capacitance with EQ high, from an AC analysis at 100 MHz of the nominal
+netlist. The source is a ``trrandom`` gaussian held for TS = 5 ps, about a
+sixth of the node's RC, with sigma = sqrt(2kTg / TS). It repeats with the
+seed, which ``trnoise`` does not. The same density is kept through the
+release, where it stands for the pair's own channel noise, and that noise is
+not derived on its own. The simulated rms of the pair nodes during equalise
+must lie within 30 % of sqrt(kT/C), or make bits fails. A calibration run
+nudges the eight bits of instance 1 to their offsets plus -0.21 to 0.21 uA
+in steps of 0.06 uA and releases each 20 times with noise. A probit fit of
+these releases gives the noise sigma in nudge units and a centre mu, which
+must lie within one sigma of the bisected offsets. A bit's flip probability
+is then predicted as ``Phi(-|offset + mu| / sigma)``.
+
+The figures of make bits at commit 62f53ef (taskset -c 0,1, 3 min 19 s) are
+listed below. The offsets' standard deviation is 7.5 times the noise sigma,
+so most bits resolve the same way on every release. The array is an identification
+source beside the chain, and entropy comes from the rings.
+
+=============================================  ============================
+Figure                                         make bits, commit 62f53ef
+=============================================  ============================
+Uniformity, mean of 16 instances               56.2 % (37.5 % to 87.5 %)
+Inter-instance Hamming distance, 120 pairs     49.0 % (12.5 % to 87.5 %)
+Node conductance and capacitance, equalised    295 uS, 9.26 fF
+Equalise rms over sqrt(kT/C) = 0.667 mV        1.04
+Offset sigma, 64 bits                          0.911 uA
+Noise sigma, calibration                       0.122 uA (0.100 to 0.161)
+Bits within three noise sigma                  21 of 64
+Flips in 1280 noisy releases                   89, against 82.4 predicted
+Mean min-entropy per bit                       0.123 measured, 0.114
+                                               predicted
+=============================================  ============================
+
 9. Rules for parts not built yet
 ================================
 
