@@ -9,9 +9,9 @@ namespace eval fev::bitrun {
     variable generator checks/bits_run.tcl
 
     # Release timing in ns. Every release starts from the equalised
-    # operating point, takes EQ down at fall in edge, and is read read ns
-    # after the edge starts. A noisy release equalises longer, so that its
-    # nodes' rms can be read from window on, and is repeated count times.
+    # operating point, takes EQ down from fall over edge, and is read read
+    # after fall. A noisy release equalises longer, so that its nodes' rms
+    # can be read from window on, and is repeated count times.
     variable release {edge 0.05 read 0.85}
     variable single  {fall 0.1}
     variable noisy   {fall 0.2 window 0.08 count 20}
@@ -355,6 +355,8 @@ proc fev::bitrun::noisy_deck {corner map netlist output seed sigma nudges} {
     set fall [dict get $noisy fall]
     set read_time [expr {($fall + [dict get $release read]) * 1e-9}]
 
+    # The noise samples set the step here, so the tolerance is looser than
+    # the bisection's. The calibration's centre checks the two against each other.
     set lines [head "fev_shuttle bit array noisy releases, seed $seed" $corner $map $netlist 1e-3 $seed]
     lappend lines [equalise $corner $map $fall]
 
