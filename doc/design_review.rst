@@ -12,11 +12,11 @@ cells were built, that the balance benches and the redrawn switch answer.
 Rows 25 to 28 were found while building the platform and the routed block,
 row 29 is the review's finding on the tap-pitch test rows, and row 30 was
 found in the routed block. Row 31 was found at the review of the routed
-block's report. Rows 32 to 36 are findings of the review of the plan for
-in-block skew, challenge entry, datasheets and the mismatch study. Rows 37
-to 39 were found while building the mismatch study of the chain. A row
-whose cover belongs to a part not built yet says so and stays open, with
-its row in signoff/pending.
+block's report. Rows 32 to 36 and row 40 are findings of the review of the
+plan for in-block skew, challenge entry, datasheets and the mismatch study.
+Rows 37 to 39 were found while building the mismatch study of the chain. A
+row whose cover belongs to a part not built yet says so and stays open,
+with its row in signoff/pending.
 
 1. Findings
 ===========
@@ -454,3 +454,19 @@ The findings are listed below.
        test_every_check_passes (xfail); tests/test_mismatch_report.py:
        test_hand_check_just_past_each_side and
        test_own_spread_matches_every_challenge_by_hand
+   * - 40
+     - a pair offset of 21.6 mV sigma against about 1.6 mV of noise (a probe
+       at tt with 40 seeds, not project code) leaves most bits of the array
+       far from metastability, so the array gives little entropy, and the
+       mismatch study had no measure of how little
+     - medium
+     - no change to fev_xcbit_1, whose bits serve as a second
+       identification source while the rings give entropy. The study
+       bisects every bit's offset, releases every bit 20 times with the
+       devices' thermal noise, and reports the flip probabilities, the
+       min-entropy and the bits within three noise sigma
+     - make bits at commit 62f53ef: offset sigma 0.911 uA, 7.5 times the
+       calibrated noise sigma of 0.122 uA, 21 of 64 bits within three
+       sigma, mean min-entropy 0.123 bit measured and 0.114 predicted, and
+       an equalise rms 1.04 times sqrt(kT/C); tests/test_bits_report.py,
+       tests/test_bits_run.py and tests/test_bits_netlist.py
