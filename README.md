@@ -36,7 +36,11 @@ The balance, skew and arbiter testbenches hold the cells to the rise/fall
 band, the switch skew and the arbiter bias, and doc/reports/balance.md gives
 their figures. doc/reports/skew.md gives the skew of every switch of the
 routed chain and the arbiter's bias with its capture flops, simulated with
-the block's parasitics. Every cell has a datasheet in doc/datasheets/.
+the block's parasitics. doc/reports/mismatch.md gives a 16-seed mismatch
+Monte Carlo of the routed chain and of the bit array at tt (uniformity,
+inter-instance distance, per-stage sigma, arbiter offsets, the bits' flip
+probabilities and min-entropy under thermal noise). Every cell has a
+datasheet in doc/datasheets/.
 What is not built or not met yet is listed, a row each, in
 signoff/pending.
 
@@ -46,7 +50,7 @@ The two set-up commands are listed below.
 
 | Command | What it does |
 |---------|--------------|
-| `make` | builds every cell from source into build/ (GDS, LEF, flat .mag), extracts it with `signoff extract`, characterises it in ngspice and writes Liberty and Verilog, all in parallel on every core, then places and routes fev_shuttle with OpenROAD-flow-scripts into build/block/, writes doc/reports/block.md and doc/reports/block_timing.md, runs the in-block skew study and writes the datasheets into build/datasheets/ |
+| `make` | builds every cell from source into build/ (GDS, LEF, flat .mag), extracts it with `signoff extract`, characterises it in ngspice and writes Liberty and Verilog, all in parallel on every core, then places and routes fev_shuttle with OpenROAD-flow-scripts into build/block/, writes doc/reports/block.md and doc/reports/block_timing.md, runs the in-block skew and mismatch studies and writes the datasheets into build/datasheets/ |
 | `make test` | runs pytest, then `signoff run signoff/fevrin.toml`, then writes doc/reports/balance.md from that run |
 
 The parts of `make` can also be run on their own. They are listed below.
@@ -54,6 +58,8 @@ The parts of `make` can also be run on their own. They are listed below.
 | Target | What it does |
 |--------|--------------|
 | `make skew` | simulates the routed chain of fev_shuttle with its extracted parasitics at tt and ss and writes doc/reports/skew.md: the skew of each of the 16 switches for both challenge patterns and both edges, the arbiter's bias with its capture flops, and two planted checks that fail the build when they miss |
+| `make bits` | simulates the 8 fev_xcbit_1 of the routed block with the kit's tt_mm mismatch models (seeds 1 to 16, thermal noise on seeds 1 to 8) and writes build/mismatch/bits.md, the bit array's part of the mismatch report |
+| `make mismatch` | runs the 16-seed mismatch Monte Carlo of the routed chain at tt, with each instance's arbiter offset, and writes doc/reports/mismatch.md with the bit array's part appended |
 | `make datasheets` | writes one page and drawing per cell into build/datasheets/ and doc/datasheets/ from the committed Liberty, LEF, Verilog and balance report, with the nearest sky130_fd_sc_hd cell shown as context at 1.8 V |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and cells/ after a change |
 
@@ -61,7 +67,8 @@ signoff's rebuilt check holds the committed views and datasheets to a fresh
 build. CI runs `.ci/run`, which installs what it uses, runs `make test` and
 prints signoff/pending, the balance report's list of cells that miss the
 rise/fall band, the switches of the routed chain over the skew limit, and
-the stages whose two nets differ by more than the wire budget. PDK_ROOT and
+the stages whose two nets differ by more than the wire budget, and the
+time of the mismatch study. PDK_ROOT and
 PDK default to /opt/pdk and sky130A, and FLOW_HOME to /opt/orfs/flow.
 
 ## 3. Sign-off
