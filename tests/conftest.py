@@ -24,6 +24,24 @@ def run_tcl(script, cwd=None, env=None):
                               cwd=cwd or ROOT, env=env, timeout=60)
 
 
+def sourced(script):
+    """Runners of Tcl bodies with a script's procedures loaded: the result, the output of a
+    body that must pass, and a check that a body fails with a message."""
+    def tcl(body):
+        return run_tcl(f"set argv0 test\nsource {{{script}}}\n{body}\n")
+
+    def ok(body):
+        result = tcl(body)
+        assert result.returncode == 0, result.stderr
+        return result.stdout
+
+    def fails(body, pattern):
+        result = tcl(body)
+        assert result.returncode != 0, result.stdout
+        assert re.search(pattern, result.stderr), result.stderr
+
+    return tcl, ok, fails
+
 def bench_figures(output, bench, corner, names, positive=False):
     """Named figures of one bench and corner in the summary that signoff sim prints."""
     lines = re.findall(rf"(?m)^{bench} {corner}(?: \w+=\S+)*: (.*)$", output)

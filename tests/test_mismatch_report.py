@@ -10,7 +10,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, run_tcl
+from conftest import ROOT, sourced
 
 REPORT = ROOT / "checks" / "mismatch_report.tcl"
 CASES = ROOT / "tests" / "cases" / "mismatch"
@@ -21,23 +21,6 @@ results = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(results)
 
 
-def sourced(script):
-    """Runners of Tcl bodies with a script's procedures loaded: the result, the output of a
-    body that must pass, and a check that a body fails with a message."""
-    def tcl(body):
-        return run_tcl(f"set argv0 test\nsource {{{script}}}\n{body}\n")
-
-    def ok(body):
-        result = tcl(body)
-        assert result.returncode == 0, result.stderr
-        return result.stdout
-
-    def fails(body, pattern):
-        result = tcl(body)
-        assert result.returncode != 0, result.stdout
-        assert re.search(pattern, result.stderr), result.stderr
-
-    return tcl, ok, fails
 
 
 tcl, ok, fails = sourced(REPORT)

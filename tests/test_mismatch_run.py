@@ -9,10 +9,9 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, sourced
 
 from test_chain_netlist import built, case  # noqa: F401  (case is a fixture)
-from test_mismatch_report import sourced
 
 RUNNER = ROOT / "checks" / "mismatch_run.tcl"
 CELLS = ROOT / "cells"

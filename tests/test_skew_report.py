@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, run_tcl
+from conftest import ROOT, sourced
 
 REPORT = ROOT / "checks" / "skew_report.tcl"
 CASES = ROOT / "tests" / "cases" / "skew"
@@ -27,22 +27,7 @@ BENCH_LOG = ("skew ss_100C_3v00: fev_pufsw_1_skew_c0_rise_ps=0.055, fev_pufsw_1_
              "row skew_fev_pufsw_1, met: 0.0618 ps (at most 0.5) at ss_100C_3v00\n")
 
 
-def tcl(body):
-    """Run Tcl with the report's procedures loaded; stdout, or the error on failure."""
-    result = run_tcl(f"set argv0 test\nsource {{{REPORT}}}\n{body}\n")
-    return result
-
-
-def ok(body):
-    result = tcl(body)
-    assert result.returncode == 0, result.stderr
-    return result.stdout
-
-
-def fails(body, pattern):
-    result = tcl(body)
-    assert result.returncode != 0, result.stdout
-    assert re.search(pattern, result.stderr), result.stderr
+tcl, ok, fails = sourced(REPORT)
 
 
 def edit(path, old, new):
