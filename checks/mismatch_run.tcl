@@ -250,14 +250,6 @@ proc fev::mismatch::bias_deck {corner map netlist output step seed slew draws} {
     return "[join [linsert $lines $index {*}$tail] \n]"
 }
 
-# Current noise sigma of a white density 4kTG held for sample_ps
-proc fev::mismatch::noise_sigma {corner conductance} {
-    variable sample_ps
-    variable boltzmann
-    set kelvin [expr {[dict get $corner temp] + 273.15}]
-    expr {sqrt(4.0 * $boltzmann * $kelvin * $conductance / (2.0 * $sample_ps * 1e-12))}
-}
-
 # Repeated noisy decisions of the arbiter at fixed offsets from its bias.
 # Each latch node's conductance is read at the idle state by an AC run, and
 # the noise current is scaled to it through a transconductance, because a
