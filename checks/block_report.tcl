@@ -21,10 +21,6 @@ proc fev::block::fail {message} {
     return -code error -errorcode {FEV BLOCK} $message
 }
 
-proc fev::block::read_file {path what} {
-    fev::common::read_file $path $what {FEV BLOCK}
-}
-
 interp alias {} fev::block::is_number {} fev::spef::is_number
 
 proc fev::block::numbers {path line_number values} {
@@ -43,13 +39,9 @@ interp alias {} fev::block::plain {} fev::spef::plain
 
 proc fev::block::read_dump {path} {
     set dump [dict create die {} core {} masters {} instances {}]
-    set line_number 0
-    foreach line [split [read_file $path "connectivity dump"] \n] {
-        incr line_number
+    foreach entry [fev::common::data_lines $path "connectivity dump" {FEV BLOCK}] {
+        lassign $entry line_number line
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
         if {![string is list $line]} {
             fail "$path line $line_number is garbled: $line"
         }
@@ -255,18 +247,13 @@ proc fev::block::accumulate {name key value} {
 # keyed by every plain name that the node goes by. A node's total is its own
 # capacitance, the merge corrections and every coupling to another node.
 proc fev::block::read_ext {path} {
-    set text [read_file $path "Magic extraction"]
     set scale ""
     set own {}
     set merges {}
     set couplings {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
+    foreach entry [fev::common::data_lines $path "Magic extraction" {FEV BLOCK}] {
+        lassign $entry line_number line
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
         if {![string is list $line]} {
             fail "$path line $line_number is garbled: $line"
         }

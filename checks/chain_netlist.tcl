@@ -423,15 +423,10 @@ proc fev::chain::read_map {path
         {fields {cell 3 stage 6 challenge 4 arbiter 3 capture 4 launch 5 cut 5 grounded 7 kept 4}}
         {required {cell stage challenge arbiter capture launch cut kept}}
         {what "chain map (run make skew)"}} {
-    set text [read_file $path $what]
     set map {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
+    foreach entry [fev::common::data_lines $path $what {FEV SKEW}] {
+        lassign $entry line_number line
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
         if {![string is list $line] || ![dict exists $fields [lindex $line 0]]
                 || [llength $line] != [dict get $fields [lindex $line 0]]} {
             fail "$path line $line_number is garbled: $line"

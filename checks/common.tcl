@@ -143,6 +143,21 @@ proc fev::common::read_lef {path tag} {
     parse_lef $text $path $tag
 }
 
+# Every line of a file that is neither blank nor a comment, as {number
+# line}, the line as it stands
+proc fev::common::data_lines {path what errorcode} {
+    set lines {}
+    set line_number 0
+    foreach line [split [read_file $path $what $errorcode] \n] {
+        incr line_number
+        set trimmed [string trim $line]
+        if {$trimmed ne "" && [string index $trimmed 0] ne "#"} {
+            lappend lines [list $line_number $line]
+        }
+    }
+    return $lines
+}
+
 # The commit a report was made at, with -dirty for a changed work tree
 proc fev::common::commit {root} {
     if {[auto_execok git] eq ""} {

@@ -26,16 +26,7 @@ proc fev::timing::is_number {value} {
 
 # Numbered lines of a report, without blank and comment lines
 proc fev::timing::report_lines {path what} {
-    set lines {}
-    set line_number 0
-    foreach line [split [fev::common::read_file $path $what {FEV TIMING}] \n] {
-        incr line_number
-        set trimmed [string trim $line]
-        if {$trimmed ne "" && [string index $trimmed 0] ne "#"} {
-            lappend lines [list $line_number $line]
-        }
-    }
-    return $lines
+    fev::common::data_lines $path $what {FEV TIMING}
 }
 
 #------------------------------------------------------------------------------
