@@ -74,7 +74,9 @@ The findings are listed below.
        outputs captured alike
      - fev_arb_1 is drawn so (signoff lvs and logic pass); the arbiter
        bench holds bias_fev_arb_1 with Q and QN loaded alike (signoff spec);
-       the bias with the block's capture loads is open (pending report:skew)
+       make skew bisects the bias with the block's capture loads (in-block
+       skew report, section 4: -0.015 ps at tt_025C_3v30 and -0.024 ps at
+       ss_100C_3v00)
    * - 6
      - router-drawn stage nets differ by microns, 1 to 3 ps per switch
      - high
@@ -82,9 +84,10 @@ The findings are listed below.
        reported per switch
      - the skew bench holds skew_fev_pufsw_1 with the next switch as load
        (signoff spec); doc/reports/block.md from make block gives each
-       stage's two extracted net capacitances, and three stages over budget
-       stand in signoff/pending; the as-placed skew simulation is open
-       (pending report:skew)
+       stage's two extracted net capacitances, all within 28 aF, and the
+       in-block skew report from make skew the skew of every switch as
+       routed (switches 0 to 14 within the limit; stage 15 pending through
+       its falling edges, skew:stage_15)
    * - 7
      - the reset challenge adds every stage's skew coherently
      - medium
@@ -92,8 +95,10 @@ The findings are listed below.
        worst challenge
      - make mismatch: the mismatch report gives the expected uniformity of
        the reset challenge, both coherent challenges and the worst one from
-       the nominal chain (section 6: reset 48.4 %, worst 60.3 %, on the
-       code of commit 9843446); tests/test_mismatch_report.py:
+       the nominal chain (section 6: reset 49.2 %, worst 48.9 %, at commit
+       1f33508 on the block with the challenge entry; reset 48.4 % and worst
+       60.3 % before it, on the code of commit 9843446);
+       tests/test_mismatch_report.py:
        test_worst_challenge_in_both_orders
    * - 8
      - gencell raises small devices silently, so DRC faults planted through
@@ -110,7 +115,8 @@ The findings are listed below.
      - medium
      - noise runs report flip probability and min-entropy; the array is
        described as an identification source
-     - open: pending report:mismatch
+     - make mismatch: the bit array's part of the mismatch report (values,
+       offsets, flip probabilities and min-entropy of 64 bits, row 40)
    * - 10
      - fev_dfrtp_1's reset arc has no rising edge, so its imbalance is
        undefined
@@ -201,9 +207,10 @@ The findings are listed below.
      - medium
      - VPWR shield lines beside each crossing pair, as in fev_pufsw_1, so
        that each wire has the other wire on one side and VPWR on the other
-     - signoff drc, lvs and faults on both cells (pass); the bias rows need
-       the arbiter bench and the mismatch study (pending
-       fevrin:spec:bias_fev_arb_1, report:mismatch)
+     - signoff drc, lvs and faults on both cells (pass); signoff spec holds
+       bias_fev_arb_1 on the arbiter bench, and the mismatch report gives the
+       bits' bisected offsets (section 12) beside the nominal bias of the
+       in-block skew report
    * - 20
      - no p/n ratio puts the first fev_pufsw_1 in the band at both corners:
        its falling output ran through two 0.44 um nfets in series and slowed
