@@ -435,7 +435,7 @@ The findings are listed below.
        crossed one), because the unselected branch of each straight half
        has its data transistor on the mux node (XN3, XP3, XN8, XP8 of
        fev_pufsw_1); the additive model misses 7 of 8 full simulations, by
-       up to 20.6 ps, and early stages count for less than late ones
+       up to 20.1 ps, and early stages count for less than late ones
      - high
      - none in the study: its figures stand as the additive model's, and
        the model check is a listed miss (pending miss:mismatch_model); with
@@ -443,11 +443,11 @@ The findings are listed below.
        the hand netlist falls from -0.6 to under 0.05 ps/ps, a change to
        fev_pufsw_1 that is not made here
      - make mismatch: the mismatch report's model check and slopes (section
-       4, on the code of commit 9843446); tests/test_mismatch_checks.py:
+       4, at commit 1f33508); tests/test_mismatch_checks.py:
        test_every_check_passes (xfail); tests/test_mismatch_switch.py
    * - 39
      - the hand check of the spread, 30 % of sqrt(16) times the population's
-       per-stage sigma, misses 3 of 16 instances (0.65, 1.35 and 1.31
+       per-stage sigma, misses 3 of 16 instances (0.66, 1.30 and 1.32
        times), since one instance's 32 stage differences scatter about the
        population's sigma
      - medium
@@ -455,8 +455,8 @@ The findings are listed below.
        uniform random challenges, within 10 %; the hand check is a listed
        miss (pending miss:mismatch_spread)
      - make mismatch: the mismatch report's hand check (section 5, every
-       instance within 5 % of its own prediction, on the code of commit
-       9843446); tests/test_mismatch_checks.py:
+       instance within 5 % of its own prediction, at commit 1f33508);
+       tests/test_mismatch_checks.py:
        test_spread_agrees_with_each_instance_own_prediction and
        test_every_check_passes (xfail); tests/test_mismatch_report.py:
        test_hand_check_just_past_each_side and

@@ -62,7 +62,7 @@ def test_spread_agrees_with_each_instance_own_prediction():
                                          "8 full simulations")),
     pytest.param("Hand check of the spread", marks=pytest.mark.xfail(
         raises=Miss, strict=True, reason="3 of 16 instances have a spread outside 30 % of sqrt(16) times the "
-                                         "population's per-stage sigma (0.65, 1.35 and 1.31 times)")),
+                                         "population's per-stage sigma (0.66, 1.30 and 1.32 times)")),
 ])
 def test_every_check_passes(title):
     passed(title)
