@@ -37,15 +37,24 @@ interp alias {} fev::block::plain {} fev::spef::plain
 # Connectivity dump
 #------------------------------------------------------------------------------
 
-proc fev::block::read_dump {path} {
-    set dump [dict create die {} core {} masters {} instances {}]
-    foreach entry [fev::common::data_lines $path "connectivity dump" {FEV BLOCK}] {
+# Every data line of a file of Tcl-list records as {number line keyword
+# fields}
+proc fev::block::records {path what} {
+    lmap entry [fev::common::data_lines $path $what {FEV BLOCK}] {
         lassign $entry line_number line
         set line [string trim $line]
         if {![string is list $line]} {
             fail "$path line $line_number is garbled: $line"
         }
         set fields [lassign $line keyword]
+        list $line_number $line $keyword $fields
+    }
+}
+
+proc fev::block::read_dump {path} {
+    set dump [dict create die {} core {} masters {} instances {}]
+    foreach record [records $path "connectivity dump"] {
+        lassign $record line_number line keyword fields
         switch -- $keyword {
             design {
                 if {[llength $fields] != 1} {
@@ -251,13 +260,8 @@ proc fev::block::read_ext {path} {
     set own {}
     set merges {}
     set couplings {}
-    foreach entry [fev::common::data_lines $path "Magic extraction" {FEV BLOCK}] {
-        lassign $entry line_number line
-        set line [string trim $line]
-        if {![string is list $line]} {
-            fail "$path line $line_number is garbled: $line"
-        }
-        set fields [lassign $line keyword]
+    foreach record [records $path "Magic extraction"] {
+        lassign $record line_number line keyword fields
         switch -- $keyword {
             timestamp - version - tech - style - resistclasses - use - port - substrate -
             equiv - attr - killnode - distance - resist - device - fet {
