@@ -90,9 +90,11 @@ Fill cell rail current           0.001 nA   from VPWR to VGND through fev_fill_1
                                             fev_fill_2 at the corner supply
 fev_xcbit_1 equalised level      0.9 min    lower of Q and QN over VPWR while EQ is high
 fev_xcbit_1 split                0.9 min    output difference over VPWR after a release
-                                            nudged by 1 uA, each way
+                                            with 1 uA into storage node A (toward Q = 0)
+                                            or B (toward Q = 1), each way
 fev_xcbit_1 resolve time         3 ns max   EQ falling to the resolving output at 1.5 V,
-                                            with the 1 uA nudge
+                                            after a release with 1 uA into storage node
+                                            A (toward Q = 0) or B (toward Q = 1)
 ===============================  =========  ===============================================
 
 5. Cells
@@ -566,8 +568,7 @@ nominal chain and bias of make skew the expected uniformity of every
 challenge over the population's spread. The checks of the model are listed
 below.
 
-=======================  ===========================================
-
+=======================  ==================================================
 Check                    Rule
 =======================  ==================================================
 Second simulation        two challenges on each of seeds 1, 5, 9 and 13 are
@@ -598,8 +599,13 @@ A straight stage's difference moves with the difference that arrives at
 it, because the unselected branch of each straight half has its data
 transistor on the mux node. The additive model therefore misses most of
 the fully simulated challenges, and three instances miss the hand check.
-Both stand as listed misses in signoff/pending.
-=======
+Both stand as listed misses in signoff/pending. A straight stage passes
+about two thirds of the difference that arrives at it, so early stages
+count for less than late ones, and an early challenge bit changes few
+responses. The uniformity, inter-instance distance and expected uniformity
+of the mismatch report are the additive model's, not those of the
+simulated chain.
+
 make bits simulates the bit array as it is routed and writes the bit
 array's part of the mismatch report. checks/bits_netlist.tcl joins the
 extracted fev_xcbit_1 and fev_inv_1 with the SPEF's RC networks of the EQ

@@ -37,10 +37,11 @@ band, the switch skew and the arbiter bias, and doc/reports/balance.md gives
 their figures. doc/reports/skew.md gives the skew of every switch of the
 routed chain and the arbiter's bias with its capture flops, simulated with
 the block's parasitics. doc/reports/mismatch.md gives a 16-seed mismatch
-Monte Carlo of the routed chain and of the bit array at tt (uniformity,
-inter-instance distance, per-stage sigma, arbiter offsets, the bits' flip
-probabilities and min-entropy under thermal noise). Every cell has a
-datasheet in doc/datasheets/.
+Monte Carlo of the routed chain and of the bit array at tt (uniformity and
+inter-instance distance, the chain's from the additive model, which its
+full simulations do not bear out, per-stage sigma, arbiter offsets, the
+bits' flip probabilities and min-entropy under thermal noise). Every cell
+has a datasheet in doc/datasheets/.
 What is not built or not met yet is listed, a row each, in
 signoff/pending.
 
