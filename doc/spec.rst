@@ -93,8 +93,7 @@ fev_xcbit_1 split                0.9 min    output difference over VPWR after a 
                                             with 1 uA into storage node A (toward Q = 0)
                                             or B (toward Q = 1), each way
 fev_xcbit_1 resolve time         3 ns max   EQ falling to the resolving output at 1.5 V,
-                                            after a release with 1 uA into storage node
-                                            A (toward Q = 0) or B (toward Q = 1)
+                                            with the split row's nudge, each way
 ===============================  =========  ===============================================
 
 5. Cells
@@ -597,14 +596,14 @@ within that spread is counted as one that may flip.
 
 A straight stage's difference moves with the difference that arrives at
 it, because the unselected branch of each straight half has its data
-transistor on the mux node. The additive model therefore misses most of
-the fully simulated challenges, and three instances miss the hand check.
-Both stand as listed misses in signoff/pending. A straight stage passes
-about two thirds of the difference that arrives at it, so early stages
-count for less than late ones, and an early challenge bit changes few
-responses. The uniformity, inter-instance distance and expected uniformity
-of the mismatch report are the additive model's, not those of the
-simulated chain.
+transistor on the mux node. A straight stage passes about two thirds of
+the arriving difference, so early stages count for less than late ones,
+and an early challenge bit changes few responses. The additive model
+therefore misses most of the fully simulated challenges, and three
+instances miss the hand check. Both stand as listed misses in
+signoff/pending. The uniformity, inter-instance distance and expected
+uniformity of the mismatch report are the additive model's, not those of
+the simulated chain.
 
 make bits simulates the bit array as it is routed and writes the bit
 array's part of the mismatch report. checks/bits_netlist.tcl joins the
